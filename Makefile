@@ -1,0 +1,55 @@
+# clump: builds the TIS cells from source and signs them off.
+#   make tis   every layout and netlist, then signoff run
+#   make ci    unit tests, builds, signoff run, the tests that read its report, then the pending list
+
+PYTHON ?= python3
+CLUMP  ?= $(PYTHON) -m clump.cli
+SIGNOFF ?= signoff
+CELLS  := tis_q0 tis_rf
+GDS    := $(CELLS:%=build/gds/%.gds)
+SRC    := $(wildcard clump/*.py clump/*/*.py)
+
+.PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean
+all: tis
+
+cells: $(GDS)
+
+# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units a side (docs/design.md, Q0 pair)
+build/gds/tis_q0.gds: $(SRC) Makefile
+	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 1 \
+	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
+
+# R_F of both sides: four rppd segments a side in ABBABAAB (whose half ABBA is centred too), two dummies
+# a side, a ptap ring (docs/design.md, R_F array)
+RF_W ?= 2.0
+RF_L ?= 0.6
+build/gds/tis_rf.gds: $(SRC) Makefile
+	$(CLUMP) res --dev rppd --segments 8 --pattern ABBABAAB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
+	    --cell tis_rf --nets A1=OUTP,A2=INP,B1=OUTN,B2=INN -o $@
+
+include xschem/netlists.mk
+
+tis: cells netlists signoff
+
+signoff: cells netlists
+	$(SIGNOFF) run signoff/tis.toml
+
+test:
+	$(PYTHON) -m pytest -q -m "not signoff" tests
+
+test-after-signoff:
+	$(PYTHON) -m pytest -q -m signoff tests
+
+pending:
+	@echo "signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+ci:
+	$(MAKE) test
+	$(MAKE) cells netlists
+	$(MAKE) signoff
+	$(MAKE) test-after-signoff
+	$(MAKE) pending
+
+clean:
+	rm -rf build/gds build/netlists build/signoff

@@ -1,0 +1,111 @@
+"""clump: the command line. Bad input gets one line on stderr naming the parameter, exit status 2, and no
+output file; the GDS and the SPICE subcircuit beside it are written whole or not at all."""
+
+import argparse
+import os
+import sys
+
+from .pattern import ParamError
+
+EXIT_BAD_INPUT = 2
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line, as every other bad parameter gets
+        sys.stderr.write(f"{self.prog}: {message}\n")
+        sys.exit(EXIT_BAD_INPUT)
+
+
+def _whole(param):
+    def conv(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        return value
+    conv.__name__ = param
+    return conv
+
+
+def _um(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a length in um") from None
+
+
+def build_parser():
+    p = _Parser(prog="clump", description="Common Layout Units for Matched Pairs: layout primitives for IHP SG13G2")
+    sub = p.add_subparsers(dest="command", parser_class=_Parser, required=True)
+
+    a = sub.add_parser("pair", help="two matched npn13G2 devices in a pattern, with dummies and a ring")
+    a.add_argument("--dev", default="npn13G2", help="device (npn13G2)")
+    a.add_argument("--units", type=_whole("--units"), default=4, help="units of both devices together")
+    a.add_argument("--pattern", default="ABBA", help="device letters, D for a dummy (default ABBA)")
+    a.add_argument("--dummies", type=_whole("--dummies"), default=1, help="dummy units at each end")
+    a.add_argument("--ring", default="ptap", help="guard ring: ptap or none")
+    a.add_argument("--nx", type=_whole("--nx"), default=1, help="emitters per unit")
+    a.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (CA CB BA BB E VSS)")
+    a.add_argument("--cell", default=None, help="name of the cell drawn")
+    a.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
+
+    r = sub.add_parser("res", help="series rppd segments of two or more resistors interleaved, with dummies")
+    r.add_argument("--dev", default="rppd", help="device (rppd)")
+    r.add_argument("--segments", type=_whole("--segments"), default=6, help="segments of all resistors")
+    r.add_argument("--pattern", default="ABBAAB", help="device letters, D for a dummy")
+    r.add_argument("--dummies", type=_whole("--dummies"), default=2, help="dummy segments at each end")
+    r.add_argument("--ring", default="ptap", help="guard ring: ptap or none")
+    r.add_argument("--w", type=_um, default=2.0, help="segment width, um")
+    r.add_argument("--l", type=_um, default=1.0, help="segment length, um")
+    r.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (A1 A2 B1 B2 ... VSS)")
+    r.add_argument("--cell", default=None, help="name of the cell drawn")
+    r.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
+    return p
+
+
+def _make(args):
+    if args.command == "pair":
+        from .primitives.pair import Pair
+        return Pair(dev=args.dev, units=args.units, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
+                    nx=args.nx, nets=args.nets, cell_name=args.cell)
+    from .primitives.res import Res
+    return Res(dev=args.dev, segments=args.segments, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
+               w=args.w, l=args.l, nets=args.nets, cell_name=args.cell)
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    prog = f"clump {args.command}"
+    from . import gds
+    try:
+        prim = _make(args)
+        out = args.output or os.path.join("build", f"{prim.cell_name}.gds")
+        if not out.endswith(".gds"):
+            raise ParamError("-o", f"{out!r} does not end in .gds")
+        gds.check_writable(out)
+        import klayout.db as db
+        layout = db.Layout()
+        prim.place(layout)
+        spice = os.path.splitext(out)[0] + ".spice"
+        gds.write_gds(layout, out)
+        try:
+            gds.write_text(prim.spice(), spice)
+        except BaseException:
+            os.unlink(out)
+            raise
+    except ParamError as err:
+        sys.stderr.write(f"{prog}: {err}\n")
+        return EXIT_BAD_INPUT
+    except OSError as err:
+        sys.stderr.write(f"{prog}: {err}\n")
+        return EXIT_BAD_INPUT
+    except RuntimeError as err:      # the kit can't be loaded
+        sys.stderr.write(f"{prog}: {err}\n")
+        return EXIT_BAD_INPUT
+    print(f"{prog}: wrote {out} and {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+"""npn13G2: the kit's PCell from the SG13_dev library, loaded from $PDK_ROOT at run time.
+
+The HBT's emitter is fixed by the process (0.07 x 0.9 um), so clump places the kit's PCell rather than
+drawing its own. The PCell's terminals: C on Metal1 at its top, B on Metal1 at its bottom, E on Metal2 in
+its middle; its own Activ ring in pSD is the npn substrate tie that the kit's rule npnG2.b asks for.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+DEVICES = ("npn13G2",)
+_loaded = False
+
+
+class KitError(RuntimeError):
+    """The kit or its PCell library can't be found or loaded."""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it names the folder that holds ihp-sg13g2")
+    path = os.path.join(root, "ihp-sg13g2")
+    if not os.path.isdir(path):
+        raise KitError(f"no ihp-sg13g2 under PDK_ROOT ({root})")
+    return path
+
+
+def load_library():
+    """Register the kit's SG13_dev PCell library with klayout.db (once) and return it."""
+    global _loaded
+    if not _loaded:
+        klayout = os.path.join(kit_root(), "libs.tech", "klayout")
+        os.environ.setdefault("KLAYOUT_PATH", klayout)
+        py = os.path.join(klayout, "python")
+        for p in (py, os.path.join(py, "pycell4klayout-api", "source", "python")):
+            if p not in sys.path:
+                sys.path.append(p)
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        except Exception as err:  # the kit's import failing is fatal here
+            raise KitError(f"the kit's PCell library did not load: {err}") from err
+        _loaded = True
+    lib = db.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise KitError("the kit's PCell library SG13_dev is not registered")
+    return lib
+
+
+class Npn:
+    """One npn13G2 unit with `nx` emitters."""
+
+    def __init__(self, dev="npn13G2", nx=1):
+        if dev not in DEVICES:
+            raise ValueError(f"--dev: {dev!r} is not one of {', '.join(DEVICES)}")
+        if not isinstance(nx, int) or isinstance(nx, bool) or not 1 <= nx <= 10:
+            raise ValueError(f"--nx: {nx!r} is not a whole number from 1 to 10")
+        self.dev = dev
+        self.nx = nx
+
+    def draw(self, layout):
+        """The PCell variant in `layout`, with its terminals found from its pin shapes."""
+        load_library()
+        layout.technology_name = "sg13g2"
+        cell = layout.create_cell(self.dev, "SG13_dev", {"Nx": self.nx})
+        if cell is None:
+            raise KitError(f"the kit's PCell {self.dev} could not be made")
+        self.cell = cell
+        self.terminals = self._terminals(layout, cell)
+        act = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))).bbox()
+        self.footprint = act                 # the substrate tie's outer edge (Activ)
+        return cell
+
+    @staticmethod
+    def _terminals(layout, cell):
+        m1 = db.Region(cell.begin_shapes_rec(layout.layer(8, 2)))
+        m2 = db.Region(cell.begin_shapes_rec(layout.layer(10, 2)))
+        pads = sorted((p.bbox() for p in m1.each()), key=lambda b: b.center().y)
+        if len(pads) != 2 or m2.count() != 1:
+            raise KitError("the kit's npn13G2 PCell no longer has two Metal1 pins and one Metal2 pin")
+        # Metal2 pin is the emitter; its Metal1 underneath is not a terminal of its own
+        return {"B": ("metal1", pads[0]), "C": ("metal1", pads[1]), "E": ("metal2", m2.bbox())}

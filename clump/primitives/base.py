@@ -1,0 +1,61 @@
+"""What every primitive shares: the placed result with its pins, net renaming, and the properties that
+name each matched group for the audit."""
+
+import klayout.db as db
+
+from .. import route
+from ..pattern import ParamError
+
+# GDS property keys (integers, as GDS stores them) written on each unit instance and on the primitive cell
+PROP_GROUP = 1        # "A", "B", ... or "D" for a dummy
+PROP_PATTERN = 2      # the declared pattern, on the primitive cell's ring or first shape
+
+
+class Placed:
+    """A placed primitive: its cell, the instance in the parent, and its pins (net -> (metal, box)),
+    the boxes in the parent's coordinates."""
+
+    def __init__(self, cell, instance, pins):
+        self.cell = cell
+        self.instance = instance
+        self.pins = pins
+
+    def __repr__(self):
+        return f"Placed({self.cell.name}, pins={sorted(self.pins)})"
+
+
+def parse_nets(text, known):
+    """'CA=CP,E=VCM' -> {'CA': 'CP', 'E': 'VCM'}; each left name must be one of `known`."""
+    out = {}
+    if not text:
+        return out
+    for item in text.split(","):
+        old, sep, new = item.partition("=")
+        old, new = old.strip(), new.strip()
+        if not sep or not old or not new or not new.replace("_", "").isalnum():
+            raise ParamError("--nets", f"{item!r} is not OLD=NEW with a plain net name")
+        if old not in known:
+            raise ParamError("--nets", f"{old!r} is not a net of this primitive ({', '.join(sorted(known))})")
+        out[old] = new
+    if len(set(out.values())) != len(out) or set(out.values()) & (set(known) - set(out)):
+        raise ParamError("--nets", f"{text!r} joins two nets under one name")
+    return out
+
+
+def finish(layout, cell, pins, nets, at, parent):
+    """Label the pins under their final names, place the cell in `parent` at `at` (um) and return Placed."""
+    named = {}
+    for net, (metal, b) in pins.items():
+        name = nets.get(net, net)
+        route.pin(layout, cell, metal, b, name)
+        named[name] = (metal, b)
+    if parent is None:
+        tops = [c for c in layout.top_cells() if c.cell_index() != cell.cell_index()]
+        parent = tops[0] if tops else None
+    inst = None
+    if parent is not None:
+        x, y = at
+        t = db.Trans(int(round(x * 1000)), int(round(y * 1000)))
+        inst = parent.insert(db.CellInstArray(cell.cell_index(), t))
+        named = {n: (m, b.transformed(t)) for n, (m, b) in named.items()}
+    return Placed(cell, inst, named)

@@ -1,0 +1,182 @@
+"""Pair: two matched bipolar devices A and B in one row, in a given pattern, with dummies and a guard ring.
+
+Each unit's collector and base go up and down on Metal2 stubs of one width and one via count to Metal3
+tracks, one track per net, all tracks the same length (the span of the active units); the emitters of
+both devices join on a Metal3 strap through the units' middle (tie="E"), or each device gets its own strap.
+Dummies have C, B and E tied to the ring's net.
+"""
+
+import klayout.db as db
+
+from .. import route, tech
+from ..devices.npn import Npn
+from ..pattern import ParamError, Pattern
+from ..ring import Ring
+from .base import PROP_GROUP, PROP_PATTERN, finish, parse_nets
+
+DEVICES = ("npn13G2",)
+RINGS = ("ptap", "none")
+GAP = tech.ACT_S          # Activ space between neighbouring units' substrate ties (Act.b, 5.5)
+STUB_W = 1000             # Metal2 stub width, nm: 2.25 mA a unit at ordinary metal current density
+TRACK_W = 2000            # Metal3 track width, nm: a device's whole collector or base current
+TRACK_PITCH = TRACK_W + 2 * tech.MN_WIDE_S
+EMITTER_W = 1200          # the emitter strap's height over each unit's Metal2 emitter, nm
+PAD_VIA_W = 1200          # the span of Via1 on each Metal1 pad, nm
+PAD_EXT = 700            # Metal1 from each collector or base pad outward to its Via1 row, nm
+VIA_ROW = 400            # height of that Via1 row's Metal2 landing, nm
+CLEAR = 600               # from the units' implant edge to the first track, nm
+
+
+class Pair:
+    def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1, tie="E",
+                 nets="", cell_name=None):
+        if dev not in DEVICES:
+            raise ParamError("--dev", f"{dev!r} is not a device Pair draws ({', '.join(DEVICES)})")
+        self.pattern = Pattern(pattern, units=units, dummies=dummies)
+        if len(self.pattern.rows) != 1:
+            raise ParamError("--pattern", f"{pattern!r}: a pair is one row; give no '/'")
+        if self.pattern.devices != ["A", "B"]:
+            raise ParamError("--pattern", f"{pattern!r}: a pair holds the devices A and B")
+        if self.pattern.count("A") != self.pattern.count("B"):
+            raise ParamError("--pattern", f"{pattern!r}: A and B must have equal unit counts")
+        if ring not in RINGS:
+            raise ParamError("--ring", f"{ring!r} is not one of {', '.join(RINGS)}")
+        if tie not in ("E", ""):
+            raise ParamError("--tie", f"{tie!r}: give E (emitters joined) or nothing")
+        self.unit = Npn(dev, nx)
+        self.dev, self.units, self.dummies, self.ring, self.tie = dev, units, dummies, ring, tie
+        self.nets = parse_nets(nets, self.net_names())
+        self.cell_name = cell_name or f"pair_{dev}_{pattern}_u{units}_d{dummies}"
+
+    def net_names(self):
+        names = ["CA", "CB", "BA", "BB"] + (["E"] if self.tie == "E" else ["EA", "EB"])
+        return names + (["VSS"] if self.ring != "none" else (["VSS"] if self.dummies else []))
+
+    def place(self, layout, at=(0, 0), parent=None):
+        layout.dbu = tech.DBU
+        unit = self.unit.draw(layout)
+        fp = self.unit.footprint
+        pitch = tech.snap(fp.width() + GAP)
+        cell = layout.create_cell(self.cell_name)
+        L = lambda ld: layout.layer(*ld)
+        slots = self.pattern.slots()
+        xs = {x: x * pitch for x, _, _ in slots}
+        term = self.unit.terminals
+
+        for x, _, letter in slots:
+            inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(xs[x], 0)))
+            inst.set_property(PROP_GROUP, letter)
+
+        active = [x for x, _, c in slots if c != "D"]
+        left, right = xs[min(active)], xs[max(active)]
+        implant_top = fp.top + 200
+        implant_bot = fp.bottom - 200
+        top_tracks = {"CA": implant_top + CLEAR + TRACK_W // 2,
+                      "CB": implant_top + CLEAR + TRACK_W // 2 + TRACK_PITCH}
+        bot_tracks = {"BA": implant_bot - CLEAR - TRACK_W // 2,
+                      "BB": implant_bot - CLEAR - TRACK_W // 2 - TRACK_PITCH}
+        pins = {}
+        vias = {}
+
+        def pad_vias(x0, pad, outward):
+            """Metal1 from the pad outward by PAD_EXT, Via1 there: the Metal2 above keeps its space
+            from the emitter's Metal2 (M2.e, 5.17)."""
+            cx = tech.snap(x0 + pad.center().x)
+            if outward > 0:
+                m1 = db.Box(cx - PAD_VIA_W // 2, pad.bottom, cx + PAD_VIA_W // 2, pad.top + PAD_EXT)
+                vb = db.Box(m1.left, pad.top + PAD_EXT - VIA_ROW, m1.right, m1.top)
+            else:
+                m1 = db.Box(cx - PAD_VIA_W // 2, pad.bottom - PAD_EXT, cx + PAD_VIA_W // 2, pad.top)
+                vb = db.Box(m1.left, m1.bottom, m1.right, m1.bottom + VIA_ROW)
+            route.box(layout, cell, tech.METAL1, m1)
+            route.box(layout, cell, tech.METAL2, vb)
+            return route.via_array(layout, cell, tech.VIA1, vb), cx, vb
+
+        for x, _, letter in slots:
+            if letter == "D":
+                continue
+            x0 = xs[x]
+            for term_name, tracks, outward in (("C", top_tracks, 1), ("B", bot_tracks, -1)):
+                net = term_name + letter
+                _, pad = term[term_name]
+                n1, cx, vb = pad_vias(x0, pad, outward)
+                ty = tracks[net]
+                y_pad = vb.center().y
+                route.box(layout, cell, tech.METAL2,
+                          db.Box(cx - STUB_W // 2, min(y_pad, ty - TRACK_W // 2),
+                                 cx + STUB_W // 2, max(y_pad, ty + TRACK_W // 2)))
+                n2 = route.via_array(layout, cell, tech.VIA2,
+                                     db.Box(cx - STUB_W // 2, ty - TRACK_W // 2, cx + STUB_W // 2, ty + TRACK_W // 2))
+                vias.setdefault(net, []).append((n1, n2))
+            # emitter: Via2 on the unit's Metal2 emitter
+            _, em = term["E"]
+            ex, ey = tech.snap(x0 + em.center().x), tech.snap(em.center().y)
+            eb = db.Box(ex - PAD_VIA_W // 2 - 200, ey - EMITTER_W // 2, ex + PAD_VIA_W // 2 + 200, ey + EMITTER_W // 2)
+            vias.setdefault("E" + letter, []).append(route.via_array(layout, cell, tech.VIA2, eb))
+
+        # tracks, all as long as the active span, one half pitch past it on each side
+        x_lo, x_hi = left - STUB_W, right + STUB_W
+        for net, ty in list(top_tracks.items()) + list(bot_tracks.items()):
+            b = db.Box(x_lo, ty - TRACK_W // 2, x_hi, ty + TRACK_W // 2)
+            route.box(layout, cell, tech.METAL3, b)
+            pins[net] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
+        ey = tech.snap(term["E"][1].center().y)
+        if self.tie == "E":
+            b = db.Box(x_lo, ey - EMITTER_W // 2, x_hi, ey + EMITTER_W // 2)
+            route.box(layout, cell, tech.METAL3, b)
+            pins["E"] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
+        else:
+            raise ParamError("--tie", "separate emitters are not drawn yet; give --tie E")
+        self.vias = vias
+
+        # the ring around units and tracks
+        inner = db.Box(xs[0] + fp.left - 200, bot_tracks["BB"] - TRACK_W // 2,
+                       xs[max(xs)] + fp.right + 200, top_tracks["CB"] + TRACK_W // 2)
+        if self.ring != "none":
+            r = Ring(self.ring, inner)
+            pins.update(r.draw(layout, cell))
+            strap = r.strap_box()
+            self._tie_dummies(layout, cell, slots, xs, term, strap)
+        elif self.dummies:
+            raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
+        cell.set_property(PROP_PATTERN, self.pattern.text)
+        self.pitch_nm = pitch
+        return finish(layout, cell, pins, self.nets, at, parent)
+
+    def _tie_dummies(self, layout, cell, slots, xs, term, strap):
+        """C and B of each dummy on Metal1 straps to the ring's strap, E on a Metal2 strap with Via1 to it."""
+        n = len(xs)
+        for side, run in (("left", range(0, self.dummies)), ("right", range(n - self.dummies, n))):
+            if not run:
+                continue
+            edge = strap.left if side == "left" else strap.right
+            for t in ("C", "B"):
+                _, pad = term[t]
+                xa = [xs[x] + pad.left for x in run] + [xs[x] + pad.right for x in run] + [edge]
+                route.box(layout, cell, tech.METAL1, db.Box(min(xa), pad.bottom, max(xa), pad.top))
+            _, em = term["E"]
+            ey = tech.snap(em.center().y)
+            xa = [xs[x] + em.left for x in run] + [xs[x] + em.right for x in run] + [edge]
+            ring_m1 = strap.left if side == "left" else strap.right - 260
+            route.box(layout, cell, tech.METAL2, db.Box(min(xa), ey - 500, max(xa), ey + 500))
+            route.via_array(layout, cell, tech.VIA1, db.Box(ring_m1, ey - 500, ring_m1 + 260, ey + 500),
+                            enc_x=tech.VIA_ENC)
+
+    def spice(self):
+        """The subcircuit as drawn, for users (LVS reads the xschem schematic instead)."""
+        n = {k: self.nets.get(k, k) for k in self.net_names()}
+        ports = " ".join(n[k] for k in self.net_names())
+        lines = [f"* {self.cell_name}: clump pair {self.dev}, pattern {self.pattern.text}, "
+                 f"{self.units} units, {self.dummies} dummies a side",
+                 f".subckt {self.cell_name} {ports}"]
+        vss = n.get("VSS", "VSS")
+        k = {"A": 0, "B": 0, "D": 0}
+        for _, _, c in self.pattern.slots():
+            k[c] += 1
+            if c == "D":
+                lines.append(f"XQD{k[c]} {vss} {vss} {vss} {vss} {self.dev} Nx={self.unit.nx}")
+            else:
+                e = n["E"] if self.tie == "E" else n["E" + c]
+                lines.append(f"XQ{c}{k[c]} {n['C' + c]} {n['B' + c]} {e} {vss} {self.dev} Nx={self.unit.nx}")
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"

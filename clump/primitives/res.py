@@ -1,0 +1,187 @@
+"""Res: resistors of series segments in one row, interleaved in a given pattern, with dummies and a ring.
+
+Each device's segments are joined in series in the order they stand, left to right, the links alternating
+between the bottom (M) and top (P) heads; a device of k segments starts at its first segment's P head and
+ends at its last segment's P head (k even) or M head (k odd). Each link is a Metal2 stub from each head up
+(or down) to a Metal3 track; overlapping links get tracks of their own. Dummies have both heads tied to
+the ring's net. The body node of every segment is the substrate, the ring's net.
+"""
+
+import klayout.db as db
+
+from .. import route, tech
+from ..devices.rppd import Rppd
+from ..pattern import ParamError, Pattern
+from ..ring import Ring
+from .base import PROP_GROUP, PROP_PATTERN, finish, parse_nets
+
+DEVICES = ("rppd",)
+RINGS = ("ptap", "none")
+STUB_W = 600              # Metal2 stub width, nm
+TRACK_W = 600             # Metal3 track width, nm
+TRACK_PITCH = TRACK_W + 2 * tech.MN_WIDE_S
+CLEAR = 800               # from the heads' outer edge to the first track, nm
+
+
+def assign_tracks(links):
+    """Give each link (x_lo, x_hi, key) the lowest track not taken by an overlapping link; returns
+    {key: track index}. Links that touch at an end overlap (their stubs would meet)."""
+    tracks = []          # per track: the right end of its last link
+    out = {}
+    for lo, hi, key in sorted(links):
+        for i, end in enumerate(tracks):
+            if end < lo:
+                tracks[i] = hi
+                out[key] = i
+                break
+        else:
+            tracks.append(hi)
+            out[key] = len(tracks) - 1
+    return out
+
+
+class Res:
+    def __init__(self, dev="rppd", segments=6, pattern="ABBAAB", dummies=2, ring="ptap", w=2.0, l=1.0,
+                 nets="", cell_name=None):
+        if dev not in DEVICES:
+            raise ParamError("--dev", f"{dev!r} is not a device Res draws ({', '.join(DEVICES)})")
+        self.pattern = Pattern(pattern, units=segments, dummies=dummies, units_param="--segments")
+        if len(self.pattern.rows) != 1:
+            raise ParamError("--pattern", f"{pattern!r}: a resistor array is one row; give no '/'")
+        if ring not in RINGS:
+            raise ParamError("--ring", f"{ring!r} is not one of {', '.join(RINGS)}")
+        if dummies and ring == "none":
+            raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
+        try:
+            self.segment = Rppd(w_um=w, l_um=l)
+        except ValueError as err:
+            msg = str(err)
+            param = "--w" if msg.lstrip().startswith("w") else "--l" if msg.lstrip().startswith("l") else "--w/--l"
+            raise ParamError(param, msg) from err
+        self.dev, self.segments, self.dummies, self.ring, self.w, self.l = dev, segments, dummies, ring, w, l
+        self.nets = parse_nets(nets, self.net_names())
+        self.cell_name = cell_name or f"res_{dev}_{pattern}_s{segments}_d{dummies}"
+
+    def net_names(self):
+        names = []
+        for d in self.pattern.devices:
+            names += [d + "1", d + "2"]
+        return names + (["VSS"] if self.ring != "none" else [])
+
+    def chains(self):
+        """{device: [slot x, ...]} in series order."""
+        out = {}
+        for x, _, c in self.pattern.slots():
+            if c != "D":
+                out.setdefault(c, []).append(x)
+        return out
+
+    def place(self, layout, at=(0, 0), parent=None):
+        layout.dbu = tech.DBU
+        seg = self.segment
+        unit = seg.draw(layout)
+        # neighbours' Metal2 stubs keep their wide-line space (Mn.e, 5.17)
+        pitch = tech.snap(max(Rppd.min_pitch_nm(self.w), STUB_W + tech.MN_WIDE_S))
+        cell = layout.create_cell(self.cell_name)
+        slots = self.pattern.slots()
+        xs = {x: x * pitch for x, _, _ in slots}
+        for x, _, letter in slots:
+            inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(xs[x], 0)))
+            inst.set_property(PROP_GROUP, letter)
+        P, M = seg.terminals["P"], seg.terminals["M"]
+        top_edge = max(P.top, M.top)
+        bot_edge = min(P.bottom, M.bottom)
+
+        # links and ends of each chain
+        links = {"top": [], "bottom": []}
+        ends = {}
+        for dev, run in self.chains().items():
+            ends[dev + "1"] = run[0]
+            for i in range(len(run) - 1):
+                side = "bottom" if i % 2 == 0 else "top"
+                links[side].append((xs[run[i]], xs[run[i + 1]], (dev, i)))
+            ends[dev + "2"] = (run[-1], "top" if len(run) % 2 == 0 else "bottom")
+        tracks = {side: assign_tracks(v) for side, v in links.items()}
+        n_top = 1 + max(tracks["top"].values(), default=-1)
+        n_bot = 1 + max(tracks["bottom"].values(), default=-1)
+
+        def track_y(side, i):
+            if side == "top":
+                return top_edge + CLEAR + TRACK_W // 2 + i * TRACK_PITCH
+            return bot_edge - CLEAR - TRACK_W // 2 - i * TRACK_PITCH
+
+        def head(x, side):
+            b = P if side == "top" else M
+            return db.Box(b.left + xs[x], b.bottom, b.right + xs[x], b.top)
+
+        vias = {}
+
+        def stub(x, side, y_to, net):
+            """Via1 on the head, a Metal2 stub from it to y_to."""
+            h = head(x, side)
+            cx = tech.snap(h.center().x)
+            vb = db.Box(cx - STUB_W // 2, h.bottom, cx + STUB_W // 2, h.top)
+            route.box(layout, cell, tech.METAL2, vb)
+            n1 = route.via_array(layout, cell, tech.VIA1, vb, enc_x=tech.VIA_ENC)
+            route.box(layout, cell, tech.METAL2, db.Box(cx - STUB_W // 2, min(h.center().y, y_to - STUB_W // 2),
+                                                         cx + STUB_W // 2, max(h.center().y, y_to + STUB_W // 2)))
+            vias.setdefault(net, []).append(n1)
+            return cx
+
+        for side in ("top", "bottom"):
+            for x0, x1, (dev, i) in links[side]:
+                ty = track_y(side, tracks[side][(dev, i)])
+                xa = [stub(x, side, ty, dev) for x in (x0 // pitch, x1 // pitch)]
+                for cx in xa:
+                    vias[dev].append(route.via_array(layout, cell, tech.VIA2,
+                                                     db.Box(cx - STUB_W // 2, ty - TRACK_W // 2, cx + STUB_W // 2, ty + TRACK_W // 2)))
+                route.box(layout, cell, tech.METAL3, db.Box(min(xa) - STUB_W // 2, ty - TRACK_W // 2,
+                                                            max(xa) + STUB_W // 2, ty + TRACK_W // 2))
+        # the ends: a Metal2 stub past every track on its side, its end the pin
+        pins = {}
+        for net, where in ends.items():
+            x, side = (where, "top") if isinstance(where, int) else where
+            n_side = n_top if side == "top" else n_bot
+            y_end = track_y(side, n_side) if n_side else track_y(side, 0)
+            cx = stub(x, side, y_end, net[0])
+            pins[net] = ("metal2", db.Box(cx - STUB_W // 2, y_end - STUB_W // 2, cx + STUB_W // 2, y_end + STUB_W // 2))
+        self.vias = vias
+
+        used = [b for _, b in pins.values()]
+        inner = db.Box(xs[0] + min(P.left, M.left) - 200, min(b.bottom for b in used + [head(0, "bottom")]) - 200,
+                       xs[max(xs)] + max(P.right, M.right) + 200, max(b.top for b in used + [head(0, "top")]) + 200)
+        if self.ring != "none":
+            r = Ring(self.ring, inner)
+            pins.update(r.draw(layout, cell))
+            self._tie_dummies(layout, cell, slots, xs, head, r.strap_box())
+        cell.set_property(PROP_PATTERN, self.pattern.text)
+        self.pitch_nm = pitch
+        return finish(layout, cell, pins, self.nets, at, parent)
+
+    def _tie_dummies(self, layout, cell, slots, xs, head, strap):
+        n = len(xs)
+        for side, run in (("left", range(0, self.dummies)), ("right", range(n - self.dummies, n))):
+            if not run:
+                continue
+            edge = strap.left if side == "left" else strap.right
+            for end in ("top", "bottom"):
+                hs = [head(x, end) for x in run]
+                xa = [h.left for h in hs] + [h.right for h in hs] + [edge]
+                route.box(layout, cell, tech.METAL1, db.Box(min(xa), hs[0].bottom, max(xa), hs[0].top))
+
+    def spice(self):
+        """The subcircuit as drawn, for users (LVS reads the xschem schematic instead)."""
+        n = {k: self.nets.get(k, k) for k in self.net_names()}
+        vss = n.get("VSS", "0")
+        w, l = self.w, self.l
+        lines = [f"* {self.cell_name}: clump res {self.dev}, pattern {self.pattern.text}, "
+                 f"{self.segments} segments, {self.dummies} dummies a side",
+                 f".subckt {self.cell_name} {' '.join(n[k] for k in self.net_names())}"]
+        for dev, run in self.chains().items():
+            nodes = [n[dev + "1"]] + [f"{dev.lower()}{i}" for i in range(1, len(run))] + [n[dev + "2"]]
+            for i in range(len(run)):
+                lines.append(f"XR{dev}{i + 1} {nodes[i]} {nodes[i + 1]} {vss} rppd w={w}e-6 l={l}e-6 m=1 b=0")
+        for i in range(2 * self.dummies):
+            lines.append(f"XRD{i + 1} {vss} {vss} {vss} rppd w={w}e-6 l={l}e-6 m=1 b=0")
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"

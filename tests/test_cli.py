@@ -1,0 +1,85 @@
+"""The command line as users type it: bad input exits 2 with one line naming the parameter and leaves no
+file; the same command twice writes byte-identical GDS."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+PAIR = ["pair", "--dev", "npn13G2", "--units", "4", "--pattern", "ABBA", "--dummies", "1", "--ring", "ptap"]
+RES = ["res", "--dev", "rppd", "--segments", "6", "--pattern", "ABBAAB", "--dummies", "2"]
+
+
+def clump(args, cwd):
+    return subprocess.run([sys.executable, "-m", "clump.cli", *args], cwd=cwd, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+
+def files_under(folder):
+    return sorted(os.path.relpath(os.path.join(d, f), folder) for d, _, fs in os.walk(folder) for f in fs)
+
+
+@pytest.mark.parametrize("base", [PAIR, RES])
+@pytest.mark.parametrize("change, param", [
+    (["--dev", "nokit"], "--dev"),
+    (["--pattern", "AB?A"], "--pattern"),
+    (["--dummies", "-1"], "--dummies"),
+])
+def test_bad_input_exits_2_with_one_line(tmp_path, base, change, param):
+    out = tmp_path / "out" / "x.gds"
+    r = clump(base + change + ["-o", str(out)], tmp_path)
+    assert r.returncode == 2, r.stderr
+    lines = r.stderr.strip().splitlines()
+    assert len(lines) == 1 and param in lines[0], r.stderr
+    assert files_under(tmp_path) == []
+
+
+def test_units_that_do_not_fill_the_pattern(tmp_path):
+    r = clump(PAIR[:3] + ["--units", "3", "--pattern", "ABBA", "-o", str(tmp_path / "q.gds")], tmp_path)
+    assert r.returncode == 2
+    assert len(r.stderr.strip().splitlines()) == 1 and "--units" in r.stderr
+    assert files_under(tmp_path) == []
+
+
+def test_segments_that_do_not_fill_the_pattern(tmp_path):
+    r = clump(["res", "--segments", "5", "--pattern", "ABBAAB", "-o", str(tmp_path / "r.gds")], tmp_path)
+    assert r.returncode == 2 and "--segments" in r.stderr
+    assert files_under(tmp_path) == []
+
+
+def test_unwritable_output(tmp_path):
+    blocker = tmp_path / "afile"
+    blocker.write_text("a file, not a folder\n")
+    r = clump(PAIR + ["-o", str(blocker / "q0.gds")], tmp_path)
+    assert r.returncode == 2
+    assert len(r.stderr.strip().splitlines()) == 1 and "-o" in r.stderr
+    assert files_under(tmp_path) == ["afile"]
+
+
+def test_missing_kit(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    env["PYTHONPATH"] = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    env.pop("KLAYOUT_PATH", None)
+    r = subprocess.run([sys.executable, "-m", "clump.cli", *PAIR, "-o", str(tmp_path / "q.gds")], cwd=tmp_path,
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 2 and "PDK_ROOT" in r.stderr
+    assert not (tmp_path / "q.gds").exists()
+
+
+@pytest.mark.parametrize("cmd", [PAIR, RES])
+def test_same_command_twice_is_byte_identical(tmp_path, cmd):
+    a, b = tmp_path / "a.gds", tmp_path / "b.gds"
+    for out in (a, b):
+        r = clump(cmd + ["-o", str(out)], tmp_path)
+        assert r.returncode == 0, r.stderr
+    assert a.read_bytes() == b.read_bytes()
+    assert (tmp_path / "a.spice").read_text().replace("a.gds", "") == (tmp_path / "b.spice").read_text().replace("b.gds", "")
+
+
+def test_default_output_under_build(tmp_path):
+    r = clump(RES, tmp_path)
+    assert r.returncode == 0, r.stderr
+    made = files_under(tmp_path)
+    assert made and all(f.startswith("build/") for f in made)
+    assert any(f.endswith(".gds") for f in made) and any(f.endswith(".spice") for f in made)

@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 -20 60 -20 80 {}
+L 4 20 60 20 80 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=CP dir=out sim_pinnumber=1}
+B 5 97.5 17.5 102.5 22.5 {name=CN dir=out sim_pinnumber=2}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=INP dir=in sim_pinnumber=3}
+B 5 -102.5 17.5 -97.5 22.5 {name=INN dir=in sim_pinnumber=4}
+B 5 -22.5 77.5 -17.5 82.5 {name=VCM dir=inout sim_pinnumber=5}
+B 5 17.5 77.5 22.5 82.5 {name=VSS dir=inout sim_pinnumber=6}
+T {CP} 75 -27.5 0 1 0.2 0.2 {}
+T {CN} 75 12.5 0 1 0.2 0.2 {}
+T {INP} -75 -27.5 0 0 0.2 0.2 {}
+T {INN} -75 12.5 0 0 0.2 0.2 {}
+T {VCM} -25 55 1 1 0.2 0.2 {}
+T {VSS} 15 55 1 1 0.2 0.2 {}
+T {@symname} 0 -50 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -80 0 0 0.2 0.2 {hcenter=true}

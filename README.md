@@ -1,0 +1,57 @@
+# clump
+
+clump (Common Layout Units for Matched Pairs) is a Python library of layout primitives for the IHP SG13G2
+process, drawn with klayout.db, each with an xschem schematic. Its first customer is the TIS: the fully
+differential shunt-feedback TIA input stage with input DC current cancellation (IDCC) of the paper "A 160
+Gb/s PAM-4 optical receiver using a fully differential transimpedance amplifier in SiGe BiCMOS", section
+III-A, drawn whole from clump cells. Its specification is `signoff/tis.limits.toml`.
+
+## Set-up and the two commands
+
+On a machine with the tools below, two commands do all the set-up and work:
+
+    make tis      # every layout and netlist from source, then `signoff run signoff/tis.toml`
+    make ci       # what CI runs: unit tests, builds, `signoff run`, the tests that read its
+                  # results, then the pending list (signoff/pending)
+
+`bash .ci/run` installs the Python packages (klayout in the kit's 0.30 series, pytest, clump itself) into
+build/venv, checks the tools, and calls `make ci`.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (DRC, LVS, PEX, LEF, spec, faults, lock). Only its last line
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on signoff/pending.
+- The IHP SG13G2 0.3.0 kit under `$PDK_ROOT/ihp-sg13g2`: its KLayout PCell library (npn13G2), its xschem
+  symbols and xschemrc, its ngspice models.
+- KLayout (the `klayout` Python module, 0.30 series), xschem, ngspice 45, Magic and Netgen (run by signoff).
+
+## Using the library
+
+    clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap -o build/q0.gds
+    clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
+
+Each writes a GDS and, beside it, the SPICE subcircuit as drawn. Bad input gets one line on stderr naming
+the parameter, exit status 2, and no file. In Python:
+
+    import klayout.db as db
+    from clump.primitives.pair import Pair
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    placed = Pair(dev="npn13G2", units=4, pattern="ABBA").place(layout, at=(0, 0))
+    placed.pins      # {"CA": ("metal3", Box), ..., "VSS": ("metal1", Box)}
+
+A pattern is a string of device letters (D for a dummy, / between rows); `--dummies N` adds N dummies at
+each end of every row. `clump.pattern.Pattern(...).offset()` gives a pattern's own centroid offset in
+pitches: 0 for ABBA, a third of a pitch for ABBAAB.
+
+## Layout of the repository
+
+    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd), pattern.py, ring.py,
+                  route.py, primitives/ (Pair, Res), cli.py
+    xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
+    signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
+    docs/         design.md (hand calculations), review.md (the design-review table)
+    benches/char/ characterisation decks behind docs/design.md
+    tests/        pytest; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (patches)
+
+What is not built yet stands in signoff/pending, one row each, with its reason.
