@@ -129,9 +129,8 @@ class Pair:
             raise ParamError("--tie", "separate emitters are not drawn yet; give --tie E")
         self.vias = vias
 
-        # the ring around units and tracks
-        inner = db.Box(xs[0] + fp.left - 200, bot_tracks["BB"] - TRACK_W // 2,
-                       xs[max(xs)] + fp.right + 200, top_tracks["CB"] + TRACK_W // 2)
+        # the ring around the units and all their routing
+        inner = cell.bbox().enlarged(200, 200)
         if self.ring != "none":
             r = Ring(self.ring, inner)
             pins.update(r.draw(layout, cell))

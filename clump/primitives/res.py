@@ -147,9 +147,7 @@ class Res:
             pins[net] = ("metal2", db.Box(cx - STUB_W // 2, y_end - STUB_W // 2, cx + STUB_W // 2, y_end + STUB_W // 2))
         self.vias = vias
 
-        used = [b for _, b in pins.values()]
-        inner = db.Box(xs[0] + min(P.left, M.left) - 200, min(b.bottom for b in used + [head(0, "bottom")]) - 200,
-                       xs[max(xs)] + max(P.right, M.right) + 200, max(b.top for b in used + [head(0, "top")]) + 200)
+        inner = cell.bbox().enlarged(200, 200)       # units and all their routing
         if self.ring != "none":
             r = Ring(self.ring, inner)
             pins.update(r.draw(layout, cell))
