@@ -21,9 +21,9 @@ STUB_W = 1000             # Metal2 stub width, nm: 2.25 mA a unit at ordinary me
 TRACK_W = 2000            # Metal3 track width, nm: a device's whole collector or base current
 TRACK_PITCH = TRACK_W + 2 * tech.MN_WIDE_S
 EMITTER_W = 1200          # the emitter strap's height over each unit's Metal2 emitter, nm
-PAD_VIA_W = 1200          # the span of Via1 on each Metal1 pad, nm
-PAD_EXT = 700            # Metal1 from each collector or base pad outward to its Via1 row, nm
-VIA_ROW = 400            # height of that Via1 row's Metal2 landing, nm
+PAD_VIA_W = 1800          # the span of Via1 on each Metal1 pad, nm: four across
+PAD_EXT = 1110           # Metal1 from each collector or base pad outward to its Via1 rows, nm
+VIA_ROW = 810            # height of those Via1 rows' Metal2 landing, nm: two rows
 CLEAR = 600               # from the units' implant edge to the first track, nm
 
 

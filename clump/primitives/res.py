@@ -2,9 +2,11 @@
 
 Each device's segments are joined in series in the order they stand, left to right, the links alternating
 between the bottom (M) and top (P) heads; a device of k segments starts at its first segment's P head and
-ends at its last segment's P head (k even) or M head (k odd). Each link is a Metal2 stub from each head up
-(or down) to a Metal3 track; overlapping links get tracks of their own. Dummies have both heads tied to
-the ring's net. The body node of every segment is the substrate, the ring's net.
+ends at its last segment's P head (k even) or M head (k odd). Each link is a Metal1 stub as wide as the
+head from each head up (or down) to a Metal2 track, with one full Via1 array at each stub's end, so that
+a link adds two via arrays and a few squares of metal to the resistor; overlapping links get tracks of their
+own. A chain's ends are Metal1 stubs past every track, with a Via1 array to a Metal2 pin. Dummies have both
+heads tied to the ring's net. The body node of every segment is the substrate, the ring's net.
 """
 
 import klayout.db as db
@@ -17,9 +19,8 @@ from .base import PROP_GROUP, PROP_PATTERN, finish, parse_nets
 
 DEVICES = ("rppd",)
 RINGS = ("ptap", "none")
-STUB_W = 600              # Metal2 stub width, nm
-TRACK_W = 600             # Metal3 track width, nm
-TRACK_PITCH = TRACK_W + 2 * tech.MN_WIDE_S
+TRACK_W = 1000            # Metal2 track width, nm: two rows of Via1 under it
+TRACK_PITCH = TRACK_W + tech.MN_WIDE_S + tech.M1_WIDE_S
 CLEAR = 800               # from the heads' outer edge to the first track, nm
 
 
@@ -80,8 +81,7 @@ class Res:
         layout.dbu = tech.DBU
         seg = self.segment
         unit = seg.draw(layout)
-        # neighbours' Metal2 stubs keep their wide-line space (Mn.e, 5.17)
-        pitch = tech.snap(max(Rppd.min_pitch_nm(self.w), STUB_W + tech.MN_WIDE_S))
+        pitch = tech.snap(Rppd.min_pitch_nm(self.w))
         cell = layout.create_cell(self.cell_name)
         slots = self.pattern.slots()
         xs = {x: x * pitch for x, _, _ in slots}
@@ -117,34 +117,26 @@ class Res:
         vias = {}
 
         def stub(x, side, y_to, net):
-            """Via1 on the head, a Metal2 stub from it to y_to."""
+            """A Metal1 stub as wide as the head from the head to y_to, and a Via1 array at y_to."""
             h = head(x, side)
-            cx = tech.snap(h.center().x)
-            vb = db.Box(cx - STUB_W // 2, h.bottom, cx + STUB_W // 2, h.top)
-            route.box(layout, cell, tech.METAL2, vb)
-            n1 = route.via_array(layout, cell, tech.VIA1, vb, enc_x=tech.VIA_ENC)
-            route.box(layout, cell, tech.METAL2, db.Box(cx - STUB_W // 2, min(h.center().y, y_to - STUB_W // 2),
-                                                         cx + STUB_W // 2, max(h.center().y, y_to + STUB_W // 2)))
-            vias.setdefault(net, []).append(n1)
-            return cx
+            land = db.Box(h.left, y_to - TRACK_W // 2, h.right, y_to + TRACK_W // 2)
+            route.box(layout, cell, tech.METAL1, db.Box(h.left, min(h.bottom, land.bottom), h.right, max(h.top, land.top)))
+            route.box(layout, cell, tech.METAL2, land)
+            vias.setdefault(net, []).append(route.via_array(layout, cell, tech.VIA1, land))
+            return land
 
         for side in ("top", "bottom"):
             for x0, x1, (dev, i) in links[side]:
                 ty = track_y(side, tracks[side][(dev, i)])
-                xa = [stub(x, side, ty, dev) for x in (x0 // pitch, x1 // pitch)]
-                for cx in xa:
-                    vias[dev].append(route.via_array(layout, cell, tech.VIA2,
-                                                     db.Box(cx - STUB_W // 2, ty - TRACK_W // 2, cx + STUB_W // 2, ty + TRACK_W // 2)))
-                route.box(layout, cell, tech.METAL3, db.Box(min(xa) - STUB_W // 2, ty - TRACK_W // 2,
-                                                            max(xa) + STUB_W // 2, ty + TRACK_W // 2))
-        # the ends: a Metal2 stub past every track on its side, its end the pin
+                lands = [stub(x // pitch, side, ty, dev) for x in (x0, x1)]
+                route.box(layout, cell, tech.METAL2, db.Box(min(b.left for b in lands), ty - TRACK_W // 2,
+                                                            max(b.right for b in lands), ty + TRACK_W // 2))
+        # the ends: a stub past every track on its side, its Via1 landing the pin
         pins = {}
         for net, where in ends.items():
             x, side = (where, "top") if isinstance(where, int) else where
             n_side = n_top if side == "top" else n_bot
-            y_end = track_y(side, n_side) if n_side else track_y(side, 0)
-            cx = stub(x, side, y_end, net[0])
-            pins[net] = ("metal2", db.Box(cx - STUB_W // 2, y_end - STUB_W // 2, cx + STUB_W // 2, y_end + STUB_W // 2))
+            pins[net] = ("metal2", stub(x, side, track_y(side, n_side), net[0]))
         self.vias = vias
 
         inner = cell.bbox().enlarged(200, 200)       # units and all their routing
