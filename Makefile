@@ -14,15 +14,15 @@ all: tis
 
 cells: $(GDS)
 
-# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units a side (docs/design.md, Q0 pair)
+# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=2 a side (docs/design.md, Q0 pair)
 build/gds/tis_q0.gds: $(SRC) Makefile
-	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 1 \
+	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 2 \
 	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
 
 # R_F of both sides: four rppd segments a side in ABBABAAB (whose half ABBA is centred too), two dummies
 # a side, a ptap ring (docs/design.md, R_F array)
-RF_W ?= 2.0
-RF_L ?= 0.6
+RF_W ?= 4.0
+RF_L ?= 0.85
 build/gds/tis_rf.gds: $(SRC) Makefile
 	$(CLUMP) res --dev rppd --segments 8 --pattern ABBABAAB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
 	    --cell tis_rf --nets A1=OUTP,A2=INP,B1=OUTN,B2=INN -o $@

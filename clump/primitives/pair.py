@@ -67,8 +67,6 @@ class Pair:
             inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(xs[x], 0)))
             inst.set_property(PROP_GROUP, letter)
 
-        active = [x for x, _, c in slots if c != "D"]
-        left, right = xs[min(active)], xs[max(active)]
         implant_top = fp.top + 200
         implant_bot = fp.bottom - 200
         top_tracks = {"CA": implant_top + CLEAR + TRACK_W // 2,
@@ -77,6 +75,7 @@ class Pair:
                       "BB": implant_bot - CLEAR - TRACK_W // 2 - TRACK_PITCH}
         pins = {}
         vias = {}
+        ends = []             # x of everything a track or the emitter strap must reach
 
         def pad_vias(x0, pad, outward):
             """Metal1 from the pad outward by PAD_EXT, Via1 there: the Metal2 above keeps its space
@@ -102,20 +101,22 @@ class Pair:
                 n1, cx, vb = pad_vias(x0, pad, outward)
                 ty = tracks[net]
                 y_pad = vb.center().y
+                ends += [cx - STUB_W // 2, cx + STUB_W // 2]
                 route.box(layout, cell, tech.METAL2,
                           db.Box(cx - STUB_W // 2, min(y_pad, ty - TRACK_W // 2),
                                  cx + STUB_W // 2, max(y_pad, ty + TRACK_W // 2)))
                 n2 = route.via_array(layout, cell, tech.VIA2,
                                      db.Box(cx - STUB_W // 2, ty - TRACK_W // 2, cx + STUB_W // 2, ty + TRACK_W // 2))
                 vias.setdefault(net, []).append((n1, n2))
-            # emitter: Via2 on the unit's Metal2 emitter
-            _, em = term["E"]
-            ex, ey = tech.snap(x0 + em.center().x), tech.snap(em.center().y)
-            eb = db.Box(ex - PAD_VIA_W // 2 - 200, ey - EMITTER_W // 2, ex + PAD_VIA_W // 2 + 200, ey + EMITTER_W // 2)
+            # emitter: Via2 over the unit's Metal2 emitter (one emitter or several side by side)
+            em = term["E"][1].moved(x0, 0)
+            ey = tech.snap(em.center().y)
+            eb = db.Box(em.left, max(em.bottom, ey - EMITTER_W // 2), em.right, min(em.top, ey + EMITTER_W // 2))
             vias.setdefault("E" + letter, []).append(route.via_array(layout, cell, tech.VIA2, eb))
+            ends += [eb.left, eb.right]
 
-        # tracks, all as long as the active span, one half pitch past it on each side
-        x_lo, x_hi = left - STUB_W, right + STUB_W
+        # tracks and the emitter strap, all of one length: past every stub and emitter by a via endcap
+        x_lo, x_hi = min(ends) - tech.VIA_ENC_END, max(ends) + tech.VIA_ENC_END
         for net, ty in list(top_tracks.items()) + list(bot_tracks.items()):
             b = db.Box(x_lo, ty - TRACK_W // 2, x_hi, ty + TRACK_W // 2)
             route.box(layout, cell, tech.METAL3, b)

@@ -17,8 +17,8 @@ C {iopin.sym} -320 60 0 0 {name=p5 lab=VSS}
 N 0 -30 0 -70 {lab=OUTP}
 C {lab_pin.sym} 0 -70 1 0 {name=l1 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RA1
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -28,8 +28,8 @@ m=1
 N 0 30 0 70 {lab=RFP1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=RFP1}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RA2
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -39,8 +39,8 @@ m=1
 N 0 130 0 170 {lab=RFP2}
 C {lab_pin.sym} 0 130 0 0 {name=l3 sig_type=std_logic lab=RFP2}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RA3
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -50,8 +50,8 @@ m=1
 N 0 230 0 270 {lab=RFP3}
 C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=RFP3}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RA4
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -63,8 +63,8 @@ C {lab_pin.sym} 0 370 3 0 {name=l5 sig_type=std_logic lab=INP}
 N 200 -30 200 -70 {lab=OUTN}
 C {lab_pin.sym} 200 -70 1 0 {name=l6 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RB1
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -74,8 +74,8 @@ m=1
 N 200 30 200 70 {lab=RFN1}
 C {lab_pin.sym} 200 30 0 0 {name=l7 sig_type=std_logic lab=RFN1}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RB2
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -85,8 +85,8 @@ m=1
 N 200 130 200 170 {lab=RFN2}
 C {lab_pin.sym} 200 130 0 0 {name=l8 sig_type=std_logic lab=RFN2}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RB3
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -96,8 +96,8 @@ m=1
 N 200 230 200 270 {lab=RFN3}
 C {lab_pin.sym} 200 230 0 0 {name=l9 sig_type=std_logic lab=RFN3}
 C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=RB4
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -107,8 +107,8 @@ m=1
 N 200 330 200 370 {lab=INN}
 C {lab_pin.sym} 200 370 3 0 {name=l10 sig_type=std_logic lab=INN}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD1
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -120,8 +120,8 @@ C {lab_pin.sym} 400 -70 1 0 {name=l11 sig_type=std_logic lab=VSS}
 N 400 30 400 70 {lab=VSS}
 C {lab_pin.sym} 400 70 3 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RD2
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,8 +133,8 @@ C {lab_pin.sym} 500 -70 1 0 {name=l13 sig_type=std_logic lab=VSS}
 N 500 30 500 70 {lab=VSS}
 C {lab_pin.sym} 500 70 3 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RD3
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -146,8 +146,8 @@ C {lab_pin.sym} 600 -70 1 0 {name=l15 sig_type=std_logic lab=VSS}
 N 600 30 600 70 {lab=VSS}
 C {lab_pin.sym} 600 70 3 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RD4
-w=2u
-l=0.6u
+w=4u
+l=0.85u
 model=rppd
 body=VSS
 spiceprefix=X

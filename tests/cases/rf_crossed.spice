@@ -1,0 +1,11 @@
+* tis_rf with the chains ending on the wrong inputs: OUTP to INN, OUTN to INP (a case written here)
+.subckt tis_rf OUTP INP OUTN INN VSS
+XRA1 OUTP a1 VSS rppd w=4u l=0.85u m=1 b=0
+XRA2 a1 a2 VSS rppd w=4u l=0.85u m=1 b=0
+XRA3 a2 a3 VSS rppd w=4u l=0.85u m=1 b=0
+XRA4 a3 INN VSS rppd w=4u l=0.85u m=1 b=0
+XRB1 OUTN b1 VSS rppd w=4u l=0.85u m=1 b=0
+XRB2 b1 b2 VSS rppd w=4u l=0.85u m=1 b=0
+XRB3 b2 b3 VSS rppd w=4u l=0.85u m=1 b=0
+XRB4 b3 INP VSS rppd w=4u l=0.85u m=1 b=0
+.ends

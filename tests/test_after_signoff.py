@@ -1,0 +1,35 @@
+"""Tests that read what `signoff run signoff/tis.toml` has just made (build/signoff/tis/); `make ci` runs
+them after it. None simulates again what signoff ran."""
+
+import json
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUN = os.path.join(ROOT, "build", "signoff", "tis")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import rf_dc  # noqa: E402
+
+pytestmark = pytest.mark.signoff
+
+# docs/design.md, R_F array: 300 Ohm a side at tt with the cell's own wiring
+RF_TARGET_OHM = 300.0
+RF_TOL_PCT = 2.0
+RF_MATCH_PCT = 0.1
+
+
+def report():
+    path = os.path.join(RUN, "report.json")
+    if not os.path.isfile(path):
+        pytest.fail(f"no {path}: run `signoff run signoff/tis.toml` first")
+    with open(path) as f:
+        return json.load(f)
+
+
+def test_rf_of_the_extracted_cell():
+    report()
+    netlist = os.path.join(RUN, "netlists", "tis_rf.spice")
+    values = rf_dc.measure(netlist)
+    assert rf_dc.judge(values, RF_TARGET_OHM, RF_TOL_PCT, RF_MATCH_PCT) == []

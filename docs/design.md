@@ -1,0 +1,268 @@
+# clump: TIS hand calculations and device figures
+
+The figures behind the TIS of "clump: architecture", section 5, and the budgets that "clump: design review of
+the plan", R4 and R5, ask for. Every figure comes from a deck in `benches/char/`, run with ngspice 45 and the
+kit's models at the corners of `signoff/tis.limits.toml` (tt 2.5 V 27 C; slow_hot ss/wcs 2.375 V 125 C;
+fast_cold ff/bcs 2.625 V -40 C; slow_cold ss/wcs 2.375 V -40 C; fast_hot ff/bcs 2.625 V 125 C). `make -C
+benches/char -j3` writes `corner.inc` (mos, hbt, res and cap sections, VDD, temperature) into
+`build/runs/char/<corner>/`, runs each deck there with one thread, and collects every `name = number` into
+`build/runs/char/figures.txt` (36 runs). Nothing here is random. npn13G2 self-heating is on (kit default).
+
+These are device figures and hand calculations with ideal currents, not the TIS: no figure here is a sign-off
+figure. `tis_sketch_ac.sp` is an ideal-bias sketch of the core (ideal tail, Q2 sinks and M1, no IDCC, no
+layout) and is marked as such wherever it is used.
+
+## Q0 pair
+
+fT = f |h21| at 20 GHz and Cin = Cbe + Cbc (Im(y11)/omega at 1 GHz, collector shorted) of one npn13G2, Nx=1,
+VCE 0.8 V, tt (`npn_ft.sp`):
+
+| Ic (mA) | 0.1 | 0.3 | 0.5 | 1.0 | 1.5 | 2.0 | 2.25 | 2.375 | 2.5 | 3.0 | 4.0 | 4.5 | 5.0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fT (GHz) | 96 | 191 | 241 | 299 | 324 | 335 | 337 | 337 | 337 | 331 | 303 | 263 | 145 |
+| Cin (fF) | 5.5 | 6.6 | 7.3 | 8.4 | 9.2 | 9.9 | 10.2 | 10.3 | 10.5 | 11.3 | 13.2 | 15.5 | 26.2 |
+
+Peak fT 337 GHz at 2.375 mA (tt); fT stays within 1% of it from 2.0 to 2.75 mA.
+
+Vbe (V) of one Nx=1 emitter at VCE 0.8 V (`npn_vbe.sp`):
+
+| Ic per emitter | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| 1.0 mA | 0.878 | 0.817 | 0.915 | 0.943 | 0.783 |
+| 1.5 mA | 0.904 | 0.849 | 0.934 | 0.971 | 0.808 |
+| 2.25 mA | 0.936 | 0.890 | 0.959 | 1.008 | 0.838 |
+| 3.0 mA | 0.964 | 0.925 | 0.980 | 1.042 | 0.863 |
+| Nx=2 at 2.25 mA (1.125 mA per emitter) | 0.885 | 0.825 | 0.920 | 0.950 | 0.790 |
+| Q2: Nx=1 at 1.0 mA, VCE 1.4 V | 0.873 | 0.811 | 0.910 | 0.938 | 0.777 |
+| diode, Nx=1, 0.5 mA | 0.845 | 0.773 | 0.889 | 0.909 | 0.747 |
+| diode, Nx=1, 1.0 mA | 0.878 | 0.816 | 0.914 | 0.942 | 0.783 |
+
+Options for 4.5 mA a side (`npn_q0_units.sp`; Icmax is the model's 3 mA per emitter; "full tail" is the whole
+9 mA on one side, a start-up or overload state):
+
+| a side | per emitter | fT tt / slow_hot / slow_cold (GHz) | Cin of the side tt / slow_hot (fF) | Vbe tt / slow_cold (V) | Icmax use, balanced / full tail |
+|---|---|---|---|---|---|
+| 2 units Nx=1 | 2.25 mA | 337 / 223 / 320 | 20.4 / 24.8 | 0.936 / 1.008 | 75% / 150% |
+| 2 units Nx=2 | 1.125 mA | 308 / 215 / 299 | 34.5 / 39.5 | 0.885 / 0.950 | 37.5% / 75% |
+| 3 units Nx=1 (no ABBA) | 1.5 mA | 324 / 224 / 311 | 27.6 / 32.0 | 0.904 / 0.971 | 50% / 100% |
+
+Proposal: **Q0 as 2 units of Nx=2 a side** (ABBA, 4 emitters a side, 1.125 mA per emitter). It costs 9% of fT
+(308 against 337 GHz, tt) and 14 fF of Cin a side (tt), and gives: 58 mV less Vbe,Q0 at slow_cold, which the
+stack below needs; 37.5% of Icmax at the bias and 75% with the whole tail on one side (Nx=1 units reach 150%);
+and in the ideal-bias sketch a wider bandwidth at the same RC1 (52.0 against 42.3 GHz at tt, 37.7 against 31.7
+GHz at slow_hot; `tis_sketch_ac.sp` variants b and a, which also differ in I_D,M1, 150 against 250 uA); in the
+model, Nx=2 has about half the base resistance (rbx and rbi scale with (4/Nx)^0.95). Its peaking there at RC1
+= 100 Ohm is 2.0 to 3.1 dB (the stretch row asks 2 dB).
+
+## R_F array
+
+rppd, b=0 (`rppd_seg.sp`). The kit model is R = 260 Ohm/sq * l/(w + 6 nm) + 2 * 35 Ohm um / w at tt: the two
+heads alone are 70 Ohm at w = 1 um and 35 Ohm at w = 2 um.
+
+| segment | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| w=1 um, l=0.5 um (least l) | 198.5 | 207.7 | 189.0 | 214.4 | 181.5 |
+| w=2 um, l=0.5 um (least l) | 99.6 | 104.3 | 94.8 | 107.6 | 91.1 |
+| w=3 um, l=0.595 um | 74.69 | 78.82 | 70.60 | 80.77 | 68.33 |
+| w=4 um, l=0.885 um | 74.85 | 80.25 | 69.74 | 81.10 | 68.55 |
+| R_F = 4 x (w=4, l=0.885), 1 uA | 299.4 | 321.0 | 278.9 | 324.4 | 274.2 |
+| the same at 2.5 mA | 299.4 | 321.0 | 279.0 | 324.4 | 274.2 |
+
+(Ohm.) Widths 1 and 2 um cannot make 75 Ohm at l >= 0.5 um.
+
+Proposal: **segment w = 4 um, l = 0.885 um**: 74.85 Ohm, R_F 299.4 Ohm at tt, -8.4% to +8.3% over the corners.
+Imax (PCell: 0.6 mA per 0.5 um of width) is 4.8 mA; 2.5 mA DC is 52% of it (w = 3 um: 69%; w = 2 um allows 2.4
+mA, less than 2.5 mA). The heads are 23% of a segment and carry TC1 -950 ppm/K against the body's +170 ppm/K.
+RC1 is rppd too: at 4.5 mA (9 mA with the whole tail on one side) it needs w >= 3.75 um (7.5 um); the decks
+use w = 8 um.
+
+## Headroom at slow_cold
+
+Vcm = VDD - V_RC1 - Vbe,Q2 - I_D,M1 R_F - Vbe,Q0, devices at the corner, ideal currents, Ib1/2 = 4.5 mA, Ib0 =
+0, Q2 Nx=1 at 1 mA (`vref_eq1.sp`; V):
+
+| | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| VDD | 2.500 | 2.375 | 2.625 | 2.375 | 2.625 |
+| V_RC1, RC1 = 100 Ohm | 0.449 | 0.487 | 0.414 | 0.487 | 0.412 |
+| Vbe,Q2 | 0.873 | 0.811 | 0.910 | 0.938 | 0.777 |
+| Vbe,Q0, 2 units Nx=1 / Nx=2 | 0.936 / 0.885 | 0.890 / 0.825 | 0.959 / 0.920 | 1.008 / 0.950 | 0.838 / 0.790 |
+| Vcm, plan: Nx=1, RC1 100 Ohm, I_D,M1 250 uA | 0.167 | 0.107 | 0.273 | **-0.140** | 0.529 |
+| Vcm, Nx=2, RC1 100 Ohm, 250 uA | 0.219 | 0.172 | 0.312 | **-0.082** | 0.578 |
+| Vcm, Nx=2, RC1 45 Ohm, 150 uA | 0.495 | 0.472 | 0.567 | 0.219 | 0.832 |
+
+The plan leaves the tail -0.14 V at slow_cold (design review R5 estimated +0.08 V with lower Vbe figures; the
+kit gives Vbe,Q0 1.008 V and Vbe,Q2 0.938 V there, and RC1 108 Ohm at res_wcs, -40 C).
+
+RC1 check. RC1 carries Ib1/2 - Ib0; Q1's collector carries Ib1/2 (Ib0 joins at their node). With Ib0 = 0 the
+gain gm RC1 equals V_RC1/Vt, so the drop that the stack allows fixes the gain. Ideal-bias sketch, Q0 2 units
+Nx=2, I_D,M1 150 uA (`tis_sketch_ac.sp`; bw in GHz; Vcm with an ideal tail):
+
+| variant | bw tt | slow_hot | fast_cold | slow_cold | fast_hot | Zt_1g least (dBOhm) | Vcm slow_cold (V) |
+|---|---|---|---|---|---|---|---|
+| a: plan (Nx=1, 100 Ohm, 250 uA) | 42.3 | 31.7 | 75.6 | 35.8 | 45.1 | 46.4 | -0.155 |
+| c: RC1 45 Ohm | 20.8 | **15.9** | 28.9 | 19.4 | 20.1 | 45.2 | 0.206 |
+| e: RC1 60 Ohm | 31.3 | **23.4** | 45.2 | 28.9 | 30.0 | 46.0 | 0.133 |
+| f: RC1 70 Ohm | 38.1 | 28.3 | 57.7 | 34.9 | 36.8 | 46.4 | 0.085 |
+| g: RC1 80 Ohm | 43.7 | 32.3 | 75.9 | 39.8 | 42.8 | 46.6 | 0.037 |
+| h: RC1 100 Ohm, Ib0 2.2 mA from a PMOS mirror (W=400 um, L=0.3 um) | 16.9 | **13.8** | 20.6 | 16.4 | 16.4 | 46.7 | 0.178 |
+| i: RC1 100 Ohm, ideal Ib0 2.5 mA | 52.1 | 37.8 | 82.5 | 46.6 | 52.2 | 47.0 | 0.209 |
+| j: RC1 70 Ohm, PTAT tail (9 mA at 125 C) | 33.5 | 28.3 | 41.1 | 28.8 | 36.8 | 46.4 | 0.255 |
+| k: RC1 80 Ohm, PTAT tail | 39.0 | 32.3 | 49.5 | 33.6 | 42.8 | 46.6 | 0.227 |
+
+slow_hot is the bandwidth corner (Vt is largest there). With a constant 9 mA tail the 25 GHz row needs RC1
+above about 64 Ohm (interpolated), which leaves the tail about 0.11 V at slow_cold. An Ib0 PMOS that sees only
+V_RC1 (0.23 V) is at its saturation edge (VDSAT 0.22 V, tt) and loads the RC1 node so that the bandwidth falls
+to 14 to 21 GHz with 4.3 to 5.9 dB of peaking (variant h).
+
+Tail device, diode-connected reference at the same density (VDS = VGS), slow_cold (`nmos_tail.sp`):
+
+| sg13_lv_nmos, 5 um fingers | I | VGS (V) | VDSAT at VDS 0.2 V (V) | Iout/Iref at VDS 0.15 / 0.2 / 0.25 / 0.3 V |
+|---|---|---|---|---|
+| W=800 um, L=0.5 um | 9 mA | 0.516 | 0.160 | 0.80 / 0.84 / 0.87 / 0.90 |
+| W=1600 um, L=0.5 um | 9 mA | 0.464 | 0.131 | 0.79 / 0.83 / 0.87 / 0.90 |
+| W=800 um, L=1 um | 9 mA | 0.539 | 0.196 | 0.82 / 0.88 / 0.90 / 0.92 |
+| W=1600 um, L=0.5 um | 5.27 mA | 0.432 | 0.115 | 0.78 / 0.82 / 0.86 / 0.90 |
+
+A 9 mA tail needs W/L = 3200 (W = 1600 um, L = 0.5 um) for VDSAT 0.13 V at slow_cold: Vcm >= 0.2 V gives it 70
+mV of margin. L = 1 um does not help at these VDS (VDSAT 0.20 V). At VDS 0.2 to 0.3 V it gives 0.83 to 0.90 of
+its reference (DIBL and CLM), so its reference's drain belongs at Vcm (Vref), not at VGS.
+
+Budget, then: the constant-tail stack has no RC1 that meets both the tail's saturation at slow_cold and 25 GHz
+at slow_hot. A tail proportional to absolute temperature (9 mA at 125 C, 6.78 mA at 27 C, 5.27 mA at -40 C)
+keeps gm RC1 flat and shrinks V_RC1 where Vbe is largest: variant j (RC1 70 Ohm) keeps 28.3 GHz at slow_hot in
+the sketch and leaves 0.255 V at slow_cold (VDSAT 0.115 V at 5.27 mA). It needs a PTAT IREF or a PTAT source
+in the block, which "clump: architecture", section 5 ("every current comes from the pin IREF") does not
+provide: a decision for the plan, not taken here. IDD at 125 C by hand (tail 9 mA, Q2 2 x 1.33 mA, M1 2 x 0.2
+mA, Vref leg 1.5 mA): 13.6 mA before the IDCC amplifier and the mirrors' reference branches, against the 14 mA
+row; with Q2 held at 1 mA, 12.9 mA.
+
+Node voltages against the lv card's 1.6 V (`vref_eq1.sp`, RC1 45 Ohm, 150 uA): at fast_hot OUT is 1.66 V and
+INP 1.62 V, so an lv Q2 sink or an lv M1 exceeds VDS 1.6 V there. With variant j and the ptat_q2_ptat Vref
+below, INP is 1.52 V and OUT 1.56 V at fast_cold (hand, from Vref + Vbe,Q0).
+
+## Vref and I_D,M1 over the corners
+
+Equation (1) of the paper with Vcm = Vref, Q0 2 units Nx=2, each circuit set at tt for 150 uA (`vref_eq1.sp`;
+uA; currents ideal except in the _mos row):
+
+| Vref circuit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| plain divider k VDD, RC1 45 Ohm | 151 | 156 | 317 | **-626** | 1287 |
+| VDD - 2 Vbe - I R with a resistor lower leg (0.5 mA), RC1 45 Ohm | 151 | 28 | 349 | **-281** | 749 |
+| VDD - 2 Vbe - I R1, constant 0.521 mA sink, R1 = 8 segments, RC1 45 Ohm | 150 | 97 | 198 | 158 | 117 |
+| the same at 1.075 mA (diodes near Q0's and Q2's densities), R1 = 3 segments | 150 | 147 | 153 | 144 | 160 |
+| the same with lv NMOS mirrors (L 0.5 um; sink a copy of the tail; tail at Vcm) | 144 | 135 | 160 | 87 | 204 |
+| ptat: RC1 70 Ohm, PTAT tail and sink (1.135 mA at 27 C), Q2 1 mA | 151 | 244 | 93 | 78 | 258 |
+| ptat_q2_ptat: the same with Q2's current PTAT too | 151 | 182 | 125 | 118 | 202 |
+
+Vbe,Q0 + Vbe,Q2 is 1.888 V at slow_cold and 1.567 V at fast_hot with Nx=2 units (1.946 and 1.616 V with Nx=1;
+design review R4 quotes 1.90 and 1.58 V). It falls by 0.321 V from slow_cold to fast_hot and (1 - k) VDD rises
+by 0.200 V: the plain divider moves I_D,M1 by 1.91 mA a side, as the architecture says. The architecture's
+"resistive divider" form VDD - 2 Vbe - I R tracks only with the divider ratio (here 0.61), because I then
+follows Vref: it still moves I_D,M1 by 1.03 mA. With a constant-current lower leg the tracking is of slope 1
+and only the diodes' density and self-heating differences remain: 144 to 160 uA at 1.075 mA. Real mirrors move
+the tail from 7.54 mA (slow_cold) to 10.44 mA (fast_hot) and I_D,M1 to 87 to 204 uA; the sink being a copy of
+the tail at the same VDS cancels part of it. All rows keep 50 to 500 uA except the first two. The lower leg's
+sink sits at VDS = Vref: 0.22 V at slow_cold.
+
+Proposal: I_D,M1 = 150 uA at tt, Vref = VDD - 2 Vbe - I R1 with two npn13G2 diodes (Nx=1) and a constant sink
+of about 1.1 mA from the IREF mirror that feeds the tail, R1 of R_F's segments. The rows are at RC1 45 Ohm
+(the ptat rows at 70 Ohm); other RC1 values were not run.
+
+## IDCC loop gain over PD current (review case 1)
+
+M1 = sg13_lv_nmos W = 40 um, L = 0.5 um, 8 fingers (VGS - VTH 0.39 V, VDSAT 0.32 V at 2.05 mA, tt), VDS 0.9 V
+(`nmos_m1_gm.sp`; gm from the model's id(vgs) at 0.5 mV steps):
+
+| | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| gm at 50 / 150 / 250 uA (mS) | 1.03 / 2.15 / 2.98 | 0.78 / 1.63 / 2.27 | 1.28 / 2.65 / 3.64 | 1.27 / 2.58 / 3.54 | 0.79 / 1.67 / 2.33 |
+| gm at 2.05 / 2.15 mA (mS) | 9.96 / 10.20 | 7.53 / 7.70 | 12.21 / 12.51 | 11.44 / 11.69 | 7.82 / 8.00 |
+| gm(2.05 mA)/gm(50 uA) | **9.70** | 9.70 | 9.54 | 9.03 | 9.94 |
+| gm(2.05 mA)/gm(250 uA) | **3.34** | 3.32 | 3.35 | 3.23 | 3.36 |
+| lit side, gm(2.15 mA)/gm(150 uA) | 4.74 | 4.73 | 4.72 | 4.53 | 4.79 |
+| differential, (gm(2.15 mA) + gm(150 uA))/(2 gm(150 uA)) | 2.87 | 2.86 | 2.86 | 2.76 | 2.90 |
+
+The smaller W = 20 um, L = 0.5 um gives 8.21 and 2.96 (tt). VGS runs from 0.21 V (100 uA, fast_hot) to 0.78 V
+(2.25 mA, slow_hot): the range the IDCC amplifier's outputs must cover.
+
+Verdict: **holds**, and the square law understates it: the gain rises 9.7 times from 50 uA, not 6.4 (at 50 uA
+M1 is in moderate inversion, where gm/Id stops growing). At the proposed 150 uA, 2 mA of PD current on INP
+raises the lit half's loop gain 4.7 times and the differential loop gain 2.9 times (tt). If the high-pass
+corner follows the loop gain, 1 MHz becomes about 2.9 MHz against the 2 MHz stretch row (hand estimate): the
+ac bench's hpf and the loop bench's pm_idcc_deg belong at ipdp = 2 mA as well as at 0.
+
+## I_D,M1 margin at the corners (review case 2)
+
+Margin = I_D,M1 R_F (mV); a 20 mV Vcm-to-Vref error moves I_D,M1 by 20 mV / R_F = 62 to 73 uA (`vref_eq1.sp`).
+With ipdp = 2 mA and ipdn = 0, the dark side's M1 carries I_D,M1 alone (the IDCC holds the outputs equal, so
+equation (1) does not change; reasoned, not simulated); it is the one that can cut off.
+
+| Vref circuit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| plain divider | 45.2 | 50.1 | 88.5 | **-203.0** (off) | 352.8 |
+| resistor lower leg | 45.2 | **9.0** | 97.4 | **-91.1** (off) | 205.5 |
+| 1.075 mA constant sink, ideal currents | 44.9 | 47.1 | 42.7 | 46.8 | 43.7 |
+| the same with lv NMOS mirrors | 43.0 | 43.3 | 44.7 | **28.3** | 56.1 |
+| ptat_q2_ptat | 45.2 | 58.6 | 34.9 | 38.2 | 55.4 |
+
+Verdict: **holds** for the plan as written, whose dividers cut M1 off at slow_cold with no mismatch at all
+and, for the resistor lower leg, leave 9 mV at slow_hot. With the proposed constant-sink Vref, 20 mV cuts M1
+off at no corner, but the least margin is at slow_cold (28.3 mV with real mirrors, against 43.0 mV at tt),
+where 20 mV leaves 26 uA, under the 50 uA idm1_min row. Mismatch samples at tt alone do not cover the worst
+corner.
+
+## Decisions taken for the first cells
+
+- Q0: **2 units of Nx=2 a side**, ABBA, one dummy at each end, a ptap ring (the proposal above). Drawn by
+  `clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 2` (Makefile, tis_q0).
+- R_F: **4 segments a side of w = 4 um, l = 0.85 um**, in ABBABAAB (its half ABBA is centred too), two dummies
+  at each end, a ptap ring (`clump res ... --segments 8 --pattern ABBABAAB --dummies 2`, Makefile, tis_rf).
+  l is 0.035 um shorter than the proposal above so that R_F with the cell's own wiring is 300 Ohm at tt.
+- The stack (tail, RC1, Ib0, Vref, M1) is not decided: the budget above has no constant-tail RC1 that meets
+  both the tail's saturation at slow_cold and 25 GHz at slow_hot. It stays open on signoff/pending with the
+  cells it concerns (todo:cell/tis_tail, tis_rc1, tis_vref, tis_m1).
+
+## The cells as drawn and extracted
+
+Figures from `signoff run signoff/tis.toml` on the cells that `make cells netlists` builds (Magic's
+extraction, "c" for tis_q0 and "rc" for tis_rf), and from `benches/rf_dc.py` on signoff's extracted netlist
+(tt, 27 C):
+
+| cell | figure | value | from |
+|---|---|---|---|
+| tis_q0 | area | 1013.1 um^2 | signoff run, drawn check |
+| tis_q0 | Via1 / Via2 cuts on each unit's collector and base; Via2 on each emitter | 8 / 10; 24, equal for A and B | `Pair.vias` of the drawn cell |
+| tis_rf | area | 618.0 um^2 | signoff run, drawn check |
+| tis_rf | R_F side P / side N, schematic (no wiring) | 290.34 / 290.34 Ohm | rf_dc on build/netlists/tis_rf.spice |
+| tis_rf | R_F side P / side N, extracted | 299.11 / 299.02 Ohm (sides 0.027% apart) | rf_dc on build/signoff/tis/netlists/tis_rf.spice |
+| tis_rf | R_F by hand, 4 x (260 Ohm/sq x l/w + 2 x 35 Ohm um / w) | 291.0 Ohm | the kit's rppd figures (Rspec, Rzspec of its PCell) |
+
+The extracted R_F exceeds the schematic's by 8.8 Ohm a side: three links of two Via1 arrays, Metal1 stubs
+and a Metal2 track each, and the two ends. Magic counts 9 Ohm for each Via1 or Via2 cut (the kit's Magic
+technology, extract section), so each head carries a full row of cuts; a single cut a head had put 12 Ohm at
+each pin. `tests/test_after_signoff.py` holds the extracted R_F to 300 Ohm +- 2% and the sides to 0.1%.
+
+Q0's wiring resistance is not in its extracted netlist: Magic's resistance extraction writes no resistor for
+this cell, and signoff gives npn13G2 wiring no resistance in any case ('signoff help drawn'), so tis_q0 is
+extracted with capacitance only. By hand from the same table (Via1 and Via2 9 Ohm a cut, Metal2 and Metal3
+0.088 Ohm/sq): each unit's base has 8 Via1 (1.1 Ohm), a Metal2 stub 1 um wide of about 4 squares (0.35 Ohm)
+and 10 Via2 (0.9 Ohm), about 2.4 Ohm; the two units of a side in parallel about 1.2 Ohm, plus up to 1.5 Ohm
+along the 2 um Metal3 track to the unit farthest from the pin. A and B see the same sum of distances along
+their tracks (slots 1 and 4 against 2 and 3). Not simulated.
+
+## Not run
+
+- No figure above the section "The cells as drawn and extracted" is from the TIS schematic or its extraction; the sketch has ideal bias and no IDCC, no
+  parasitics, no L1.
+- The tail, the Q2 sinks, Ib0 and M1 as real devices in an operating circuit (the _mos row puts real tail
+  and sink mirrors into equation (1) only; variant h has a real Ib0 in the ideal-bias sketch), the IDCC
+  amplifier, the Q1 bias, the trim switches, and IDD; the IDD figures above are hand sums of bias currents.
+- Equation (1) with real PTAT mirrors; any PTAT source; M1 and the Q2 sinks as sg13_hv_nmos.
+- gm of M1 at the VDS the stack gives it (1.2 to 1.6 V); the deck holds 0.9 V.
+- Mismatch (no _mismatch or _stat library sections used); noise, including M1's share.
+- The high-pass corner and the IDCC phase margin over PD current (the 2.9 MHz above is a hand scaling).
+- Some operating points converge only by gmin stepping (singular-matrix notes in the logs of `vref_eq1.sp`,
+  `npn_vbe.sp` and `npn_q0_units.sp`), and the hot-corner logs of `tis_sketch_ac.sp` carry r3_cmc "vmax"
+  debug warnings from the iterations; each run ends with a converged point.

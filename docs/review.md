@@ -1,0 +1,30 @@
+# Review table
+
+One row per finding of the plan's design review ("clump: design review of the plan"), with the test or run
+that closes it and its state today. A finding is closed only by the named test or run, passed; "open"
+means that the part it guards is not built yet, and its row on signoff/pending says so.
+
+| id | finding | closed by | state |
+|---|---|---|---|
+| R1 | M1 and other inner devices read by name after extraction | the dc command bench's own tests (a netlist with M1 renumbered passes, one with no MOS on INP fails); the first post-layout `signoff run` | open: no bench and no TIS block yet (todo:bench/dc) |
+| R2 | the loop bench has nowhere to insert its probe | the loop bench on the schematic and the extracted netlist at every corner; a netlist without the cut net fails | open: todo:bench/loop |
+| R3 | the centroid rule fails ABBAAB and any odd count per device | pattern.py reports each pattern's own offset: tests/test_pattern.py (ABBA 0, ABBAAB a third of a pitch, each against a hand calculation; ABBABAAB and its half ABBA centred); the audit cases of `clump check` | partly: the pattern half is built and its tests pass; the audit is open (todo:audit) |
+| R4 | equation (1) spreads I_D,M1 over the corners | dc bench at all five corners; docs/design.md's table of I_D,M1 and IDD at slow_cold and fast_hot | open: the Vref cell and the dc bench are not built (todo:cell/tis_vref, todo:bench/dc); the table in docs/design.md is from hand calculations and device runs only |
+| R5 | headroom at slow_cold leaves the tail no voltage | dc bench at slow_cold with the tail device's region printed; all rows at slow_cold | open: todo:cell/tis_tail; the budget is in docs/design.md, "Headroom at slow_cold" |
+| R6 | vref_tap_moved can leave every item of spec:offset passing | `signoff run`'s faults check with both entries | open: todo:fault/vref_tap_moved |
+| R7 | equations (8)-(12) cannot match an ideal circuit within 0.1 dB | the analysis tests with a planted factor of 2 and a swap | open: todo:analysis/equations |
+| R8 | the paper's transient at picosecond steps cannot finish in CI | CI time written in each closing note; tran_settle at about 8,000 points | open: todo:bench/tran_settle; CI time is written in each closing note |
+| R9 | make ci runs tests before what they read exists | `.ci/run` green on a clean clone with an empty HOME; the Makefile's `ci` runs unit tests, builds, `signoff run`, the tests that read its report, then the pending list | closed for what exists: see the closing note of the run that made it |
+| R10 | one kit LVS deck run per device size overruns CI | the proof tests' run time, one deck run per kind | open: todo:proof/devices |
+| R11 | thin-oxide MOS alone does not fit the 2.5 V rail | dc bench at all corners printing mos_margin_mv; a planted lv trim switch fails it | open: todo:device/mos, todo:cell/tis_rf_trims, todo:row/mos_margin_mv |
+
+## Cases of the second review of the plan
+
+Two cases were found by reading the plan and the specification. Each was checked with the shortest run that
+shows it (docs/design.md names the deck and figures); the parts they guard are not built yet, so each rule
+is written into the part's row on signoff/pending.
+
+| case | what | held for the plan? | rule, and where it stands |
+|---|---|---|---|
+| 1 | The IDCC loop's stability was planned at one PD current, but M1's gm, and with it the IDCC loop gain, rises with the current M1 absorbs (from I_D,M1 alone to I_D,M1 + 2 mA). | holds, and more than the case said: an sg13_lv_nmos sink (W 40 um, L 0.5 um) has 9.7 times the gm at 2.05 mA as at 50 uA (tt), against the square law's 6.4; at 150 uA bias the lit side's loop gain rises 4.7 times (docs/design.md, "IDCC loop gain over PD current (review case 1)", benches/char/nmos_m1_gm.sp) | both phase margins at ipdp = ipdn = 0, 1 and 2 mA at every corner, the worst of differential and common mode; tran_settle gets a 2 mA step on one input (todo:bench/loop, todo:bench/tran_settle) |
+| 2 | The locked row offset_mc runs its 40 samples at tt only, while M1's bias margin of equation (1) is least at another corner. | holds: the plan's dividers cut M1 off at slow_cold with no mismatch at all; with a constant-sink Vref the least margin is still at slow_cold (28.3 mV against 43.0 mV at tt), where 20 mV leaves 26 uA, under idm1_min (docs/design.md, "I_D,M1 margin at the corners (review case 2)", benches/char/vref_eq1.sp; equation (1) with ideal currents, not the TIS) | offset_mc's 40 samples at all five corners with the same limits, by an own row or bench beside the locked one (todo:bench/offset_mc_corners) |
