@@ -1,0 +1,39 @@
+"""The Python API: a primitive placed in a top cell at a place in um, returned with its pins."""
+
+import klayout.db as db
+
+from clump.primitives.pair import Pair
+from clump.primitives.res import Res
+
+
+def test_pair_place_in_the_top_cell():
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    placed = Pair(dev="npn13G2", units=4, pattern="ABBA").place(layout, at=(10, 5))
+    assert placed.instance is not None and placed.instance.cell_index == placed.cell.cell_index()
+    assert placed.instance.trans.disp == db.Vector(10000, 5000)
+    assert [i.cell_index for i in top.each_inst()] == [placed.cell.cell_index()]
+    assert set(placed.pins) == {"CA", "CB", "BA", "BB", "E", "VSS"}
+    # pins are in the parent's coordinates and lie on the drawn metal
+    metal, box = placed.pins["CA"]
+    assert metal == "metal3"
+    own = placed.cell.bbox().transformed(placed.instance.trans)
+    assert own.contains(box.center())
+
+
+def test_res_spice_has_every_segment():
+    r = Res(dev="rppd", segments=8, pattern="ABBABAAB", dummies=2, w=4.0, l=0.85,
+            nets="A1=OUTP,A2=INP,B1=OUTN,B2=INN", cell_name="tis_rf")
+    text = r.spice()
+    assert ".subckt tis_rf OUTP INP OUTN INN VSS" in text
+    assert sum(1 for line in text.splitlines() if line.startswith("XR")) == 12
+
+
+def test_renamed_nets_must_be_known():
+    import pytest
+    from clump.pattern import ParamError
+    with pytest.raises(ParamError) as e:
+        Pair(nets="XX=Y")
+    assert e.value.param == "--nets"
+    with pytest.raises(ParamError):
+        Pair(nets="CA=Q,CB=Q")
