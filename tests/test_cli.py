@@ -83,3 +83,9 @@ def test_default_output_under_build(tmp_path):
     made = files_under(tmp_path)
     assert made and all(f.startswith("build/") for f in made)
     assert any(f.endswith(".gds") for f in made) and any(f.endswith(".spice") for f in made)
+
+
+def test_dummies_without_a_ring(tmp_path):
+    r = clump(["pair", "--dummies", "1", "--ring", "none", "-o", str(tmp_path / "q.gds")], tmp_path)
+    assert r.returncode == 2 and "--ring" in r.stderr and len(r.stderr.strip().splitlines()) == 1
+    assert files_under(tmp_path) == []

@@ -1,8 +1,8 @@
 """Pair: two matched bipolar devices A and B in one row, in a given pattern, with dummies and a guard ring.
 
 Each unit's collector and base go up and down on Metal2 stubs of one width and one via count to Metal3
-tracks, one track per net, all tracks the same length (the span of the active units); the emitters of
-both devices join on a Metal3 strap through the units' middle (tie="E"), or each device gets its own strap.
+tracks, one track per net, all tracks and the emitter strap of one length (past every stub and emitter);
+the emitters of both devices join on a Metal3 strap through the units' middle, as a differential pair's do.
 Dummies have C, B and E tied to the ring's net.
 """
 
@@ -11,6 +11,7 @@ import klayout.db as db
 from .. import route, tech
 from ..devices.npn import Npn
 from ..pattern import ParamError, Pattern
+from ..ring import M1_W as RING_M1_W
 from ..ring import Ring
 from .base import PROP_GROUP, PROP_PATTERN, finish, parse_nets
 
@@ -28,7 +29,7 @@ CLEAR = 600               # from the units' implant edge to the first track, nm
 
 
 class Pair:
-    def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1, tie="E",
+    def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1,
                  nets="", cell_name=None):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Pair draws ({', '.join(DEVICES)})")
@@ -41,16 +42,15 @@ class Pair:
             raise ParamError("--pattern", f"{pattern!r}: A and B must have equal unit counts")
         if ring not in RINGS:
             raise ParamError("--ring", f"{ring!r} is not one of {', '.join(RINGS)}")
-        if tie not in ("E", ""):
-            raise ParamError("--tie", f"{tie!r}: give E (emitters joined) or nothing")
+        if dummies and ring == "none":
+            raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
         self.unit = Npn(dev, nx)
-        self.dev, self.units, self.dummies, self.ring, self.tie = dev, units, dummies, ring, tie
+        self.dev, self.units, self.dummies, self.ring = dev, units, dummies, ring
         self.nets = parse_nets(nets, self.net_names())
         self.cell_name = cell_name or f"pair_{dev}_{pattern}_u{units}_d{dummies}"
 
     def net_names(self):
-        names = ["CA", "CB", "BA", "BB"] + (["E"] if self.tie == "E" else ["EA", "EB"])
-        return names + (["VSS"] if self.ring != "none" else (["VSS"] if self.dummies else []))
+        return ["CA", "CB", "BA", "BB", "E"] + (["VSS"] if self.ring != "none" else [])
 
     def place(self, layout, at=(0, 0), parent=None):
         layout.dbu = tech.DBU
@@ -122,12 +122,9 @@ class Pair:
             route.box(layout, cell, tech.METAL3, b)
             pins[net] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
         ey = tech.snap(term["E"][1].center().y)
-        if self.tie == "E":
-            b = db.Box(x_lo, ey - EMITTER_W // 2, x_hi, ey + EMITTER_W // 2)
-            route.box(layout, cell, tech.METAL3, b)
-            pins["E"] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
-        else:
-            raise ParamError("--tie", "separate emitters are not drawn yet; give --tie E")
+        b = db.Box(x_lo, ey - EMITTER_W // 2, x_hi, ey + EMITTER_W // 2)
+        route.box(layout, cell, tech.METAL3, b)
+        pins["E"] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
         self.vias = vias
 
         # the ring around the units and all their routing
@@ -137,8 +134,6 @@ class Pair:
             pins.update(r.draw(layout, cell))
             strap = r.strap_box()
             self._tie_dummies(layout, cell, slots, xs, term, strap)
-        elif self.dummies:
-            raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
         cell.set_property(PROP_PATTERN, self.pattern.text)
         self.pitch_nm = pitch
         return finish(layout, cell, pins, self.nets, at, parent)
@@ -157,9 +152,9 @@ class Pair:
             _, em = term["E"]
             ey = tech.snap(em.center().y)
             xa = [xs[x] + em.left for x in run] + [xs[x] + em.right for x in run] + [edge]
-            ring_m1 = strap.left if side == "left" else strap.right - 260
+            ring_m1 = strap.left if side == "left" else strap.right - RING_M1_W
             route.box(layout, cell, tech.METAL2, db.Box(min(xa), ey - 500, max(xa), ey + 500))
-            route.via_array(layout, cell, tech.VIA1, db.Box(ring_m1, ey - 500, ring_m1 + 260, ey + 500),
+            route.via_array(layout, cell, tech.VIA1, db.Box(ring_m1, ey - 500, ring_m1 + RING_M1_W, ey + 500),
                             enc_x=tech.VIA_ENC)
 
     def spice(self):
@@ -176,7 +171,6 @@ class Pair:
             if c == "D":
                 lines.append(f"XQD{k[c]} {vss} {vss} {vss} {vss} {self.dev} Nx={self.unit.nx}")
             else:
-                e = n["E"] if self.tie == "E" else n["E" + c]
-                lines.append(f"XQ{c}{k[c]} {n['C' + c]} {n['B' + c]} {e} {vss} {self.dev} Nx={self.unit.nx}")
+                lines.append(f"XQ{c}{k[c]} {n['C' + c]} {n['B' + c]} {n['E']} {vss} {self.dev} Nx={self.unit.nx}")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
