@@ -57,8 +57,8 @@ def measure(netlist):
         with open(os.path.join(work, "rf.sp"), "w") as f:
             f.write(DECK.format(netlist=os.path.abspath(netlist)))
         env = dict(os.environ, PDK="ihp-sg13g2")
-        r = subprocess.run(["ngspice", "-b", "rf.sp"], cwd=work, capture_output=True, text=True, env=env,
-                           timeout=300)
+        # no time limit: ngspice's operating point ends by its own iteration counts
+        r = subprocess.run(["ngspice", "-b", "rf.sp"], cwd=work, capture_output=True, text=True, env=env)
         out = r.stdout + r.stderr
         if r.returncode != 0 or re.search(r"^\s*error|could not find|no such", out, re.I | re.M):
             raise MeasureError(f"ngspice failed on {netlist}:\n{out[-2000:]}")

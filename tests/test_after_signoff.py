@@ -1,7 +1,6 @@
 """Tests that read what `signoff run signoff/tis.toml` has just made (build/signoff/tis/); `make ci` runs
 them after it. None simulates again what signoff ran."""
 
-import json
 import os
 import sys
 
@@ -20,16 +19,15 @@ RF_TOL_PCT = 2.0
 RF_MATCH_PCT = 0.1
 
 
-def report():
+def require_run():
+    """Fail, never skip, where signoff has not run: its report and netlists are this file's inputs."""
     path = os.path.join(RUN, "report.json")
     if not os.path.isfile(path):
         pytest.fail(f"no {path}: run `signoff run signoff/tis.toml` first")
-    with open(path) as f:
-        return json.load(f)
 
 
 def test_rf_of_the_extracted_cell():
-    report()
+    require_run()
     netlist = os.path.join(RUN, "netlists", "tis_rf.spice")
     values = rf_dc.measure(netlist)
     assert rf_dc.judge(values, RF_TARGET_OHM, RF_TOL_PCT, RF_MATCH_PCT) == []
