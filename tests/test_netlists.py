@@ -25,9 +25,9 @@ def make(tmp, *args):
 def netlists(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("netlists")
     out = tmp / "out"
-    run = make(tmp, "-j2", f"NETLIST_DIR={out}", "CELLS=tis_q0 tis_rf")
+    run = make(tmp, "-j2", f"NETLIST_DIR={out}", "CELLS=tis_q0 tis_rf tis_rf_trim", "BLOCKS=")
     assert run.returncode == 0, run.stderr
-    return {cell: (out / f"{cell}.spice").read_text() for cell in ("tis_q0", "tis_rf")}
+    return {cell: (out / f"{cell}.spice").read_text() for cell in ("tis_q0", "tis_rf", "tis_rf_trim")}
 
 
 def cards(text):
@@ -102,6 +102,21 @@ def test_rf_chains(netlists):
     assert chain(devices, "OUTP", "INP", pins) == ["XRA1", "XRA2", "XRA3", "XRA4"]
     assert chain(devices, "OUTN", "INN", pins) == ["XRB1", "XRB2", "XRB3", "XRB4"]
     assert all(devices[f"XRD{k}"][0] == ["VSS"] * 3 for k in range(1, 5))
+
+
+def test_rf_trim_switches(netlists):
+    """Five sg13_hv_nmos a side across R_F, binary widths, gates on RFT0..RFT4 (docs/design.md, R_F trim)."""
+    pins, devices = subckt(netlists["tis_rf_trim"], "tis_rf_trim")
+    assert pins == ["OUTP", "INP", "OUTN", "INN", "VSS", "RFT0", "RFT1", "RFT2", "RFT3", "RFT4"]
+    assert len(devices) == 10
+    assert all(model == "sg13_hv_nmos" for _, model, _ in devices.values())
+    for side, out, inp in (("P", "OUTP", "INP"), ("N", "OUTN", "INN")):
+        widths = []
+        for k in range(5):
+            nodes, _, params = devices[f"XT{side}{k}"]
+            assert nodes == [out, f"RFT{k}", inp, "VSS"]
+            widths.append(float(params["w"].rstrip("u")))
+        assert widths == [0.3 * 2 ** k for k in range(5)], widths
 
 
 def test_missing_schematic_fails(tmp_path):

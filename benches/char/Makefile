@@ -19,7 +19,7 @@ slow_cold_def := mos_ss hbt_wcs res_wcs cap_wcs 2.375 -40
 fast_hot_def  := mos_ff hbt_bcs res_bcs cap_bcs 2.625 125
 
 # decks run at every corner, and decks run at tt only
-ALL_DECKS := npn_vbe npn_q0_units rppd_seg vref_eq1 nmos_tail nmos_m1_gm tis_sketch_ac
+ALL_DECKS := npn_vbe npn_q0_units rppd_seg vref_eq1 nmos_tail nmos_m1_gm tis_sketch_ac tis_sketch_spread
 TT_DECKS  := npn_ft
 
 LOGS := $(foreach c,$(CORNERS),$(foreach d,$(ALL_DECKS),$(RUN)/$(c)/$(d).log)) \

@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -80 -20 -100 -20 {}
+L 4 -80 20 -100 20 {}
+L 4 80 0 100 0 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VDD dir=inout sim_pinnumber=1}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout sim_pinnumber=2}
+B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=out sim_pinnumber=3}
+T {VDD} -75 -27.5 0 0 0.2 0.2 {}
+T {VSS} -75 12.5 0 0 0.2 0.2 {}
+T {VREF} 75 -7.5 0 1 0.2 0.2 {}
+T {@symname} 0 -50 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -80 0 0 0.2 0.2 {hcenter=true}

@@ -44,14 +44,31 @@ A pattern is a string of device letters (D for a dummy, / between rows); `--dumm
 each end of every row. `clump.pattern.Pattern(...).offset()` gives a pattern's own centroid offset in
 pitches: 0 for ABBA, a third of a pitch for ABBAAB.
 
+## The TIS and its benches
+
+The whole TIS exists as a schematic: one xschem cell per part (`xschem/cells/`) and the block
+`xschem/tis/tis.sch` with its symbol `tis.sym` (pins VDD, VSS, INP, INN, OUTP, OUTN, RFT0..RFT4). `make
+netlists` writes `build/netlists/tis.spice` and every cell's netlist. Only tis_q0 and tis_rf are drawn so
+far; `signoff run` holds the schematic to every row of the specification as the items ROW/schematic.
+
+The benches are commands that `signoff run` starts at every corner, PD point and mismatch sample
+(`benches/dc.py`, `ac.py`, `startup.py`, on `benches/tisrun.py` and `benches/tisnet.py`; the PD fixture is
+`benches/fixture.sp`). They find the block's devices by their nets, never by name, and reach the
+operating point by continuation in PD current (docs/design.md, "Operating points in ngspice"). While
+designing, one bench at one corner:
+
+    signoff sim signoff/tis.toml dc --corner slow_cold --at ipdp=2m
+
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd), pattern.py, ring.py,
                   route.py, primitives/ (Pair, Res), cli.py
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
+    xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
+    benches/      dc.py, ac.py, startup.py (signoff's command benches), tisrun.py, tisnet.py, fixture.sp,
+                  rf_dc.py; char/: characterisation decks behind docs/design.md
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
-    docs/         design.md (hand calculations), review.md (the design-review table)
-    benches/char/ characterisation decks behind docs/design.md
+    docs/         design.md (hand calculations, sizing, the schematic's figures), review.md (review table)
     tests/        pytest; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (patches)
 
 What is not built yet stands in signoff/pending, one row each, with its reason.

@@ -252,10 +252,168 @@ and 10 Via2 (0.9 Ohm), about 2.4 Ohm; the two units of a side in parallel about 
 along the 2 um Metal3 track to the unit farthest from the pin. A and B see the same sum of distances along
 their tracks (slots 1 and 4 against 2 and 3). Not simulated.
 
+## The TIS at schematic level
+
+The block of "clump: architecture", section 5, with decisions 1 to 3: a PTAT bias made in the block, Vref
+with a constant (PTAT) lower leg, hv devices where lv can't hold. One xschem schematic per cell
+(`xschem/cells/`), the block in `xschem/tis/tis.sch`; `make netlists` writes `build/netlists/tis.spice`.
+Kit devices only; no ideal element. No Ib0: variant h above showed that a PMOS Ib0 on the RC1 node costs
+more bandwidth than it gives, and the PTAT tail makes the headroom without it (decision 1), so the budget
+leaves it out.
+
+### Sizing by hand against decision 1's budgets
+
+Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is rppd w = 2 um, l = 10.64 um:
+260 Ohm/sq x 10.64 / 2.006 + 35 Ohm = 1414 Ohm at tt, so I_u = 25.87 mV x 2.079 / 1414 Ohm = 38.0 uA by hand
+(the core gives 40.0 uA: its 1:8 pair's base currents and emitter resistance add about 1 mV to Delta-Vbe).
+
+| branch | units | at tt (I_u = 40 uA) |
+|---|---|---|
+| tail Ib1 (tis_tail) | 160 | 6.40 mA |
+| Vref sink I_S (8 tail units, drain on VREF) | 8 | 0.32 mA |
+| tail replica MR, tail gate diode MD | 1 + 1.15 | 86 uA |
+| trim amplifier, VN2 reference, PTAT core | 0.25 + 1 + 2 | 130 uA |
+| Q2 sinks, Q1 base bias, IDCC tails | 2 x 16 + 4 + 0.05 | 1.44 mA |
+| sum | 209.45 | 8.38 mA, plus 2 I_D,M1 through Q2 |
+
+- Spread (design review F1): the hot corners' units differ by R_PTAT's section. `tis_sketch_spread.sp`
+  (below) gives 45.3 uA at slow_hot and 55.1 uA at fast_hot, 1.217 apart (F1: 1.22).
+- IDD at fast_hot by hand: 209.45 x 55.1 uA + 2 x 0.3 mA = 12.1 mA, under the 14 mA row.
+- Gain: gm RC1 = (Ib1/2) RC1 / VT = 80 ln(8) RC1 / R_PTAT = 80 x 2.079 x 102.9 / 1414 = 12.1 (12.7 with the
+  core's 40 uA), the same at every corner because RC1 (rppd w = 8 um, l = 2.9 um, 102.9 Ohm at tt) and R_PTAT
+  are one resistor type. V_RC1 = gain x VT: 0.33 V at 27 C, 0.25 V at -40 C, 0.43 V at 125 C.
+- Bandwidth at slow_hot with the wcs current: the ideal-bias sketch with the spread current
+  (`benches/char/tis_sketch_spread.sp`, `make -C benches/char`; tail 160 units of the corner's own unit,
+  ideal M1 and Q1 base) gives 34.8 GHz and 1.95 dB of peaking at slow_hot with 7.25 mA of tail; 35.8 GHz at
+  slow_cold, 43.0 at tt, 57.4 at fast_cold, 52.1 at fast_hot; Zt 46.8 to 48.0 dBOhm.
+- Headroom at slow_cold: the sketch's Vcm is 0.257 V; the tail (W/L = 3200, 4.4 mA) has VDSAT 0.11 V there
+  (`nmos_tail.sp` above), about 0.15 V of margin.
+- I_D,M1 (equation (1) with Vref = VDD - Vbe,D1 - Vbe,D2 - I_S R1): I_D,M1 R_F = (Vbe,D1 + Vbe,D2 - Vbe,Q0
+  - Vbe,Q2) + I_S R1 - V_RC1. I_S R1 = 8 I_u x 20 x 72.7 Ohm = 0.465 V, V_RC1 = 0.33 V; the diodes (0.32 mA
+  each, Nx = 1) run at 2.5 and 2.6 times lower density than Q0 and Q2, -VT ln(6.5) = -48 mV, and the Q's
+  emitter resistance adds about -25 mV: I_D,M1 R_F = 62 mV, 210 uA by hand at tt. Both terms scale with
+  VT, so I_D,M1 is about PTAT, least at slow_cold.
+
+### The circuit
+
+| cell | what | sizes |
+|---|---|---|
+| tis_ptat | Delta-Vbe / R core: Q1 (1 unit) and Q8 (8 units) npn13G2 Nx = 1, R_PTAT, PMOS mirror MPA/MPB (lv, W 10 um, L 2 um), 15 and 20 kOhm level shifts; start-up: four hv PMOS in series (W 0.3 um, L 10 um, gates on VSS) into an NMOS clamp, and an injector from Q8's collectors with its source on the base node, which turns it off once the core runs | PB is the gate of every PMOS unit |
+| tis_bias | VN2 reference (1 unit into W 0.5 um, L 0.5 um); the tail gate VG: diode MD fed 1.15 units, trimmed by MTRIM, a copy of the trim amplifier's DR-side current; replica current into DR with an hv PMOS capacitor; trim amplifier: PMOS pair on DR and VCM | holds MR's drain DR near Vcm (decision 1) |
+| tis_tail | 169 units lv NMOS W 10 um, L 0.5 um: 160 tail (drain Vcm), 1 replica MR (drain DR), 8 Vref sink (drain VREF), one gate VG | W/L 3200 for the tail |
+| tis_vref | D1, D2 diode-connected npn13G2 Nx = 1 from VDD, R1 = 20 segments of R_F's rppd | I_S = 8 units |
+| tis_q0 | as drawn: 2 units Nx = 2 a side, ABBA, dummies | |
+| tis_q1 | cascodes, 2 units Nx = 2 a side; base VB1 = VDD - I R_B (rppd 1.95 kOhm), sink through a diode and 1.3 kOhm (VN2, 4 units), 0.6 pF MIM to VSS | |
+| tis_rc1 | rppd w = 8 um, l = 2.9 um, 102.9 Ohm | |
+| tis_q2 | followers npn13G2 Nx = 1, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | |
+| tis_rf | as drawn: 4 segments a side, ABBABAAB, 300 Ohm with wiring | |
+| tis_rf_trim | five sg13_hv_nmos a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal and leaves R_F at its 300 Ohm | drawn into tis_rf with the own MOS (issue of the own MOS devices) |
+| tis_m1 | IDCC sinks sg13_hv_nmos W 40 um, L 0.45 um, ng 8 | VGS 0.7 to 1.4 V |
+| tis_rd1 | rhigh w = 0.5 um, l = 11 um, 30 kOhm | |
+| tis_cd1 | cap_cmim 26 um x 26 um each, from GP and GN to VDD | about 1 pF |
+| tis_idcc_amp | PMOS pair (W 4 um, L 10 um, 0.5 uA a side, bodies on their source) into cascoded NMOS loads (L 20 um, cascodes on VN2); CMFB: PMOS pair on VCM and VREF, its VCM side's diode sets the loads | gain about 700 (0.46 V between the M1 gates over 0.64 mV of offset, tt, 2 mA on one input) |
+
+Choices that the plan did not name, each from a measured need:
+- Terminal-voltage limits. The cards allow every lv terminal pair 1.6 V, and every hv pair's VDB and VSB
+  1.6 V too (`sg13g2_moshv_parm.lib`, SWSOA block). So every NMOS drain stays under 1.6 V, every PMOS drain
+  above VDD - 1.6 V: the PMOS mirror outputs reach their low loads through rppd level shifts, the PMOS
+  pairs sit on their own sources' wells, and the start-up pull-up is four hv PMOS in series. The dc bench
+  prints the least margin, mos_margin_mv.
+- Q2 sinks small and at high overdrive: a 200 um wide sink put enough capacitance on OUTP to cost 7 GHz at
+  slow_hot in the sizing runs (ngspice on the design netlist, not kept); W 8 um at about 0.5 V of
+  overdrive from its own reference VN2.
+- The tail gate. A diode reference at VDS = VGS gives the tail 9% less than its ratio at slow_cold and 13% and
+  11% more at fast_cold and fast_hot (weak inversion, drain-induced barrier lowering; sizing runs), which
+  puts IDD at fast_hot at 15.6 mA. Decision 1's reference drain at Vcm is held by a trim loop: a diode MD fed 1.15 units
+  sets VG, and the trim amplifier takes current off it until the replica MR, fed one unit, has its drain DR
+  at Vcm. Its amplifier has diode loads and little gain, so DR sits 4 to 80 mV off Vcm and the tail within
+  0.945 (slow_cold) to 1.041 (fast_cold) of its ratio to MR (sizing runs on the final netlist; the diode
+  reference alone: 0.91 to 1.13); an amplifier with a high-impedance output on VG did not find its operating point in ngspice at
+  most PD points and slewed the 6 pF gate too slowly at start-up (sizing runs).
+- The Vref sink on the tail's gate. An NMOS mirror from a diode reference at VDS = VGS gave I_S 4.6% off its
+  ratio between the slow and fast corners (sizing runs), 35 mV of I_S R1. Eight tail units with their
+  drains on VREF carry the tail's own error, so I_S R1 - V_RC1 scales as one.
+- CD1 to VDD, not to VSS: at power-up the M1 gates follow VDD, M1 takes the PD current at once, and Q0 never
+  saturates with 2 mA on its base (which stopped ngspice's transient in VBIC's quasi-saturation).
+
+### Figures of the schematic
+
+`signoff run signoff/tis.toml` on the commit that adds this section, items ROW/schematic (the block is not
+drawn yet), spec/values.csv; the worst value of each row at each corner over its PD points or ramps:
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| zt_1g (dBOhm) | >= 45 | 47.47 | 47.79 | 47.08 | 47.96 | 46.86 |
+| bw (GHz) | >= 25 | 38.63 | 30.31 | 52.48 | 30.84 | 48.59 |
+| offset (mV, 9 PD pairs) | <= 5 | 0.64 | 1.57 | 0.41 | 0.64 | 0.86 |
+| offset_mc (mV, 3 sigma of 40 samples) | +-15 | -3.97 | | | | |
+| idd (mA) | <= 14 | 9.03 | 10.12 | 8.24 | 6.20 | 13.38 |
+| vce (V) | <= 1.5 | 1.20 | 1.23 | 1.29 | 1.16 | 1.25 |
+| peaking (dB), stretch | <= 2 | 1.28 | 1.28 | 1.44 | 0.82 | 1.85 |
+| bw_40 (GHz), stretch | >= 40 | 38.63 | 30.31 | 52.48 | 30.84 | 48.59 |
+| hpf (MHz), stretch | <= 2 | 0.35 | 0.20 | 0.53 | 0.22 | 0.43 |
+| hpf_2m (MHz), own stretch, 2 mA on INP | <= 2 | 0.84 | 0.58 | 1.11 | 0.80 | 0.82 |
+| idm1_min (uA), own | >= 50 | 179.5 | 129.6 | 220.9 | 79.7 | 321.4 |
+| idm1_max (uA), own | <= 500 | 179.5 | 129.6 | 220.9 | 79.7 | 321.4 |
+| mos_margin (mV), own | >= 0 | 250.6 | 220.2 | 134.2 | 349.9 | 140.9 |
+| ptat_running (uA), own | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.53 |
+| tail_saturation (mV), own | >= 0 | 231.1 | 96.1 | 368.5 | 161.5 | 289.0 |
+| startup_ptat (uA), own, 10 ns and 10 us ramps | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.53 |
+| startup_offset (mV), own | +-5 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| startup_vin (V above VDD), own | <= 0.8 | 0.675 | 0.503 | 0.788 | 0.788 | 0.503 |
+| startup_inmos_margin (mV), own | >= 0 | **-201.9** | **-57.4** | **-181.5** | **-350.3** | **-108.7** |
+
+The noise row and m1_noise are not measured: the noise bench is not built. bw_40 (stretch) is missed at
+slow_hot, tt and slow_cold. startup_inmos_margin is missed (below). Under mismatch (the offset_mc row's 40
+samples at tt), I_D,M1 has a sigma of about 36 uA (`signoff sim signoff/tis.toml dc --corner slow_hot`, its
+80 samples): at slow_cold, 79.7 uA nominal, some samples would cut a sink off; the samples at the other
+corners are the own row offset_mc_corners, not built yet (signoff/pending).
+
+### Figures against hand calculations
+
+`tests/test_hand_figures.py` holds each kind of figure that signoff does not re-simulate to a hand value,
+from the same run (the dc and ac benches at tt, dark):
+
+| figure | hand | run | tolerance |
+|---|---|---|---|
+| ptat_ua at tt, 27 C | VT ln(8) / R_PTAT = 25.87 mV x 2.079 / 1414 Ohm = 38.04 uA | 40.01 uA (+5.2%) | 8% |
+| ptat_ua at tt, 125 C | 34.31 mV x 2.079 / 1439 Ohm = 49.58 uA | 52.50 uA (+5.9%; the test's own dc run) | 8%; the 125 C / 27 C ratio 2% |
+| idd_ma at tt | 209.45 units x 40.01 uA + 2 x 179.5 uA = 8.74 mA | 9.03 mA (+3.3%: the Q2 sinks at VDS 1.3 V against their reference's 0.9 V) | 6% |
+| vce_max_v at tt | Q2: V_RC1 + Vbe,Q2 = 80 x 40.01 uA x 102.9 Ohm + (0.873 V - VT ln(1 mA / 0.82 mA)) = 1.197 V; and VDD - V(OUTP) from the run's node voltages | 1.2014 V | 3%; 1 mV |
+| zt_1g_dbohm at tt | R_F A/(A+1), A = RC1 / (1/gm + re/2) x R_F / (R_F + 1/gm,Q2 + re,Q2) = 102.9 / (8.08 + 7.13) x 0.83 = 5.6, R_F 290.7 Ohm: 47.84 dBOhm | 47.47 dBOhm | 1 dB |
+
+### Operating points in ngspice
+
+ngspice's operating point from zero fails on this block at some corners and PD points: in the sizing runs,
+the first complete netlist found its operating point at 40 of the 45 corner and PD pairs, and the failing
+runs stop with "The temperature limiting function received NaN" or "Timestep too small ... trouble with"
+an npn13G2 (VBIC with self-heating, the kit's default); with self-heating off some runs still failed, and
+with the high-impedance tail regulation removed most converged. The benches therefore reach the point by
+continuation (`benches/tisrun.py`): the dark block's operating point, then the PD currents swept to their
+values in 20 steps, each from the last; an analysis that needs ngspice's own operating point (ac) starts
+from stage 1's point and must land on it within 1 mV on every port, trying a fixed list of starts in turn.
+The startup bench integrates with Gear: with the trapezoidal rule the transient stopped in VBIC while the
+PTAT core turned on at 3 of the 10 corner and ramp pairs (sizing runs). The fixture's clamp diodes carry
+1 Ohm: ideal ones (0 Ohm) left Newton's steps unbounded on them.
+
+### Start-up with the PD current on (design review F2)
+
+The startup bench ramps VDD from 0 in 10 ns and in 10 us with 2 mA on each input from t = 0. The core
+starts at every corner and ramp and ends at its dc current (startup_ptat); the IDCC settles to within
+1 nV (startup_offset); V(INP) stays within 0.50 to 0.79 V of VDD (startup_vin, the fixture's clamp). The
+device limits on INP and INN are not held: while VDD is under about 1.2 V nothing in the block is biased,
+the 2 mA flows through the fixture's clamp to VDD, and INP sits at VDD + 0.5 to 0.8 V, up to 1.95 V
+(vin_max_v, slow_cold). M1's drain and the trim switches' terminals on INP then see up to 1.95 V to their
+bodies on VSS, over the cards' 1.6 V VDB and VSB limit (both lv and hv cards), by 0.06 to 0.35 V at eight
+of the ten corner and ramp pairs. No MOS can hold INP under 1.6 V before VDD reaches about 0.9 V, since
+nothing conducts the PD current but the clamp; the row stays unmet and on signoff/pending.
+
 ## Not run
 
 - No figure above the section "The cells as drawn and extracted" is from the TIS schematic or its extraction; the sketch has ideal bias and no IDCC, no
-  parasitics, no L1.
+  parasitics, no L1. The section "The TIS at schematic level" is the schematic, with no layout parasitics.
+- Noise, loop stability (phase margins of the TIS and IDCC loops), the paper's transient and mismatch at the
+  corners other than tt: none is run on the TIS schematic yet (signoff/pending).
 - The tail, the Q2 sinks, Ib0 and M1 as real devices in an operating circuit (the _mos row puts real tail
   and sink mirrors into equation (1) only; variant h has a real Ib0 in the ideal-bias sketch), the IDCC
   amplifier, the Q1 bias, the trim switches, and IDD; the IDD figures above are hand sums of bias currents.

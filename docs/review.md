@@ -6,17 +6,25 @@ means that the part it guards is not built yet, and its row on signoff/pending s
 
 | id | finding | closed by | state |
 |---|---|---|---|
-| R1 | M1 and other inner devices read by name after extraction | the dc command bench's own tests (a netlist with M1 renumbered passes, one with no MOS on INP fails); the first post-layout `signoff run` | open: no bench and no TIS block yet (todo:bench/dc) |
+| R1 | M1 and other inner devices read by name after extraction | the dc command bench's own tests (a netlist with M1 renumbered passes, one with no MOS on INP fails); the first post-layout `signoff run` | partly: benches/dc.py finds M1, Q0's tail, the PTAT core and every npn13G2 and MOS by their nets; tests/test_dc_bench.py passes a flat copy with M1 renumbered X17 on a split INP net (same figures within 0.1%) and fails a netlist with no NMOS on INP; the post-layout run waits for the block's layout (todo:cell/tis) |
 | R2 | the loop bench has nowhere to insert its probe | the loop bench on the schematic and the extracted netlist at every corner; a netlist without the cut net fails | open: todo:bench/loop |
 | R3 | the centroid rule fails ABBAAB and any odd count per device | pattern.py reports each pattern's own offset: tests/test_pattern.py (ABBA 0, ABBAAB a third of a pitch, each against a hand calculation; ABBABAAB and its half ABBA centred); the audit cases of `clump check` | partly: the pattern half is built and its tests pass; the audit is open (todo:audit) |
-| R4 | equation (1) spreads I_D,M1 over the corners | dc bench at all five corners; docs/design.md's table of I_D,M1 and IDD at slow_cold and fast_hot | open: the Vref cell and the dc bench are not built (todo:cell/tis_vref, todo:bench/dc); the table in docs/design.md is from hand calculations and device runs only |
-| R5 | headroom at slow_cold leaves the tail no voltage | dc bench at slow_cold with the tail device's region printed; all rows at slow_cold | open: todo:cell/tis_tail; the budget is in docs/design.md, "Headroom at slow_cold" |
-| R6 | vref_tap_moved can leave every item of spec:offset passing | `signoff run`'s faults check with both entries | open: todo:fault/vref_tap_moved |
+| R4 | equation (1) spreads I_D,M1 over the corners | dc bench at all five corners; docs/design.md's table of I_D,M1 and IDD at slow_cold and fast_hot | closed on the schematic: `signoff run` of the issue-10 closing commit, I_D,M1 79.7 uA (slow_cold) to 321.4 uA (fast_hot), IDD 6.2 to 13.38 mA (docs/design.md, "Figures of the schematic"); open after extraction (todo:cell/tis) |
+| R5 | headroom at slow_cold leaves the tail no voltage | dc bench at slow_cold with the tail device's region printed; all rows at slow_cold | closed on the schematic: the dc bench prints tail_sat_mv, the tail's VDS - VDSAT; own row tail_saturation, least 96.1 mV (slow_hot), 161.5 mV at slow_cold, every other row met at slow_cold (same run); open after extraction |
+| R6 | vref_tap_moved can leave every item of spec:offset passing | `signoff run`'s faults check with both entries | closed: faults vref_tap_moved_offset (spec:offset/schematic) and vref_tap_moved_idm1 (spec:idm1_min/schematic) both caught, faults 4 of 4 in the same run; the offset entry catches too, at the PD pairs where the cut-off sink on the dark side cannot be replaced |
 | R7 | equations (8)-(12) cannot match an ideal circuit within 0.1 dB | the analysis tests with a planted factor of 2 and a swap | open: todo:analysis/equations |
 | R8 | the paper's transient at picosecond steps cannot finish in CI | CI time written in each closing note; tran_settle at about 8,000 points | open: todo:bench/tran_settle; CI time is written in each closing note |
 | R9 | make ci runs tests before what they read exists | `.ci/run` green on a clean clone with an empty HOME; the Makefile's `ci` runs unit tests, builds, `signoff run`, the tests that read its report, then the pending list | closed for what exists: see the closing note of the run that made it |
 | R10 | one kit LVS deck run per device size overruns CI | the proof tests' run time, one deck run per kind | open: todo:proof/devices |
-| R11 | thin-oxide MOS alone does not fit the 2.5 V rail | dc bench at all corners printing mos_margin_mv; a planted lv trim switch fails it | open: todo:device/mos, todo:cell/tis_rf_trims, todo:row/mos_margin_mv |
+| R11 | thin-oxide MOS alone does not fit the 2.5 V rail | dc bench at all corners printing mos_margin_mv; a planted lv trim switch fails it | closed on the schematic: own rows mos_margin (least 134.2 mV, fast_cold) and mos_margin_trim (trim code 11111, VDD on the switches' gates); fault lv_trim_switch caught by mos_margin_trim (same run); the cards' VDB and VSB limit of 1.6 V holds for hv too, and is held (docs/design.md, "The circuit") |
+
+## Findings of the review of the bias decisions
+
+| id | finding | closed by | state |
+|---|---|---|---|
+| F1 | the PTAT core's resistor spread splits the hot corners | the dc and ac benches at all five corners on the TIS schematic; the sizing table in docs/design.md; the ideal-bias sketch re-run at slow_hot with the spread current | closed on the schematic: benches/char/tis_sketch_spread.sp gives units 1.217 apart between fast_hot and slow_hot and 34.8 GHz at slow_hot; the schematic meets idd (13.38 mA at fast_hot) and bw (30.31 GHz at slow_hot) in the `signoff run` of the issue-10 closing commit; open after extraction |
+| F2 | start-up with light on has no current path | the start-up bench at all five corners, both ramps | partly: the core starts and the IDCC settles at every corner and ramp (startup_ptat, startup_offset), V(INP) stays within 0.79 V of VDD (startup_vin); the device limits on INP and INN are not held while VDD is under about 1.2 V (startup_inmos_margin, worst -350 mV at slow_cold), unmet and listed on signoff/pending (docs/design.md, "Start-up with the PD current on") |
+| F3 | mismatch runs were counted once per sample, not per PD point | the closing notes' timings with core counts | open: measured in the issue-10 closing note (`make tis` on 8 cores, `.ci/run` on 2 cores); offset_mc runs 80 samples at tt today, the other corners are todo:bench/offset_mc_corners |
 
 ## Cases of the second review of the plan
 
