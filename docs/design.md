@@ -333,6 +333,10 @@ Choices that the plan did not name, each from a measured need:
 - The Vref sink on the tail's gate. An NMOS mirror from a diode reference at VDS = VGS gave I_S 4.6% off its
   ratio between the slow and fast corners (sizing runs), 35 mV of I_S R1. Eight tail units with their
   drains on VREF carry the tail's own error, so I_S R1 - V_RC1 scales as one.
+- The start-up path. Its injector (from Q8's collectors, source on the base node) is off once the core runs:
+  VGS -0.38 to -0.49 V, under 0.03 nA at the five corners (sizing runs on the final netlist). The chain that
+  biases its gate (four hv PMOS into an NMOS clamp) draws 0.31 to 0.79 uA at all times: "draws nothing" holds
+  for the path into the core, not for its bias.
 - CD1 to VDD, not to VSS: at power-up the M1 gates follow VDD, M1 takes the PD current at once, and Q0 never
   saturates with 2 mA on its base (which stopped ngspice's transient in VBIC's quasi-saturation).
 

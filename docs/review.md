@@ -24,7 +24,7 @@ means that the part it guards is not built yet, and its row on signoff/pending s
 |---|---|---|---|
 | F1 | the PTAT core's resistor spread splits the hot corners | the dc and ac benches at all five corners on the TIS schematic; the sizing table in docs/design.md; the ideal-bias sketch re-run at slow_hot with the spread current | closed on the schematic: benches/char/tis_sketch_spread.sp gives units 1.217 apart between fast_hot and slow_hot and 34.8 GHz at slow_hot; the schematic meets idd (13.38 mA at fast_hot) and bw (30.31 GHz at slow_hot) in the `signoff run` of the issue-10 closing commit; open after extraction |
 | F2 | start-up with light on has no current path | the start-up bench at all five corners, both ramps | partly: the core starts and the IDCC settles at every corner and ramp (startup_ptat, startup_offset), V(INP) stays within 0.79 V of VDD (startup_vin); the device limits on INP and INN are not held while VDD is under about 1.2 V (startup_inmos_margin, worst -350 mV at slow_cold), unmet and listed on signoff/pending (docs/design.md, "Start-up with the PD current on") |
-| F3 | mismatch runs were counted once per sample, not per PD point | the closing notes' timings with core counts | open: measured in the issue-10 closing note (`make tis` on 8 cores, `.ci/run` on 2 cores); offset_mc runs 80 samples at tt today, the other corners are todo:bench/offset_mc_corners |
+| F3 | mismatch runs were counted once per sample, not per PD point | the closing notes' timings with core counts | closed for what runs today: `make tis` 184 s on 8 cores; `.ci/run` 376 s on 2 cores (taskset -c 0,1, clean clone, empty HOME); `signoff run` alone 378 s on 2 cores (issue-10 closing note). offset_mc runs its 80 samples at tt; the other four corners' 320 (todo:bench/offset_mc_corners) are not run yet, so the full count is still to be timed |
 
 ## Cases of the second review of the plan
 
