@@ -6,9 +6,9 @@ PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump.cli
 SIGNOFF ?= signoff
 CELLS  := tis_q0 tis_rf
-# Every cell of the TIS has a schematic (xschem/cells); CELLS above are those with a layout generator.
-NETLIST_CELLS := tis_ptat tis_bias tis_tail tis_vref tis_q0 tis_q1 tis_rc1 tis_q2 tis_rf tis_rf_trim tis_m1 tis_rd1 \
-                 tis_cd1 tis_idcc_amp
+# Every cell of the TIS has a schematic (TIS_CELLS, listed in xschem/netlists.mk); CELLS above are those
+# with a layout generator.
+NETLIST_CELLS = $(TIS_CELLS)
 GDS    := $(CELLS:%=build/gds/%.gds)
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 

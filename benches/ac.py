@@ -32,34 +32,17 @@ class FigureError(RuntimeError):
 
 def read_ac(path):
     """[(f Hz, |Zt| dBOhm)] from the ASCII rawfile that the bench writes (frequency, then v(zt))."""
-    if not os.path.isfile(path):
-        raise FigureError(f"no rawfile {path}")
-    with open(path) as f:
-        lines = f.read().splitlines()
     try:
-        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        i = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise FigureError(f"{path} is no ASCII rawfile")
-    if nvar != 2:
-        raise FigureError(f"{path}: {nvar} variables, expected frequency and v(zt)")
-    vals = []
-    for line in lines[i:]:
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            re_, im = (float(x) for x in parts[-1].split(","))
-        except ValueError:
-            raise FigureError(f"{path}: garbled value {line!r}")
-        vals.append((re_, im))
-    if len(vals) != 2 * npts or npts < 2:
-        raise FigureError(f"{path}: {len(vals)} values for {npts} points of 2 variables")
+        names, rows = tisrun.read_raw(path, complex_values=True)
+    except tisrun.RunError as err:
+        raise FigureError(str(err))
+    if len(names) != 2:
+        raise FigureError(f"{path}: {len(names)} variables, expected frequency and v(zt)")
+    if len(rows) < 2:
+        raise FigureError(f"{path}: {len(rows)} points")
     out = []
-    for k in range(npts):
-        f = vals[2 * k][0]
-        z = math.hypot(*vals[2 * k + 1])
+    for k, (f, zt) in enumerate(rows):
+        f, z = f.real, abs(zt)
         if not (f > 0 and z > 0):
             raise FigureError(f"{path}: point {k} has f = {f}, |Zt| = {z}")
         out.append((f, 20 * math.log10(z)))

@@ -99,6 +99,17 @@ def current_vector(d):
     raise FigureError(f"no current vector for {d.kind}")
 
 
+def amps(v, devices, sign=lambda d: 1.0):
+    """The current of parallel pieces summed, each times sign(d), from the saved vectors v."""
+    total = 0.0
+    for d in devices:
+        key = f"i({current_vector(d).lower()})"
+        if key not in v:
+            raise FigureError(f"no current {key} of {d.path}")
+        total += sign(d) * v[key]
+    return total
+
+
 def volts(v, net):
     key = f"v({net})"
     if net == "0":
@@ -144,26 +155,12 @@ def figures(setup, last):
     f["idd_ma"] = 1e3 * last["i(vddmeter)"]
     v = vce(setup.devices, last)
     f["vce_max_v"] = v[0][0]
-    side = {}
-    for s, pieces in m1.items():
-        total = 0.0
-        for d in pieces:
-            key = f"i({current_vector(d).lower()})"
-            if key not in last:
-                raise FigureError(f"no current {key} of M1 piece {d.path}")
-            total += drain_sign(d, setup.nets, s) * last[key]
-        side[s] = 1e6 * total
+    side = {s: 1e6 * amps(last, pieces, lambda d, s=s: drain_sign(d, setup.nets, s)) for s, pieces in m1.items()}
     f["idm1_min_ua"] = min(side.values())
     f["idm1_max_ua"] = max(side.values())
     margins = mos_margins(setup.devices, last)
     f["mos_margin_mv"] = 1e3 * margins[0][0]
-    total = 0.0
-    for d in core:
-        key = f"i({current_vector(d).lower()})"
-        if key not in last:
-            raise FigureError(f"no current {key} of the PTAT core")
-        total += last[key]
-    f["ptat_ua"] = 1e6 * total
+    f["ptat_ua"] = 1e6 * amps(last, core)
     sat = []
     for d in tail_pieces(setup.devices, setup.nets):
         key = f"v(@n.{d.path}.n{d.model}[vdss])"

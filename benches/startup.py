@@ -95,12 +95,8 @@ def main():
         for name in ("SIGNOFF_IPDP", "SIGNOFF_IPDN"):
             if name in os.environ and tisrun.current(os.environ[name], name) != PD:
                 raise FigureError(f"{name} = {os.environ[name]}: the start-up bench runs at 2 mA on both inputs")
-        env = os.environ
-        vdd = env.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise FigureError("SIGNOFF_VDD is not set")
-        setup = tisrun.Setup(env.get("SIGNOFF_HEADER"), env.get("SIGNOFF_NETLIST"), env.get("SIGNOFF_DIR"),
-                             float(vdd), PD, PD)
+        setup = tisrun.Setup.from_env()
+        setup.ipdp = setup.ipdn = PD
         core = dc.ptat_unit(setup.devices, setup.nets)
         if len(core) != 1:
             raise FigureError(f"the PTAT core's unit transistor is in {len(core)} pieces; the bench reads one")

@@ -35,6 +35,14 @@ PINS = {"vdd": "vdd_dut", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp"
         "rft0": "0", "rft1": "0", "rft2": "0", "rft3": "0", "rft4": "0"}
 
 
+STEPS = 20          # stage 1: PD currents from 0 to their values in this many steps
+MATCH_V = 1e-3      # stage 2's operating point against stage 1's, on every port net (V)
+
+
+class RunError(RuntimeError):
+    pass
+
+
 def trim_code(value):
     """The R_F trim code 0..31 from a row's `at` (SIGNOFF_RFT); 0 when no row gives one."""
     if value is None:
@@ -42,17 +50,10 @@ def trim_code(value):
     try:
         code = int(value)
     except ValueError:
-        raise RunError(f"SIGNOFF_RFT = {value!r} is no trim code (an integer 0 to 31)")
+        code = -1
     if not 0 <= code <= 31:
         raise RunError(f"SIGNOFF_RFT = {value!r} is no trim code (an integer 0 to 31)")
     return code
-
-STEPS = 20          # stage 1: PD currents from 0 to their values in this many steps
-MATCH_V = 1e-3      # stage 2's operating point against stage 1's, on every port net (V)
-
-
-class RunError(RuntimeError):
-    pass
 
 
 def _float(name, text):
@@ -239,8 +240,9 @@ def check_match(name, out):
             raise RunError(f"{name}: the operating point moved {dv:.4g} V on {net} from stage 1's")
 
 
-def read_raw(path):
-    """(names, rows) of an ASCII ngspice rawfile; real values only."""
+def read_raw(path, complex_values=False):
+    """(names, rows) of an ASCII ngspice rawfile: real values, or with complex_values every value "re,im"
+    as a complex number (an ac sweep's; its frequency too)."""
     if not os.path.isfile(path):
         raise RunError(f"no rawfile {path}")
     with open(path) as f:
@@ -266,7 +268,11 @@ def read_raw(path):
         if not parts:
             continue
         try:
-            values.append(float(parts[-1]))
+            if complex_values:
+                re_, im = parts[-1].split(",")
+                values.append(complex(float(re_), float(im)))
+            else:
+                values.append(float(parts[-1]))
         except ValueError:
             raise RunError(f"{path}: garbled value line {line!r}")
     if not values or len(values) != nvar * npts:
