@@ -86,6 +86,8 @@ class Setup:
         self.vdd = vdd
         self.ipdp = ipdp
         self.ipdn = ipdn
+        # the fixture that circuit() includes; a bench may point it at its own copy with more sources
+        self.fixture = FIXTURE
         self.pins = dict(PINS)
         for k in range(5):
             self.pins[f"rft{k}"] = "vdd_dut" if trim >> k & 1 else "0"
@@ -120,12 +122,13 @@ class Setup:
         return "xdut " + " ".join(self.pins[p] for p in self.ports) + " tis"
 
     def circuit(self, title, vdd_source=None):
-        """The deck's circuit part: title, corner header, netlist, fixture, supply and block."""
+        """The deck's circuit part: title, corner header, netlist, fixture (self.fixture), supply and
+        block."""
         return "\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {FIXTURE}",
+            f".include {self.fixture}",
             f".param ipdp={self.ipdp!r} ipdn={self.ipdn!r}",
             vdd_source or f"vsupply vdd 0 {self.vdd!r}",
             "* the block's supply current is read in vddmeter, apart from the fixture's clamps",
