@@ -19,7 +19,7 @@ bench has shown on the schematic (signoff sim at each corner): a step on one inp
 follower's emitter current cuts Q2 off and switches the Q0 pair over, and the outputs settle 5.2 us (tt)
 to 9.2 us (slow_cold) after the 2 mA step's edge, and up to 6.2 us (slow_cold) after the pulse's. The
 dark phases after an edge, 10 and 18 us, are 12 and 22 of the IDCC's slowest time constant (the ac
-bench's hpf 0.197 MHz, slow_cold, dark: 0.81 us). Current into INP lowers v(outp) - v(outn).
+bench's hpf 0.197 MHz, slow_hot, dark: 0.81 us). Current into INP lowers v(outp) - v(outn).
 
 The transient runs with Gear integration, as the startup bench (whose trapezoidal runs stopped in the
 kit's VBIC model; the trapezoidal rule was not tried here), ngspice's step at most 10 ns (STOP / POINTS)
