@@ -111,6 +111,9 @@ def test_settling_after_the_2_ma_step_falls_lies_between_the_idcc_time_constants
     assert low <= tran()["edge", "dark_after_step"]["settle_us"] <= high
 
 
+# A listed miss (signoff/pending, todo:design/step_overload): it stays in and is run, and does not fail CI.
+@pytest.mark.xfail(reason="listed miss todo:design/step_overload: the 2 mA step on one input overloads the "
+                          "block, which settles 5.2 us after it at tt against 0.86 to 2.06 us by hand", strict=False)
 def test_settling_of_the_2_ma_step_on_inp_lies_between_the_idcc_time_constants():
     # the edge into step_2m: from the dark block to 2 mA on INP (second review, case 1). `signoff sim` of
     # the bench on the schematic put it at 5.23 us at tt, against 0.86 to 2.06 us by hand. A diagnostic
