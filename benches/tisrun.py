@@ -179,10 +179,15 @@ class Setup:
         raise RunError("stage 1 failed on every start:\n" + "\n".join(failures))
 
     def nodesets(self, last):
+        """A .nodeset for every net of stage 1's point, none for a kit device's own inner nodes (VBIC's
+        thermal node t, rppd's dt, ...): with those set too, ngspice's operating point ended in NaN ("DC
+        solution failed") at tt, dark, in the ac bench of the issue-10 closing commit, and the next start
+        cost a minute."""
+        inner = tuple(d.path + "." for d in self.devices)
         out = []
         for k, v in last.items():
             m = re.fullmatch(r"v\((.+)\)", k)
-            if m and "#" not in m.group(1) and m.group(1) not in ("v-sweep",):
+            if m and "#" not in m.group(1) and m.group(1) not in ("v-sweep",) and not m.group(1).startswith(inner):
                 out.append(f".nodeset v({m.group(1)})={v:.10g}")
         return out
 

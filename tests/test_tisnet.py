@@ -279,10 +279,11 @@ def test_check_match_with_a_garbled_value_fails(value):
 
 
 STAGE1_POINT = {"v(outp)": 1.25, "v(outn)": 1.25, "v(inp)": 0.9, "v(inn)": 0.9, "v(vdd_dut)": 2.5,
-                "v(xdut.pb)": 1.6, "v(n.xdut.xq1.qnpn13g2#b)": 0.8, "i(vddmeter)": 9e-3}
+                "v(xdut.pb)": 1.6, "v(n.xdut.xq1.qnpn13g2#b)": 0.8, "i(vddmeter)": 9e-3,
+                "v(xdut.xptat.xq1.t)": 0.01, "v(xdut.xptat.xrsa.dt)": 0.0}
 
 
-def test_stage2_starts_from_every_node_of_stage1_and_no_inner_one(tmp_path, monkeypatch):
+def test_stage2_starts_from_every_net_of_stage1_and_no_device_inner_node(tmp_path, monkeypatch):
     s = setup(tmp_path)
     decks = fake_runs(s, monkeypatch, [stage2_output("inp", 0.9999e-3)])
     s.stage2("ac", STAGE1_POINT, ["ac dec 40 1e4 3e11"])
