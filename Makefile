@@ -17,9 +17,9 @@ all: tis
 
 cells: $(GDS)
 
-# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=2 a side (docs/design.md, Q0 pair)
+# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=3 a side (docs/design.md, Q0 pair; Nx=3 for the noise row at slow_hot)
 build/gds/tis_q0.gds: $(SRC) Makefile
-	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 2 \
+	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 3 \
 	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
 
 # R_F of both sides: four rppd segments a side in ABBABAAB (whose half ABBA is centred too), two dummies

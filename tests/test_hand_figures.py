@@ -123,7 +123,7 @@ def test_zt_1g_against_rf_a_over_a_plus_1():
     unit = dc["ptat_ua"] * 1e-6
     rf = 4 * rppd_ohm(*RF_SEGMENT)
     ic_side = UNITS["tail"] / 2 * unit
-    re_side = VBIC_RE_NX1 / 2 / 2          # two units of Nx = 2 a side
+    re_side = VBIC_RE_NX1 / 2 / 3          # two units of Nx = 3 a side
     a_cascode = rppd_ohm(*RC1) / (vt(27) / ic_side + re_side)
     i_q2 = 16 * unit + dc["idm1_min_ua"] * 1e-6
     r_out_q2 = vt(27) / i_q2 + VBIC_RE_NX1

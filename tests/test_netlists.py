@@ -82,8 +82,8 @@ def test_q0_pair(netlists):
     pins, devices = subckt(netlists["tis_q0"], "tis_q0")
     assert pins == ["CP", "CN", "INP", "INN", "VCM", "VSS"]
     assert len(devices) == 6
-    # docs/design.md, Q0 pair: two units of Nx=2 a side, dummies the same
-    assert all(model == "npn13G2" and params == {"Nx": "2"} for _, model, params in devices.values())
+    # docs/design.md, Q0 pair: two units of Nx=3 a side, dummies the same
+    assert all(model == "npn13G2" and params == {"Nx": "3"} for _, model, params in devices.values())
     want = {"XQA1": ["CP", "INP", "VCM", "VSS"], "XQA2": ["CP", "INP", "VCM", "VSS"],
             "XQB1": ["CN", "INN", "VCM", "VSS"], "XQB2": ["CN", "INN", "VCM", "VSS"],
             "XQD1": ["VSS"] * 4, "XQD2": ["VSS"] * 4}
