@@ -175,16 +175,23 @@ class Setup:
                 failures.append(f"start {k} ({' '.join(solver) or 'default solver'}): {err}")
         raise RunError("stage 1 failed on every start:\n" + "\n".join(failures))
 
-    def nodesets(self, last):
+    def nodesets(self, last, nets_only=False):
+        """`.nodeset` lines for stage 1's node voltages; with nets_only, the nodes inside kit devices (VBIC's
+        thermal and internal nodes, for instance xdut.xptat.xq1.t) are left out."""
+        inner = tuple(d.path + "." for d in self.devices) if nets_only else ()
         out = []
         for k, v in last.items():
             m = re.fullmatch(r"v\((.+)\)", k)
             if m and "#" not in m.group(1) and m.group(1) not in ("v-sweep",):
+                if inner and m.group(1).startswith(inner):
+                    continue
                 out.append(f".nodeset v({m.group(1)})={v:.10g}")
         return out
 
-    def stage2(self, name, last, control):
-        """An analysis from stage 1's point: its op must land on it; returns ngspice's output."""
+    def stage2(self, name, last, control, starts=None):
+        """An analysis from stage 1's point: its op must land on it; returns ngspice's output. starts is the
+        list of (nodesets, solver) tried in order, STAGE2_STARTS unless given; nodesets is True (every node
+        of stage 1's point), "nets" (its nets, not the nodes inside kit devices) or False (none)."""
         check = []
         for net in CHECKED:
             key = f"v({net})"
@@ -193,16 +200,17 @@ class Setup:
             check.append(f"let dv_{net} = abs(v({net}) - {last[key]!r})")
             check.append(f'echo "stage2_dv_{net} = $&dv_{net}"')
         failures = []
-        for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS):
+        for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS if starts is None else starts):
             lines = [self.circuit(f"TIS {name} from stage 1's operating point (stage 2)")]
-            lines += self.nodesets(last) if use_nodesets else []
+            lines += self.nodesets(last, use_nodesets == "nets") if use_nodesets else []
             lines += [".control", "set num_threads=1"] + solver + ["op"] + check + control + [".endc", ".end", ""]
             try:
                 out = self.run(f"{name}_{k}", "\n".join(lines))
                 check_match(name, out)
                 return out
             except RunError as err:
-                what = ("nodesets" if use_nodesets else "no nodeset") + (", " + " ".join(solver) if solver else "")
+                what = ({True: "nodesets", "nets": "nodesets on nets"}.get(use_nodesets, "no nodeset")
+                        + (", " + " ".join(solver) if solver else ""))
                 failures.append(f"start {k} ({what}): {err}")
         raise RunError(f"{name}: stage 2 failed on every start:\n" + "\n".join(failures))
 

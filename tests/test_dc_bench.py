@@ -4,7 +4,6 @@ netlist (two ngspice runs of about 1 s each)."""
 
 import os
 import re
-import subprocess
 import sys
 from types import SimpleNamespace
 
@@ -16,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dc  # noqa: E402
 import tisnet  # noqa: E402
 import tisrun  # noqa: E402
-from tis_cases import read, setup  # noqa: E402
+from tis_cases import read, run_bench, setup  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 FIGURES = ("offset_mv", "offset_abs_mv", "idd_ma", "vce_max_v", "idm1_min_ua", "idm1_max_ua", "mos_margin_mv",
@@ -226,15 +225,7 @@ def header(tmp):
 
 
 def run_dc(tmp, netlist_text):
-    tmp.mkdir()
-    netlist = tmp / "tis.spice"
-    netlist.write_text(netlist_text)
-    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp)), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp),
-               SIGNOFF_VDD="2.5")
-    for name in ("SIGNOFF_IPDP", "SIGNOFF_IPDN"):
-        env.pop(name, None)
-    r = subprocess.run([sys.executable, "benches/dc.py"], cwd=ROOT, env=env, capture_output=True, text=True,
-                       timeout=60)
+    r = run_bench("dc.py", tmp, netlist_text, header, timeout=60)
     values = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", r.stdout, re.M)}
     return r, values
 

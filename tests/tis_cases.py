@@ -1,6 +1,7 @@
 """Shared by the TIS bench tests: the netlist cases of tests/cases and a tisrun.Setup on one of them."""
 
 import os
+import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -20,3 +21,18 @@ def setup(tmp_path, text=None, name="tis_small.spice"):
     netlist = tmp_path / name
     netlist.write_text(read(name) if text is None else text)
     return tisrun.Setup(str(header), str(netlist), str(tmp_path), 2.5)
+
+
+def run_bench(script, tmp, netlist_text, header, timeout):
+    """Runs the command bench benches/SCRIPT as signoff would at tt, 2.5 V, with no row's PD current, on
+    netlist_text written into the new folder tmp; header(tmp) writes the corner's header. Returns the
+    finished process."""
+    tmp.mkdir()
+    netlist = tmp / "tis.spice"
+    netlist.write_text(netlist_text)
+    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp)), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp),
+               SIGNOFF_VDD="2.5")
+    for name in ("SIGNOFF_IPDP", "SIGNOFF_IPDN"):
+        env.pop(name, None)
+    return subprocess.run([sys.executable, os.path.join("benches", script)], cwd=os.path.dirname(HERE), env=env,
+                          capture_output=True, text=True, timeout=timeout)
