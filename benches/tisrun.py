@@ -191,8 +191,10 @@ class Setup:
                 out.append(f".nodeset v({m.group(1)})={v:.10g}")
         return out
 
-    def stage2(self, name, last, control):
-        """An analysis from stage 1's point: its op must land on it; returns ngspice's output."""
+    def stage2(self, name, last, control, starts=None):
+        """An analysis from stage 1's point: its op must land on it; returns ngspice's output. starts is the
+        list of (nodesets, solver) tried in order, STAGE2_STARTS unless given; nodesets is True (every net of
+        stage 1's point, see nodesets) or False (none)."""
         check = []
         for net in CHECKED:
             key = f"v({net})"
@@ -201,7 +203,7 @@ class Setup:
             check.append(f"let dv_{net} = abs(v({net}) - {last[key]!r})")
             check.append(f'echo "stage2_dv_{net} = $&dv_{net}"')
         failures = []
-        for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS):
+        for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS if starts is None else starts):
             lines = [self.circuit(f"TIS {name} from stage 1's operating point (stage 2)")]
             lines += self.nodesets(last) if use_nodesets else []
             lines += [".control", "set num_threads=1"] + solver + ["op"] + check + control + [".endc", ".end", ""]
