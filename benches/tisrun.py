@@ -11,9 +11,10 @@ each point starting from the last (stage 1). ngspice's own operating point from 
 points and corners with the kit's VBIC (self-heating) and PSP models (docs/design.md, "Operating points
 in ngspice"). An analysis that needs ngspice's operating point (ac, noise) then runs in stage 2, whose
 operating point must equal stage 1's on every port within 1 mV. Newton's path there depends on its start,
-so stage 2 tries a fixed list of starts in order (every node of stage 1's point as `.nodeset`; no
+so stage 2 tries a fixed list of starts in order (every net of stage 1's point as `.nodeset`; no
 nodeset; each again with the KLU solver) and keeps the first whose operating point equals stage 1's; the
-run fails when none does. Stage 1 likewise tries its sweep with the default solver and then with KLU.
+run fails when none does. Each start runs its operating point alone first, and the analysis only from a
+start that landed. Stage 1 likewise tries its sweep with the default solver and then with KLU.
 
 Every ngspice run uses one thread. A failed or incomplete simulation raises RunError; the bench exits 1.
 """
@@ -204,11 +205,14 @@ class Setup:
             check.append(f'echo "stage2_dv_{net} = $&dv_{net}"')
         failures = []
         for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS if starts is None else starts):
-            lines = [self.circuit(f"TIS {name} from stage 1's operating point (stage 2)")]
-            lines += self.nodesets(last) if use_nodesets else []
-            lines += [".control", "set num_threads=1"] + solver + ["op"] + check + control + [".endc", ".end", ""]
+            head = [self.circuit(f"TIS {name} from stage 1's operating point (stage 2)")]
+            head += self.nodesets(last) if use_nodesets else []
+            head += [".control", "set num_threads=1"] + solver + ["op"] + check
             try:
-                out = self.run(f"{name}_{k}", "\n".join(lines))
+                # the operating point alone first: an analysis after a failed op solves it again and fails
+                # again, once for each sweep (eight in the loop bench, minutes at fast_hot)
+                check_match(name, self.run(f"{name}_{k}_op", "\n".join(head + [".endc", ".end", ""])))
+                out = self.run(f"{name}_{k}", "\n".join(head + control + [".endc", ".end", ""]))
                 check_match(name, out)
                 return out
             except RunError as err:

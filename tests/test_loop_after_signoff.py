@@ -47,6 +47,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402
 import netcut  # noqa: E402
 import tisrun  # noqa: E402
+import tis_cases  # noqa: E402
 
 pytestmark = pytest.mark.signoff
 
@@ -60,10 +61,7 @@ EXACT_TOL = 0.01
 
 def require_run():
     """Fail, never skip, where signoff has not run the loop bench at tt: its files are these tests' inputs."""
-    for name in ("header.spice", "cells.spice", "command.log"):
-        path = os.path.join(RUN, name)
-        if not os.path.isfile(path):
-            pytest.fail(f"no {path}: run `signoff run signoff/tis.toml` first")
+    tis_cases.require_files(RUN, ("header.spice", "cells.spice", "command.log"))
 
 
 def printed(cut):

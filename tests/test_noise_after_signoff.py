@@ -49,6 +49,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dc  # noqa: E402
 import noise  # noqa: E402
 import tisrun  # noqa: E402
+import tis_cases  # noqa: E402
 
 pytestmark = pytest.mark.signoff
 
@@ -61,11 +62,8 @@ HAND_RATIO = (0.9, 1.3)     # simulated M1 share over the hand one, at F_HAND
 
 
 def require_run():
-    """Fail, never skip, where the run is missing: its header, netlist, deck and log are the inputs."""
-    for name in ("header.spice", "cells.spice", "command.log"):
-        path = os.path.join(RUN, name)
-        if not os.path.isfile(path):
-            pytest.fail(f"no {path}: run `signoff run signoff/tis.toml` first (or set TIS_NOISE_RUN)")
+    """Fail, never skip, where the run is missing: its header, netlist and log are the inputs."""
+    tis_cases.require_files(RUN, ("header.spice", "cells.spice", "command.log"), " (or set TIS_NOISE_RUN)")
 
 
 def printed(text):

@@ -285,8 +285,9 @@ STAGE1_POINT = {"v(outp)": 1.25, "v(outn)": 1.25, "v(inp)": 0.9, "v(inn)": 0.9, 
 
 def test_stage2_starts_from_every_net_of_stage1_and_no_device_inner_node(tmp_path, monkeypatch):
     s = setup(tmp_path)
-    decks = fake_runs(s, monkeypatch, [stage2_output("inp", 0.9999e-3)])
+    decks = fake_runs(s, monkeypatch, [stage2_output("inp", 0.9999e-3)] * 2)
     s.stage2("ac", STAGE1_POINT, ["ac dec 40 1e4 3e11"])
+    assert len(decks) == 2 and "ac dec" not in decks[0] and "ac dec" in decks[1]
     nodesets = sorted(l for l in decks[0].splitlines() if l.startswith(".nodeset"))
     assert nodesets == [f".nodeset v({n})={v:.10g}" for n, v in (
         ("inn", 0.9), ("inp", 0.9), ("outn", 1.25), ("outp", 1.25), ("vdd_dut", 2.5), ("xdut.pb", 1.6))]
@@ -294,9 +295,28 @@ def test_stage2_starts_from_every_net_of_stage1_and_no_device_inner_node(tmp_pat
 
 def test_stage2_keeps_the_first_start_within_1_mv(tmp_path, monkeypatch):
     s = setup(tmp_path)
-    decks = fake_runs(s, monkeypatch, [stage2_output("outp", 1.0001e-3), None, stage2_output("outn", 0.9999e-3)])
+    ok = stage2_output("outn", 0.9999e-3)
+    decks = fake_runs(s, monkeypatch, [stage2_output("outp", 1.0001e-3), None, ok, ok])
     assert "stage2_dv_outn = 9.999" in s.stage2("ac", STAGE1_POINT, [])
-    assert len(decks) == 3 and ".nodeset" in decks[0] and ".nodeset" not in decks[1] and "option klu" in decks[2]
+    assert len(decks) == 4 and ".nodeset" in decks[0] and ".nodeset" not in decks[1] and "option klu" in decks[2]
+    assert "option klu" in decks[3]
+
+
+def test_stage2_runs_no_analysis_from_a_start_whose_op_did_not_land(tmp_path, monkeypatch):
+    s = setup(tmp_path)
+    ok = stage2_output("outn", 0.9999e-3)
+    decks = fake_runs(s, monkeypatch, [stage2_output("outp", 1.0001e-3), ok, ok])
+    s.stage2("ac", STAGE1_POINT, ["ac dec 40 1e4 3e11"])
+    assert len(decks) == 3 and ["ac dec" in d for d in decks] == [False, False, True]
+    assert ".nodeset" not in decks[1] and ".nodeset" not in decks[2]
+
+
+def test_stage2_goes_on_when_the_analysis_deck_moves_from_a_start_that_landed(tmp_path, monkeypatch):
+    s = setup(tmp_path)
+    ok = stage2_output("outn", 0.9999e-3)
+    decks = fake_runs(s, monkeypatch, [ok, stage2_output("inp", 1.0001e-3), ok, ok])
+    s.stage2("ac", STAGE1_POINT, ["ac dec 40 1e4 3e11"])
+    assert len(decks) == 4 and ".nodeset" in decks[1] and ".nodeset" not in decks[3]
 
 
 def test_stage2_moved_on_every_start_fails(tmp_path, monkeypatch):

@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
@@ -36,3 +38,12 @@ def run_bench(script, tmp, netlist_text, header, timeout):
         env.pop(name, None)
     return subprocess.run([sys.executable, os.path.join("benches", script)], cwd=os.path.dirname(HERE), env=env,
                           capture_output=True, text=True, timeout=timeout)
+
+
+def require_files(run, names, hint=""):
+    """Fail, never skip, where a run folder of `signoff run` lacks one of its files: they are a test's
+    inputs."""
+    for name in names:
+        path = os.path.join(run, name)
+        if not os.path.isfile(path):
+            pytest.fail(f"no {path}: run `signoff run signoff/tis.toml` first{hint}")
