@@ -192,3 +192,12 @@ C {lab_pin.sym} 3140 1420 2 0 {name=l79 sig_type=std_logic lab=INN}
 N 3000 1480 3000 1520 {lab=VSS}
 C {lab_pin.sym} 3000 1520 3 0 {name=l80 sig_type=std_logic lab=VSS}
 C {cells/tis_rf.sym} 3000 1400 0 0 {name=XRF}
+N 2900 1680 2860 1680 {lab=OUTP}
+C {lab_pin.sym} 2860 1680 0 0 {name=l81 sig_type=std_logic lab=OUTP}
+N 3100 1680 3140 1680 {lab=INP}
+C {lab_pin.sym} 3140 1680 2 0 {name=l82 sig_type=std_logic lab=INP}
+N 2900 1720 2860 1720 {lab=OUTN}
+C {lab_pin.sym} 2860 1720 0 0 {name=l83 sig_type=std_logic lab=OUTN}
+N 3100 1720 3140 1720 {lab=INN}
+C {lab_pin.sym} 3140 1720 2 0 {name=l84 sig_type=std_logic lab=INN}
+C {cells/tis_cf.sym} 3000 1700 0 0 {name=XCF}
