@@ -6,7 +6,8 @@ VDD rises linearly from 0 to the corner's value in SIGNOFF_RAMP (10 ns or 10 us)
 from t = 0, through the fixture's clamp diodes while the block is off. The transient runs to the ramp's
 end plus 20 us (the IDCC settles in a few of its 0.2 to 0.8 us time constants), in 2,000 steps, with
 ngspice's Gear integration: the trapezoidal rule stops on the kit's VBIC model while the PTAT core turns
-on (docs/design.md, "Operating points in ngspice"). Prints, as `name = number`:
+on (docs/design.md, "Operating points in ngspice"). Gear runs at ngspice's default tolerances first and,
+where that stops short, with reltol 1e-4 (INTEGRATION); a comment line names the setting that ran. Prints, as `name = number`:
     ptat_ua          collector current of the PTAT core's unit transistor at the end, uA
     offset_mv        v(outp) - v(outn) at the end, mV
     vin_max_v        the highest V(INP) or V(INN) of the run, V
@@ -88,6 +89,41 @@ def figures(names, rows, core_vector, mos):
 
 ORDER = ("ptat_ua", "offset_mv", "vin_max_v", "vin_over_vdd_v", "inmos_margin_mv")
 
+# The transient's integration settings, tried in order until one reaches the end: Gear at ngspice's default
+# tolerances, then Gear with reltol 1e-4. At slow_hot with the 10 ns ramp the first stopped at 6.4 ns
+# ("timestep too small" in the PTAT core's VBIC unit, with Q0 of Nx=3 and C_F; issue-11 sign-off run), and
+# the second reached the end in 4 s; a 0.1 ns step limit also did, in 5 minutes.
+INTEGRATION = (["option method=gear"], ["option method=gear reltol=1e-4"])
+
+
+def transient(setup, ramp, core_vector, nets):
+    """(names, rows, settings) of the start-up transient, from the first of INTEGRATION's settings that
+    reaches the end; fails when none does."""
+    stop = ramp + TAIL
+    step = stop / POINTS
+    raw = os.path.join(setup.workdir, "startup.raw")
+    failures = []
+    for k, settings in enumerate(INTEGRATION):
+        deck = "\n".join([
+            setup.circuit("TIS start-up: VDD ramped from 0 with 2 mA on each input",
+                          f"vsupply vdd 0 dc 0 pwl(0 0 {ramp!r} {setup.vdd!r})"),
+            f".save {core_vector} " + " ".join(f"v({n})" for n in sorted(nets)),
+            ".control", "set num_threads=1"] + settings + [
+            f"tran {step!r} {stop!r} 0 {step!r}",
+            "set filetype=ascii", "write startup.raw", ".endc", ".end", ""])
+        if os.path.exists(raw):
+            os.remove(raw)
+        try:
+            setup.run(f"startup_{k}", deck)
+            names, rows = tisrun.read_raw(raw)
+            end = rows[-1][names.index("time")] if "time" in names else None
+            if end is None or abs(end - stop) > step:
+                raise FigureError(f"the transient stopped at {end} s of {stop} s")
+            return names, rows, " ".join(settings)
+        except (tisrun.RunError, FigureError) as err:
+            failures.append(f"{' '.join(settings)}: {err}")
+    raise FigureError("the start-up transient failed with every integration setting:\n" + "\n".join(failures))
+
 
 def main():
     try:
@@ -105,20 +141,9 @@ def main():
         nets = {"inp", "inn", "outp", "outn", "vdd"}
         for d in mos:
             nets.update(n for n in d.terms.values() if n != "0")
-        stop = ramp + TAIL
-        step = stop / POINTS
-        deck = "\n".join([
-            setup.circuit("TIS start-up: VDD ramped from 0 with 2 mA on each input",
-                          f"vsupply vdd 0 dc 0 pwl(0 0 {ramp!r} {setup.vdd!r})"),
-            f".save {core_vector} " + " ".join(f"v({n})" for n in sorted(nets)),
-            ".control", "set num_threads=1", "option method=gear",
-            f"tran {step!r} {stop!r} 0 {step!r}",
-            "set filetype=ascii", "write startup.raw", ".endc", ".end", ""])
-        setup.run("startup", deck)
-        names, rows = tisrun.read_raw(os.path.join(setup.workdir, "startup.raw"))
-        if abs(rows[-1][names.index("time")] - stop) > step:
-            raise FigureError(f"the transient stopped at {rows[-1][names.index('time')]} s of {stop} s")
+        names, rows, used = transient(setup, ramp, core_vector, nets)
         f, notes = figures(names, rows, core_vector, mos)
+        notes.append(f"* integration: {used}")
     except (tisrun.RunError, dc.FigureError, FigureError, ValueError) as err:
         sys.stderr.write(f"startup: {err}\n")
         return 1

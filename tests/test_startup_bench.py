@@ -160,3 +160,48 @@ def test_transient_without_a_vector_fails(drop):
     names[names.index(drop)] = "v(other)"
     with pytest.raises(startup.FigureError):
         startup.figures(names, rows, CORE, [M1P])
+
+
+# --- the fixed list of integration settings ---------------------------------------------------------------
+
+def fake_transients(s, monkeypatch, outcomes):
+    """Setup.run replaced: the k-th run fails (None) or writes startup.raw ending at the k-th time; returns
+    the decks it was given."""
+    decks = []
+
+    def run(name, deck):
+        end = outcomes[len(decks)]
+        decks.append(deck)
+        if end is None:
+            raise tisrun.RunError("ngspice reported on startup.sp:\ntimestep too small")
+        with open(os.path.join(s.workdir, "startup.raw"), "w") as f:
+            f.write("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+                    f"Variables:\n\t0\ttime\ttime\n\t1\tv(inp)\tvoltage\nValues:\n0\t0\n\t0\n1\t{end!r}\n\t1\n")
+        return ""
+    monkeypatch.setattr(s, "run", run)
+    return decks
+
+
+STOP_10N = 10e-9 + startup.TAIL
+
+
+def test_transient_takes_gear_at_default_tolerances_first(tmp_path, monkeypatch):
+    s = setup(tmp_path)
+    decks = fake_transients(s, monkeypatch, [STOP_10N])
+    _, _, used = startup.transient(s, 10e-9, "@q.xdut.xptat.xq1.qnpn13g2[ic]", {"inp"})
+    assert used == "option method=gear" and len(decks) == 1 and "reltol" not in decks[0]
+
+
+@pytest.mark.parametrize("first", [None, STOP_10N / 2])
+def test_transient_that_stops_short_goes_on_to_the_tighter_tolerance(tmp_path, monkeypatch, first):
+    s = setup(tmp_path)
+    decks = fake_transients(s, monkeypatch, [first, STOP_10N])
+    _, _, used = startup.transient(s, 10e-9, "@q.xdut.xptat.xq1.qnpn13g2[ic]", {"inp"})
+    assert used == "option method=gear reltol=1e-4" and "reltol=1e-4" in decks[1]
+
+
+def test_transient_failing_with_every_setting_fails(tmp_path, monkeypatch):
+    s = setup(tmp_path)
+    fake_transients(s, monkeypatch, [None, STOP_10N / 2])
+    with pytest.raises(startup.FigureError, match="every integration setting"):
+        startup.transient(s, 10e-9, "@q.xdut.xptat.xq1.qnpn13g2[ic]", {"inp"})
