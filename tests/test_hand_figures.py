@@ -129,5 +129,5 @@ def test_zt_1g_against_rf_a_over_a_plus_1():
     r_out_q2 = vt(27) / i_q2 + VBIC_RE_NX1
     a = a_cascode * rf / (rf + r_out_q2)
     hand_db = 20 * math.log10(rf * a / (a + 1))
-    assert hand_db == pytest.approx(47.84, abs=0.05)
+    assert hand_db == pytest.approx(48.06, abs=0.05)
     assert ac["zt_1g_dbohm"] == pytest.approx(hand_db, abs=1.0)

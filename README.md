@@ -52,8 +52,9 @@ netlists` writes `build/netlists/tis.spice` and every cell's netlist. Only tis_q
 far; `signoff run` holds the schematic to every row of the specification as the items ROW/schematic.
 
 The benches are commands that `signoff run` starts at every corner, PD point and mismatch sample
-(`benches/dc.py`, `ac.py`, `startup.py`, on `benches/tisrun.py` and `benches/tisnet.py`; the PD fixture is
-`benches/fixture.sp`). They find the block's devices by their nets, never by name, and reach the
+(`benches/dc.py`, `ac.py`, `noise.py`, `loop.py`, `tran_settle.py`, `startup.py`, on `benches/tisrun.py`
+and `benches/tisnet.py`; the loop bench cuts its copy of the netlist with `benches/netcut.py`; the PD
+fixture is `benches/fixture.sp`). They find the block's devices by their nets, never by name, and reach the
 operating point by continuation in PD current (docs/design.md, "Operating points in ngspice"). While
 designing, one bench at one corner:
 
@@ -65,8 +66,9 @@ designing, one bench at one corner:
                   route.py, primitives/ (Pair, Res), cli.py
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
-    benches/      dc.py, ac.py, startup.py (signoff's command benches), tisrun.py, tisnet.py, fixture.sp,
-                  rf_dc.py; char/: characterisation decks behind docs/design.md
+    benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
+                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py; char/: characterisation decks
+                  behind docs/design.md
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
     docs/         design.md (hand calculations, sizing, the schematic's figures), review.md (review table)
     tests/        pytest; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (patches)

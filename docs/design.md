@@ -217,6 +217,8 @@ corner.
 
 - Q0: **2 units of Nx=2 a side**, ABBA, one dummy at each end, a ptap ring (the proposal above). Drawn by
   `clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 2` (Makefile, tis_q0).
+  Issue 11 moved it to **Nx=3** (`--nx 3`) for the noise row at slow_hot (section "Noise", below); the
+  figures of this section and the next are of the Nx=2 drawing unless a row says otherwise.
 - R_F: **4 segments a side of w = 4 um, l = 0.85 um**, in ABBABAAB (its half ABBA is centred too), two dummies
   at each end, a ptap ring (`clump res ... --segments 8 --pattern ABBABAAB --dummies 2`, Makefile, tis_rf).
   l is 0.035 um shorter than the proposal above so that R_F with the cell's own wiring is 300 Ohm at tt.
@@ -232,8 +234,8 @@ extraction, "c" for tis_q0 and "rc" for tis_rf), and from `benches/rf_dc.py` on 
 
 | cell | figure | value | from |
 |---|---|---|---|
-| tis_q0 | area | 1013.1 um^2 | signoff run, drawn check |
-| tis_q0 | Via1 / Via2 cuts on each unit's collector and base; Via2 on each emitter | 8 / 10; 24, equal for A and B | `Pair.vias` of the drawn cell |
+| tis_q0 | area | 1013.1 um^2 (Nx=2); 1227.6 um^2 (Nx=3, the issue-11 sign-off run) | signoff run, drawn check |
+| tis_q0 | Via1 / Via2 cuts on each unit's collector and base; Via2 on each emitter | 8 / 10; 24 (Nx=2), 36 (Nx=3), equal for A and B | `Pair.vias` of the drawn cell |
 | tis_rf | area | 618.0 um^2 | signoff run, drawn check |
 | tis_rf | R_F side P / side N, schematic (no wiring) | 290.34 / 290.34 Ohm | rf_dc on build/netlists/tis_rf.spice |
 | tis_rf | R_F side P / side N, extracted | 299.11 / 299.02 Ohm (sides 0.027% apart) | rf_dc on build/signoff/tis/netlists/tis_rf.spice |
@@ -250,7 +252,8 @@ extracted with capacitance only. By hand from the same table (Via1 and Via2 9 Oh
 0.088 Ohm/sq): each unit's base has 8 Via1 (1.1 Ohm), a Metal2 stub 1 um wide of about 4 squares (0.35 Ohm)
 and 10 Via2 (0.9 Ohm), about 2.4 Ohm; the two units of a side in parallel about 1.2 Ohm, plus up to 1.5 Ohm
 along the 2 um Metal3 track to the unit farthest from the pin. A and B see the same sum of distances along
-their tracks (slots 1 and 4 against 2 and 3). Not simulated.
+their tracks (slots 1 and 4 against 2 and 3). Not simulated. This hand sum is of the Nx=2 drawing; the Nx=3
+unit keeps the same base cuts, and its longer base stub was not summed again.
 
 ## The TIS at schematic level
 
@@ -302,11 +305,12 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | tis_bias | VN2 reference (1 unit into W 0.5 um, L 0.5 um); the tail gate VG: diode MD fed 1.15 units, trimmed by MTRIM, a copy of the trim amplifier's DR-side current; replica current into DR with an hv PMOS capacitor; trim amplifier: PMOS pair on DR and VCM | holds MR's drain DR near Vcm (decision 1) |
 | tis_tail | 169 units lv NMOS W 10 um, L 0.5 um: 160 tail (drain Vcm), 1 replica MR (drain DR), 8 Vref sink (drain VREF), one gate VG | W/L 3200 for the tail |
 | tis_vref | D1, D2 diode-connected npn13G2 Nx = 1 from VDD, R1 = 20 segments of R_F's rppd | I_S = 8 units |
-| tis_q0 | as drawn: 2 units Nx = 2 a side, ABBA, dummies | |
+| tis_q0 | as drawn: 2 units Nx = 3 a side, ABBA, dummies | Nx = 3 since issue 11 (section "Noise") |
 | tis_q1 | cascodes, 2 units Nx = 2 a side; base VB1 = VDD - I R_B (rppd 1.95 kOhm), sink through a diode and 1.3 kOhm (VN2, 4 units), 0.6 pF MIM to VSS | |
 | tis_rc1 | rppd w = 8 um, l = 2.9 um, 102.9 Ohm | |
 | tis_q2 | followers npn13G2 Nx = 1, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | |
 | tis_rf | as drawn: 4 segments a side, ABBABAAB, 300 Ohm with wiring | |
+| tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from OUTP to INP and from OUTN to INN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
 | tis_rf_trim | five sg13_hv_nmos a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal and leaves R_F at its 300 Ohm | drawn into tis_rf with the own MOS (issue of the own MOS devices) |
 | tis_m1 | IDCC sinks sg13_hv_nmos W 40 um, L 0.45 um, ng 8 | VGS 0.7 to 1.4 V |
 | tis_rd1 | rhigh w = 0.5 um, l = 11 um, 30 kOhm | |
@@ -342,49 +346,60 @@ Choices that the plan did not name, each from a measured need:
 
 ### Figures of the schematic
 
-`signoff run signoff/tis.toml` on the commit that adds this section, items ROW/schematic (the block is not
-drawn yet), spec/values.csv; the worst value of each row at each corner over its PD points or ramps:
+`signoff run signoff/tis.toml` (8 cores) on the commit that closes issue 11 (Q0 of Nx=3, tis_cf), items
+ROW/schematic (the block is not drawn yet), spec/values.csv; the worst value of each row at each corner over
+its PD points, ramps or mismatch statistics:
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| zt_1g (dBOhm) | >= 45 | 47.47 | 47.79 | 47.08 | 47.96 | 46.86 |
-| bw (GHz) | >= 25 | 38.63 | 30.31 | 52.48 | 30.84 | 48.59 |
-| offset (mV, 9 PD pairs) | <= 5 | 0.64 | 1.57 | 0.41 | 0.64 | 0.86 |
-| offset_mc (mV, 3 sigma of 40 samples) | +-15 | -3.97 | | | | |
-| idd (mA) | <= 14 | 9.03 | 10.12 | 8.24 | 6.20 | 13.38 |
-| vce (V) | <= 1.5 | 1.20 | 1.23 | 1.29 | 1.16 | 1.25 |
-| peaking (dB), stretch | <= 2 | 1.28 | 1.28 | 1.44 | 0.82 | 1.85 |
-| bw_40 (GHz), stretch | >= 40 | 38.63 | 30.31 | 52.48 | 30.84 | 48.59 |
-| hpf (MHz), stretch | <= 2 | 0.35 | 0.20 | 0.53 | 0.22 | 0.43 |
-| hpf_2m (MHz), own stretch, 2 mA on INP | <= 2 | 0.84 | 0.58 | 1.11 | 0.80 | 0.82 |
-| idm1_min (uA), own | >= 50 | 179.5 | 129.6 | 220.9 | 79.7 | 321.4 |
-| idm1_max (uA), own | <= 500 | 179.5 | 129.6 | 220.9 | 79.7 | 321.4 |
-| mos_margin (mV), own | >= 0 | 250.6 | 220.2 | 134.2 | 349.9 | 140.9 |
+| zt_1g (dBOhm) | >= 45 | 47.76 | 48.12 | 47.33 | 48.30 | 47.10 |
+| bw (GHz) | >= 25 | 40.34 | 31.22 | 56.57 | 32.00 | 51.26 |
+| noise (uArms) | <= 4.0 | 3.167 | 3.876 | 2.684 | 2.939 | 3.559 |
+| offset (mV, 9 PD pairs) | <= 5 | 0.62 | 1.68 | 0.40 | 0.62 | 0.80 |
+| offset_mc (mV, mean -+ 3 sigma of 40 samples) | +-15 | -3.96 | | | | |
+| offset_mc_corners (mV), own | +-15 | | -5.61 | -3.78 | -3.98 | -4.23 |
+| idd (mA) | <= 14 | 9.13 | 10.25 | 8.33 | 6.28 | 13.53 |
+| vce (V) | <= 1.5 | 1.20 | 1.23 | 1.29 | 1.17 | 1.25 |
+| peaking (dB), stretch | <= 2 | 1.18 | 1.14 | 1.35 | 0.76 | 1.69 |
+| bw_40 (GHz), stretch | >= 40 | 40.34 | **31.22** | 56.57 | **32.00** | 51.26 |
+| hpf (MHz), stretch | <= 2 | 0.41 | 0.26 | 0.59 | 0.30 | 0.49 |
+| hpf_2m (MHz), own stretch, 2 mA on INP | <= 2 | 0.87 | 0.61 | 1.14 | 0.83 | 0.85 |
+| m1_noise (%), stretch | <= 5 | **17.1** | **11.8** | **23.3** | **12.1** | **20.8** |
+| idm1_min (uA), own | >= 50 | 234.0 | 198.8 | 264.1 | 120.3 | 396.4 |
+| idm1_max (uA), own | <= 500 | 234.0 | 198.8 | 264.1 | 120.3 | 396.4 |
+| idm1_min_mc (uA, mean - 3 sigma), own stretch | >= 50 | 138.9 | 101.2 | 169.3 | **48.6** | 264.8 |
+| mos_margin (mV), own | >= 0 | 250.6 | 205.3 | 134.2 | 343.6 | 140.9 |
+| mos_margin_trim (mV), own | >= 0 | 250.6 | 197.1 | 134.2 | 338.5 | 140.9 |
 | ptat_running (uA), own | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.53 |
-| tail_saturation (mV), own | >= 0 | 231.1 | 96.1 | 368.5 | 161.5 | 289.0 |
+| tail_saturation (mV), own | >= 0 | 231.1 | 96.1 | 368.5 | 161.5 | 289.1 |
+| pm_tis (deg), own | >= 45 | 57.45 | 65.85 | 51.04 | 59.70 | 55.39 |
+| pm_idcc (deg), own | >= 45 | 54.93 | 61.51 | 49.71 | 56.43 | 53.18 |
+| residual (mV), own | +-5 | -0.62 | -1.71 | -0.40 | -0.62 | -0.80 |
 | startup_ptat (uA), own, 10 ns and 10 us ramps | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.53 |
 | startup_offset (mV), own | +-5 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | startup_vin (V above VDD), own | <= 0.8 | 0.675 | 0.503 | 0.788 | 0.788 | 0.503 |
-| startup_inmos_margin (mV), own | >= 0 | **-201.9** | **-57.4** | **-181.5** | **-350.3** | **-108.7** |
+| startup_inmos_margin (mV), own | >= 0 | **-201.8** | **-55.9** | **-181.7** | **-350.5** | **-108.5** |
 
-The noise row and m1_noise are not measured: the noise bench is not built. bw_40 (stretch) is missed at
-slow_hot, tt and slow_cold. startup_inmos_margin is missed (below). Under mismatch (the offset_mc row's 40
-samples at tt), I_D,M1 has a sigma of about 36 uA (`signoff sim signoff/tis.toml dc --corner slow_hot`, its
-80 samples): at slow_cold, 79.7 uA nominal, some samples would cut a sink off; the samples at the other
-corners are the own row offset_mc_corners, not built yet (signoff/pending).
+Missed: the stretch rows bw_40 (slow_hot, slow_cold), m1_noise (every corner) and idm1_min_mc (slow_cold,
+1.4 uA short), and the own row startup_inmos_margin (below, and signoff/pending). The same run's settling
+figure tran_settle.settle_us, which no row holds: 5.11 us (tt), 2.47 (slow_hot), 6.03 (fast_cold), 9.07
+(slow_cold), 1.44 (fast_hot), each after the 2 mA step on INP (section "The IDCC in the time domain").
+The issue-10 schematic (Q0 of Nx=2, no C_F) had 4.083 uArms of noise at slow_hot, over the row, 30.31 GHz at
+slow_hot and 1.85 dB of peaking at fast_hot (`signoff sim signoff/tis.toml noise ac --corner C
+--schematic` on that netlist).
 
 ### Figures against hand calculations
 
 `tests/test_hand_figures.py` holds each kind of figure that signoff does not re-simulate to a hand value,
-from the same run (the dc and ac benches at tt, dark):
+from the same run (the dc and ac benches at tt, dark); figures of the issue-11 closing run (Q0 of Nx=3):
 
 | figure | hand | run | tolerance |
 |---|---|---|---|
 | ptat_ua at tt, 27 C | VT ln(8) / R_PTAT = 25.87 mV x 2.079 / 1414 Ohm = 38.04 uA | 40.01 uA (+5.2%) | 8% |
 | ptat_ua at tt, 125 C | 34.31 mV x 2.079 / 1439 Ohm = 49.58 uA | 52.50 uA (+5.9%; the test's own dc run) | 8%; the 125 C / 27 C ratio 2% |
-| idd_ma at tt | 209.45 units x 40.01 uA + 2 x 179.5 uA = 8.74 mA | 9.03 mA (+3.3%: the Q2 sinks at VDS 1.3 V against their reference's 0.9 V) | 6% |
-| vce_max_v at tt | Q2: V_RC1 + Vbe,Q2 = 80 x 40.01 uA x 102.9 Ohm + (0.873 V - VT ln(1 mA / 0.82 mA)) = 1.197 V; and VDD - V(OUTP) from the run's node voltages | 1.2014 V | 3%; 1 mV |
-| zt_1g_dbohm at tt | R_F A/(A+1), A = RC1 / (1/gm + re/2) x R_F / (R_F + 1/gm,Q2 + re,Q2) = 102.9 / (8.08 + 7.13) x 0.83 = 5.6, R_F 290.7 Ohm: 47.84 dBOhm | 47.47 dBOhm | 1 dB |
+| idd_ma at tt | 209.45 units x 40.01 uA + 2 x 234.0 uA = 8.85 mA | 9.13 mA (+3.2%: the Q2 sinks at VDS 1.3 V against their reference's 0.9 V) | 6% |
+| vce_max_v at tt | Q2: V_RC1 + Vbe,Q2 = 80 x 40.01 uA x 102.9 Ohm + (0.873 V - VT ln(1 mA / 0.874 mA)) = 1.199 V; and VDD - V(OUTP) from the run's node voltages | 1.2043 V | 3%; 1 mV |
+| zt_1g_dbohm at tt | R_F A/(A+1), A = RC1 / (1/gm + re/3) x R_F / (R_F + 1/gm,Q2 + re,Q2) = 102.9 / (8.08 + 4.75) x 0.83 = 6.7, R_F 290.7 Ohm: 48.06 dBOhm (47.84 with Nx=2) | 47.76 dBOhm (C_F and the loop's second pole take the rest) | 1 dB |
 
 ### Operating points in ngspice
 
@@ -412,19 +427,132 @@ bodies on VSS, over the cards' 1.6 V VDB and VSB limit (both lv and hv cards), b
 of the ten corner and ramp pairs. No MOS can hold INP under 1.6 V before VDD reaches about 0.9 V, since
 nothing conducts the PD current but the clamp; the row stays unmet and on signoff/pending.
 
+### Noise at slow_hot: Q0 of Nx=3 and C_F (issue 11)
+
+The noise bench (`benches/noise.py`: ngspice's noise analysis of v(outp,outn) with the lit PD's source as
+input, 10 MHz to 25 GHz at 88 points a decade, 300 points) put the issue-10 schematic at 4.083 uArms at
+slow_hot, over the locked 4.0 (3.313 tt, 2.781 fast_cold, 3.123 slow_cold, 3.677 fast_hot; `signoff sim
+signoff/tis.toml noise --corner C --schematic` on that netlist). Of the output noise power at slow_hot, Q0
+gave 52% (its base resistances rbi, rbp and rb together 31%, its collector shot noise 12%), R_F 19%, Q2 11%,
+M1 8.4%, RC1 5.5%, the fixture's PD series resistors about 3%. Base resistance noise reaches the output
+through the input node's capacitance, so it grows with frequency; more emitters lower it.
+
+Sizing runs (the noise, ac and dc benches on edited copies of the schematic netlist, one change each;
+runs not kept):
+
+| change | noise at slow_hot (uArms) | bw at slow_hot (GHz) | what else |
+|---|---|---|---|
+| none (issue 10) | 4.083 | 30.31 | peaking 1.85 dB at fast_hot |
+| M1 W 20 um (ng 4), was 40 um | 3.890 | 31.37 | offset -117.5 mV at slow_hot with 2 mA on INP: the IDCC amplifier's lv NMOS loads cannot take M1's gate high enough (mos_margin -78 mV) |
+| M1 W 25 um | 3.955 | 31.01 | offset -39.3 mV, the same cause |
+| M1 W 30 um | 3.990 | 30.83 | offset -8.4 mV |
+| R_F segments l 1.07 um (R_F +20%) | 3.936 | 26.31 | 1.3 GHz of bw margin left before extraction |
+| Q0 Nx=3 | 3.847 | 32.08 | peaking 2.43 dB at fast_hot, 2.10 at fast_cold (stretch row 2 dB); I_D,M1 +40 to +76 uA (Vbe,Q0 falls by VT ln 1.5) |
+| Q0 Nx=3 and C_F, cap_cmim 1.2 um square | 3.876 | 31.22 | peaking 1.69 dB at fast_hot |
+| Q0 Nx=3 and C_F 1.4, 1.6, 2.0, 2.5 um square | 3.886, 3.898, 3.926, 3.969 | 30.89, 30.51, 29.48, 27.56 | peaking at fast_hot 1.46, 1.21, 0.65, 0.03 dB |
+
+M1 cannot shrink without a new IDCC amplifier (its gate drive at slow_hot), and a longer R_F eats the
+bandwidth. The block takes Q0 of Nx=3 (lower base resistance, 6.7 against 5.6 of loop gain A at tt) with the
+least C_F that the kit's MIM rules allow (1.2 um square, width 1.14 um and area 1.3 um^2 at least), which
+brings the peaking under the issue-10 figure. In the closing run: 3.876 uArms at slow_hot (0.124 uArms, 3.1%,
+under the row), Q0 47% of the output noise there (collector shot noise 14%, rbi 12%, rbp 8%, rb 6%, re 6%),
+R_F 20%, M1 11.8%, Q2 10.5%, RC1 5.4%. Q0's wiring resistance, which signoff's extraction does not give
+(section "The cells as drawn and extracted"), adds to rb once the block is drawn; by hand about 1.2 to 2.7
+Ohm a side against the model's rb, not simulated.
+
+M1's share (the stretch row m1_noise, 5%) is 11.8% (slow_hot) to 23.3% (fast_cold): M1 (W 40 um, L 0.45
+um, hv) sits near weak inversion at its 120 to 396 uA (gamma 0.79 at tt), so its gm is high for its
+current. The paper's 1.3% at 250 uA needs a sink of far lower gm per ampere, which needs a higher gate
+drive than the IDCC amplifier's lv loads allow at slow_hot (the M1 rows above).
+
+### Loop stability (design review R2; second review, case 1)
+
+The loop bench (`benches/loop.py`, `benches/netcut.py`) cuts a copy of the netlist at the Q0 bases and at
+the M1 gates, devices found by their nets, and inserts Tian's probe on each side: a series voltage source and
+a shunt current source, driven in differential (+1, -1) and common mode (+1, +1), two AC analyses each,
+10 kHz to 300 GHz at 10 points a decade. It runs ipdp = ipdn = 0, 1 and 2 mA itself and prints the least
+margin over them and both modes. Phase margin is 180 deg - |phase| at each crossing of |T| = 1, the phase
+unwrapped from 10 kHz.
+
+Closing run: pm_tis_deg least 51.04 deg (fast_cold), pm_idcc_deg least 49.71 deg (fast_cold); at every
+corner the least is the common-mode loop at 2 mA, crossing near 0.6 to 1.2 MHz: the IDCC's common-mode
+feedback (Vcm to Vref through M1), seen from both cuts, whose crossover rises with M1's gm as its current
+rises (review case 1). The TIS's own differential loop crosses at 13.3 to 20.9 GHz with 64.3 (fast_hot) to
+68.3 deg (slow_cold) at 0 mA; 66.1 deg at 16.7 GHz at tt. Opened at the Q0 bases, the differential loop
+starts near T = -20 at 10 kHz: with Q0's bases held, the IDCC's path through R_F is of positive sense, a
+right-half-plane pole of the opened loop; the closed block is stable (the dc, ac and start-up benches
+settle), and 180 deg - |phase| reads the margin either way, but the bench counts no encirclements.
+
+Not measured: the tail current's regulation loop in tis_bias (the trim amplifier on VCM and DR, MTRIM on the
+tail's gate) lies inside both cuts' common-mode loops and is cut by neither. A trial cut at MTRIM's gate in
+the first version of the loop bench (Nx=2 design, not kept) gave |T| 0.82 to 1.00 at 10 kHz and a gain margin
+of 13 to 15 dB at tt, fast_cold and slow_cold; the hot corners were not run (signoff/pending,
+todo:bench/loop_tail).
+
+### The IDCC in the time domain (tran_settle)
+
+`benches/tran_settle.py` starts from the dark block and drives the PD currents through the fixture's PD
+models (PWL sources beside the DC ones in a copy of the fixture): the paper's test, 1 mA on INP and 0.5 mA on
+INN together (its section III-A and Fig. 6, which give no timing), from 2 to 22 us; then 2 mA on INP alone
+from 32 to 62 us; every edge 100 ps; 80 us at 8,001 points, Gear integration, outputs saved only.
+residual_mv is the worst v(outp) - v(outn) at the end of a phase; settle_us the longest time from an edge
+until the difference stays within 5 mV (the offset row) of the phase's end value.
+
+Closing run: residual -0.62 mV (tt) to -1.71 mV (slow_hot), each the 2 mA phase, equal to the dc bench's
+offset at ipdp = 2 mA, ipdn = 0 (-0.6236 against -0.6237 mV at tt). Settling after the 2 mA step on INP:
+5.11 us (tt), 2.47 (slow_hot), 6.03 (fast_cold), 9.07 (slow_cold), 1.44 (fast_hot); after it falls, 0.73 to
+1.42 us; after the paper's pulse 0.69 to 1.23 us, except slow_cold, 6.06 us. The small-signal IDCC at tt
+settles a 2 mA step's 489 mV (2 mA x |Zt(1 GHz)|) into 5 mV in tau ln(97.7) = 0.84 to 1.76 us, tau =
+1/(2 pi hpf) with hpf at 2 mA (0.87 MHz) and dark (0.41 MHz); the falling edge's 1.03 us lies inside, the
+rising edge's 5.11 us does not. The rising step overloads the block: 2 mA into OUTP through R_F is more than
+Q2's emitter current (dark, 0.69 mA at slow_cold to 1.34 mA at fast_hot), so Q2 cuts off, the Q0 pair
+switches over, v(outp) - v(outn) takes the wrong sign (+406 mV at tt, +586 mV at slow_cold) and the IDCC
+first drives the dark side's M1 up, for microseconds, until the block recovers (a diagnostic transient at tt
+of the first version of the bench, saving device currents, not kept). At slow_hot and fast_hot the
+excursion keeps its sign. Raising the Q2 sinks above 2 mA would take about 3 mA more, over the 14 mA row at
+fast_hot. The row is met; the overload is listed on signoff/pending (todo:design/step_overload), and its
+settling test is a listed miss.
+
+### Mismatch at every corner (second review, case 2)
+
+The locked row offset_mc runs 40 fixed-seed samples at tt; the own row offset_mc_corners runs the same 40
+samples and PD points (ipdp 0 and 2 mA, ipdn 0) at the other four corners with the same limits. Closing run:
+mean -+ 3 sigma within -3.96 mV at tt and -5.61 mV (slow_hot, 2 mA) elsewhere, against 15 mV. The own stretch
+row idm1_min_mc prints the dark block's smaller I_D,M1 over the same samples, mean - 3 sigma at every
+corner: 48.6 uA at slow_cold (1.4 uA under 50 uA), 101.2 uA at slow_hot, 138.9 to 264.8 uA elsewhere; with
+Q0 of Nx=2 it was 8.5 uA at slow_cold (`signoff run --only spec` before the change). Its sigma is 23.6 uA
+at slow_cold and 31.5 uA at tt: equation (1) divides every mismatch of its voltage terms (the Vbe of D1, D2,
+Q0 and Q2, I_S R1, V_RC1) and the IDCC amplifier's offset by R_F; which term dominates was not run.
+
+### The issue-11 figures against second simulations and hand calculations
+
+Tests marked `signoff` read the closing run's folders at tt and simulate only what signoff did not:
+
+| figure | against | closing run | tolerance, and why |
+|---|---|---|---|
+| in_rms_ua (tt) | a second noise and ac run: the output noise over \|Zt\| point by point, integrated by power-law segments (`tests/test_noise_after_signoff.py`) | 3.16736 against 3.16735 uArms | 1%: V against V^2 or a wrong band is a factor of 2 or more |
+| m1_share_pct (tt) | at 197 MHz, the hand sum of M1's channel noise (sid), gate resistance and flicker noise from its operating point, times \|Zt\|^2, over the output noise | 1.086 of the hand value (the hand leaves out the bulk network's noise) | 0.9 to 1.3: one side left out gives about 0.55, both counted twice about 2.2 |
+| pm_tis_deg (tt, 0 mA, differential) | a break of the loop at the Q0 bases by a 1 kH inductor and a 1 F capacitor (`tests/test_loop_after_signoff.py`) | the LC break reads \|T\| 1.466 and 4.0 deg more at 16.7 GHz; the opened side's loading 1 + Y22/Y11 is 1.466 at 4.0 deg; corrected for it, 0.03% | phase within the loading's angle + 3 deg, magnitude within 10% of it, corrected within 2%: a swapped sense is 180 deg, a doubled loop gain 100% |
+| pm_idcc_deg (tt, 0 mA, differential) | the same at the M1 gates | loading 1.065 at 0.01 deg; corrected 0.006% | the same |
+| residual_mv (tt) | the dc bench's offset_mv at ipdp = 2 mA, ipdn = 0 (`tests/test_tran_settle_after_signoff.py`) | -0.6237 against -0.6236 mV | 0.05 mV: the wrong phase is 0.6 mV away, a swapped sign 1.2 mV |
+| settle_us (tt) | tau ln(E / 5 mV), tau from the ac bench's hpf at 2 mA and dark | falling edge 1.03 us in 0.84 to 1.76 us; rising edge 5.11 us outside (a listed miss, the overload above) | the bracket: half or twice the figure falls outside |
+
 ## Not run
 
 - No figure above the section "The cells as drawn and extracted" is from the TIS schematic or its extraction; the sketch has ideal bias and no IDCC, no
   parasitics, no L1. The section "The TIS at schematic level" is the schematic, with no layout parasitics.
-- Noise, loop stability (phase margins of the TIS and IDCC loops), the paper's transient and mismatch at the
-  corners other than tt: none is run on the TIS schematic yet (signoff/pending).
+- On the TIS schematic (issue 11): noise, the phase margins of the TIS and IDCC loops, the paper's pulses
+  and a 2 mA step, and mismatch at all five corners are run. Not run: the margin of the tail current's
+  regulation loop (todo:bench/loop_tail); the paper's PAM-4 transient (todo:make/tran-pam4); the trapezoidal
+  rule in tran_settle; more than 40 mismatch samples; any of it after extraction (the block is not drawn).
 - The tail, the Q2 sinks, Ib0 and M1 as real devices in an operating circuit (the _mos row puts real tail
   and sink mirrors into equation (1) only; variant h has a real Ib0 in the ideal-bias sketch), the IDCC
   amplifier, the Q1 bias, the trim switches, and IDD; the IDD figures above are hand sums of bias currents.
 - Equation (1) with real PTAT mirrors; any PTAT source; M1 and the Q2 sinks as sg13_hv_nmos.
 - gm of M1 at the VDS the stack gives it (1.2 to 1.6 V); the deck holds 0.9 V.
-- Mismatch (no _mismatch or _stat library sections used); noise, including M1's share.
-- The high-pass corner and the IDCC phase margin over PD current (the 2.9 MHz above is a hand scaling).
+- In the characterisation decks above: mismatch (no _mismatch or _stat library sections used); noise,
+  including M1's share; the high-pass corner and the IDCC phase margin over PD current (the 2.9 MHz above is
+  a hand scaling). The TIS schematic's figures of these are in the sections of issue 11.
 - Some operating points converge only by gmin stepping (singular-matrix notes in the logs of `vref_eq1.sp`,
   `npn_vbe.sp` and `npn_q0_units.sp`), and the hot-corner logs of `tis_sketch_ac.sp` carry r3_cmc "vmax"
   debug warnings from the iterations; each run ends with a converged point.
