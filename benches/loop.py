@@ -41,7 +41,7 @@ cut at the Q0 bases in differential mode: there T is near -20 at 10 kHz, not nea
 bases held, the IDCC sinks through R_F what Q2's emitter gives, a loop of positive sense whose pole lies
 in the right half plane; the closed block is stable, Nyquist's count being one turn about -1, and the
 startup bench settles). T then runs through the lower (or upper) half plane to +4.5 at a few MHz, where
-R_F's loop takes over, and crosses 1 near 15 GHz; 180 - |phi| gives the same margin whichever half plane
+R_F's loop takes over, and crosses 1 near 17 GHz (tt); 180 - |phi| gives the same margin whichever half plane
 T leaves from. Unwrapping counts a turn about the origin even where |T| < 1, so a loop that turns so and
 then crosses 1 again gets a low or negative margin: the rule errs toward a miss, never toward a pass. A
 phase step of more than MAX_STEP_DEG between two points below the last crossing fails: the sweep is then
@@ -76,7 +76,8 @@ import tisrun
 
 # 10 a decade: ngspice spreads 75 points evenly in log f from 10 kHz to 300 GHz (74 steps of 0.101
 # decade); 8 sweeps make 600 points a PD point ("clump: architecture", section 6, budgets about 600). At tt
-# the margins from 10 a decade are within 0.07 deg of those from 80 a decade, and the phase moves at most
+# on the issue-10 schematic (Q0 of Nx=2) the margins from 10 a decade were within 0.07 deg of those from
+# 80 a decade, and the phase moves at most
 # 56 deg between two points; on a two-pole loop the interpolation is within 0.15 deg
 # (tests/test_loop_bench.py).
 POINTS_PER_DECADE = 10

@@ -26,10 +26,11 @@ within 1 % at every point and over the band): a contribution that the parse miss
 does a netlist without M1, an M1 piece without a contribution, a negative contribution, and a noise output
 that is missing, garbled or short.
 
-Run time on one core, schematic netlist, dark block (`signoff sim signoff/tis.toml noise --corner C
---schematic`): 67 s at tt, of which 59 s is stage 2's first start (every node of stage 1 as a nodeset)
-failing before the second start (no nodeset) lands on stage 1's point in 2 s; 5 to 8 s at the other four
-corners, where the first start lands. The noise rawfile holds 1,723 vectors of 300 points (12 MB).
+Run time, schematic netlist, dark block: 8 to 11 s of wall time at each corner in the issue-11 closing
+`signoff run` (8 runs at once on 8 cores), where stage 2's first start lands at every corner. Before
+stage 2's nodesets left out the kit devices' inner nodes, that start failed at tt after 59 s (`signoff sim
+signoff/tis.toml noise --corner tt --schematic`, one core). The noise rawfile holds 1,723 vectors of 300
+points (12 MB).
 """
 
 import math

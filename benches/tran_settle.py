@@ -15,11 +15,11 @@ nodes. The schedule, 80 us in five phases, every edge 100 ps long:
     dark_after_step    62          0          0      (second review, case 1)
 
 The paper gives no timing for its pulses; the phases are long enough for the slowest recovery that this
-bench has shown on the schematic (signoff sim at each corner): a step on one input larger than the Q2
-follower's emitter current cuts Q2 off and switches the Q0 pair over, and the outputs settle 5.2 us (tt)
-to 9.2 us (slow_cold) after the 2 mA step's edge, and up to 6.2 us (slow_cold) after the pulse's. The
-dark phases after an edge, 10 and 18 us, are 12 and 22 of the IDCC's slowest time constant (the ac
-bench's hpf 0.197 MHz, slow_hot, dark: 0.81 us). Current into INP lowers v(outp) - v(outn).
+bench has shown on the schematic (the issue-11 closing run): a step on one input larger than the Q2
+follower's emitter current cuts Q2 off and switches the Q0 pair over, and the outputs settle 5.1 us (tt)
+to 9.1 us (slow_cold) after the 2 mA step's edge, and up to 6.1 us (slow_cold) after the pulse's. The
+dark phases after an edge, 10 and 18 us, are 16 and 29 of the IDCC's slowest time constant (the ac
+bench's hpf 0.261 MHz, slow_hot, dark: 0.61 us, in the issue-11 closing run). Current into INP lowers v(outp) - v(outn).
 
 The transient runs with Gear integration, as the startup bench (whose trapezoidal runs stopped in the
 kit's VBIC model; the trapezoidal rule was not tried here), ngspice's step at most 10 ns (STOP / POINTS)
