@@ -68,11 +68,24 @@ def ptat_unit(devices, nets):
     return core
 
 
+def q0_pieces(devices, nets):
+    """{'inp': [...], 'inn': [...]}: the npn13G2 with their base on INP and on INN (Q0); each side must have
+    one."""
+    out = {"inp": [], "inn": []}
+    for d in devices:
+        if d.kind == "npn":
+            for side in out:
+                if nets.same(d.terms["b"], side):
+                    out[side].append(d)
+    for side, pieces in out.items():
+        if not pieces:
+            raise FigureError(f"no npn13G2 with its base on {side.upper()} (Q0)")
+    return out
+
+
 def tail_pieces(devices, nets):
     """The NMOS pieces of the Q0 pair's tail."""
-    q0 = [d for d in devices if d.kind == "npn" and (nets.same(d.terms["b"], "inp") or nets.same(d.terms["b"], "inn"))]
-    if not q0:
-        raise FigureError("no npn13G2 with its base on INP or INN (Q0)")
+    q0 = [d for side in q0_pieces(devices, nets).values() for d in side]
     emitters = {nets.find(d.terms["e"]) for d in q0}
     if len(emitters) != 1:
         raise FigureError("the npn13G2 on INP and INN do not share one emitter net (Vcm)")

@@ -90,9 +90,6 @@ FIGURE = {"tis": "pm_tis_deg", "idcc": "pm_idcc_deg"}
 MODES = {"dm": {"p": 1, "n": -1}, "cm": {"p": 1, "n": 1}}
 INJECTIONS = ("v", "i")
 QUIET = ("i.xfix.ipd",)     # AC sources of the fixture set to 0: the lit PD's is no part of a loop
-# stage 2's starts: tisrun's own list (its nodesets are on the nets only; those inside kit devices made
-# ngspice's operating point fail at tt, after a minute)
-STARTS = tisrun.STAGE2_STARTS
 
 
 class LoopError(RuntimeError):
@@ -101,28 +98,14 @@ class LoopError(RuntimeError):
 
 # --- the cut ------------------------------------------------------------------------------------------------
 
-def q0_pieces(devices, nets):
-    """{'p': [...], 'n': [...]}: the npn13G2 with their base on INP and on INN; each side must have one."""
-    out = {"p": [], "n": []}
-    for d in devices:
-        if d.kind == "npn":
-            for side, pin in (("p", "inp"), ("n", "inn")):
-                if nets.same(d.terms["b"], pin):
-                    out[side].append(d)
-    for side, pin in (("p", "INP"), ("n", "INN")):
-        if not out[side]:
-            raise LoopError(f"no npn13G2 with its base on {pin} (Q0)")
-    return out
-
-
 def moves(devices, nets):
     """(device path, terminal, label) of every terminal the bench moves: Q0's bases and M1's gates."""
-    q0 = q0_pieces(devices, nets)
     try:
+        q0 = dc.q0_pieces(devices, nets)
         m1 = dc.m1_pieces(devices, nets)
     except dc.FigureError as err:
         raise LoopError(str(err))
-    out = [(d.path, "b", "tis_" + side) for side in "pn" for d in q0[side]]
+    out = [(d.path, "b", "tis_" + side) for side, pin in (("p", "inp"), ("n", "inn")) for d in q0[pin]]
     out += [(d.path, "g", "idcc_" + side) for side, pin in (("p", "inp"), ("n", "inn")) for d in m1[pin]]
     return out
 
@@ -372,7 +355,7 @@ def main():
             os.makedirs(setup.workdir, exist_ok=True)
             setup.ipdp = setup.ipdn = amps
             last = setup.stage1()
-            setup.stage2("loop", last, control(found), starts=STARTS)
+            setup.stage2("loop", last, control(found))
             for cut, per in analyse(setup.workdir, found).items():
                 for mode, r in per.items():
                     results[cut][(label, mode)] = r

@@ -1,4 +1,5 @@
-"""Runs ngspice on the TIS for the command benches (dc, ac, startup), in the form `signoff run` takes.
+"""Runs ngspice on the TIS for the command benches (dc, ac, noise, loop, tran_settle, startup), in the form
+`signoff run` takes.
 
 signoff starts a command bench in the project's root with SIGNOFF_HEADER (models, temperature, seed and
 vdd of the corner), SIGNOFF_NETLIST (the block and its cells, schematic or extracted), SIGNOFF_DIR (this
@@ -192,10 +193,10 @@ class Setup:
                 out.append(f".nodeset v({m.group(1)})={v:.10g}")
         return out
 
-    def stage2(self, name, last, control, starts=None):
-        """An analysis from stage 1's point: its op must land on it; returns ngspice's output. starts is the
-        list of (nodesets, solver) tried in order, STAGE2_STARTS unless given; nodesets is True (every net of
-        stage 1's point, see nodesets) or False (none)."""
+    def stage2(self, name, last, control):
+        """An analysis from stage 1's point: its op must land on it; returns ngspice's output. The starts are
+        STAGE2_STARTS, (nodesets, solver) tried in order; nodesets is True (every net of stage 1's point, see
+        nodesets) or False (none)."""
         check = []
         for net in CHECKED:
             key = f"v({net})"
@@ -204,7 +205,7 @@ class Setup:
             check.append(f"let dv_{net} = abs(v({net}) - {last[key]!r})")
             check.append(f'echo "stage2_dv_{net} = $&dv_{net}"')
         failures = []
-        for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS if starts is None else starts):
+        for k, (use_nodesets, solver) in enumerate(STAGE2_STARTS):
             head = [self.circuit(f"TIS {name} from stage 1's operating point (stage 2)")]
             head += self.nodesets(last) if use_nodesets else []
             head += [".control", "set num_threads=1"] + solver + ["op"] + check

@@ -113,7 +113,7 @@ def lc_break(tmp, cut):
         control += [f"ac dec {loop.POINTS_PER_DECADE} {loop.F_START!r} {loop.F_STOP!r}", f"write lc_{run}.raw {vectors}"]
         control += [f"alter @{src}_{p.group.name}[acmag] = 0" for p in probes]
     last = setup.stage1()
-    setup.stage2("lc", last, control, starts=loop.STARTS)
+    setup.stage2("lc", last, control)
     runs = {}
     for run in "ab":
         names, rows = tisrun.read_raw(os.path.join(tmp, f"lc_{run}.raw"), complex_values=True)

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import startup  # noqa: E402
 import tisnet  # noqa: E402
 import tisrun  # noqa: E402
+import tis_cases  # noqa: E402
 from tis_cases import read, setup  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -167,19 +168,12 @@ def test_transient_without_a_vector_fails(drop):
 def fake_transients(s, monkeypatch, outcomes):
     """Setup.run replaced: the k-th run fails (None) or writes startup.raw ending at the k-th time; returns
     the decks it was given."""
-    decks = []
-
-    def run(name, deck):
-        end = outcomes[len(decks)]
-        decks.append(deck)
-        if end is None:
-            raise tisrun.RunError("ngspice reported on startup.sp:\ntimestep too small")
+    def answer(end):
         with open(os.path.join(s.workdir, "startup.raw"), "w") as f:
             f.write("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
                     f"Variables:\n\t0\ttime\ttime\n\t1\tv(inp)\tvoltage\nValues:\n0\t0\n\t0\n1\t{end!r}\n\t1\n")
         return ""
-    monkeypatch.setattr(s, "run", run)
-    return decks
+    return tis_cases.fake_runs(s, monkeypatch, outcomes, answer)
 
 
 STOP_10N = 10e-9 + startup.TAIL

@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import tisnet  # noqa: E402
 import tisrun  # noqa: E402
+import tis_cases  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 SMALL = os.path.join(CASES, "tis_small.spice")
@@ -219,19 +220,12 @@ def test_stage1_must_end_at_the_full_pd_currents(tmp_path, end, ok):
 def fake_runs(s, monkeypatch, outcomes):
     """Setup.run replaced: the k-th run writes stage1.raw with the k-th list of scales (None: ngspice fails)
     or, for stage 2, prints the k-th stage 2 output; returns the decks it was given."""
-    decks = []
-
-    def run(name, deck):
-        outcome = outcomes[len(decks)]
-        decks.append(deck)
-        if outcome is None:
-            raise tisrun.RunError("ngspice exited 1")
+    def answer(outcome):
         if isinstance(outcome, str):
             return outcome
         sweep(pathlib.Path(s.workdir), outcome)
         return ""
-    monkeypatch.setattr(s, "run", run)
-    return decks
+    return tis_cases.fake_runs(s, monkeypatch, outcomes, answer)
 
 
 def test_stage1_tries_klu_when_the_default_solver_stops_short(tmp_path, monkeypatch):

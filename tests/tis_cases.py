@@ -47,3 +47,19 @@ def require_files(run, names, hint=""):
         path = os.path.join(run, name)
         if not os.path.isfile(path):
             pytest.fail(f"no {path}: run `signoff run signoff/tis.toml` first{hint}")
+
+
+def fake_runs(s, monkeypatch, outcomes, answer):
+    """Setup.run of s replaced: the k-th run fails as ngspice would where outcomes[k] is None, and otherwise
+    returns answer(outcomes[k]) as ngspice's output (answer may write the run's files). Returns the decks it
+    was given."""
+    decks = []
+
+    def run(name, deck):
+        outcome = outcomes[len(decks)]
+        decks.append(deck)
+        if outcome is None:
+            raise tisrun.RunError(f"ngspice reported on {name}.sp:\ntimestep too small")
+        return answer(outcome)
+    monkeypatch.setattr(s, "run", run)
+    return decks
