@@ -3,19 +3,31 @@
 #   make ci    unit tests, builds, signoff run, the tests that read its report, then the pending list
 
 PYTHON ?= python3
-CLUMP  ?= $(PYTHON) -m clump.cli
+CLUMP  ?= $(PYTHON) -m clump
 SIGNOFF ?= signoff
 CELLS  := tis_q0 tis_rf
 # Every cell of the TIS has a schematic (TIS_CELLS, listed in xschem/netlists.mk); CELLS above are those
 # with a layout generator.
 NETLIST_CELLS = $(TIS_CELLS)
 GDS    := $(CELLS:%=build/gds/%.gds)
+# The primitives as the README shows them ("Using the library"), signed off in the same `signoff run`: each
+# command writes build/CELL.gds and, as its schematic, the subcircuit build/CELL.spice. tests/test_readme.py
+# holds these commands equal to the README's.
+README_PAIR := pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap
+README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
+README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
 .PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean
 all: tis
 
-cells: $(GDS)
+cells: $(GDS) $(README_GDS)
+
+build/pair_npn13G2_ABBA_u4_d1.gds: $(SRC) Makefile
+	$(CLUMP) $(README_PAIR)
+
+build/res_rppd_ABBAAB_s6_d2.gds: $(SRC) Makefile
+	$(CLUMP) $(README_RES)
 
 # Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=3 a side (docs/design.md, Q0 pair; Nx=3 for the noise row at slow_hot)
 build/gds/tis_q0.gds: $(SRC) Makefile
@@ -55,4 +67,4 @@ ci:
 	$(MAKE) pending
 
 clean:
-	rm -rf build/gds build/netlists build/signoff
+	rm -rf build/gds build/netlists build/signoff $(README_GDS) $(README_GDS:.gds=.spice)

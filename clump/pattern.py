@@ -24,7 +24,7 @@ _ROW = re.compile(r"^[A-Z]+$")
 class Pattern:
     """A parsed, validated pattern: `rows` is a list of strings, dummies included."""
 
-    def __init__(self, text, units=None, dummies=0, units_param="--units"):
+    def __init__(self, text, units=None, dummies=0, units_param="--units", max_units=None, max_dummies=None):
         if not isinstance(text, str) or text == "":
             raise ParamError("--pattern", "is empty; give device letters such as ABBA, with / between rows")
         rows = text.split("/")
@@ -37,6 +37,9 @@ class Pattern:
             raise ParamError("--pattern", f"{text!r} has rows of unequal length")
         if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
             raise ParamError("--dummies", f"{dummies!r} is not a whole number of 0 or more")
+        if max_dummies is not None and dummies > max_dummies:
+            raise ParamError("--dummies", f"{dummies} is more than {max_dummies}, the most at each end of a row; "
+                             f"give 0 to {max_dummies}")
         devices = sorted({c for r in rows for c in r if c != "D"})
         if not devices:
             raise ParamError("--pattern", f"{text!r} holds no device, only dummies")
@@ -44,6 +47,9 @@ class Pattern:
         if units is not None:
             if not isinstance(units, int) or isinstance(units, bool) or units <= 0:
                 raise ParamError(units_param, f"{units!r} is not a whole number of 1 or more")
+            if max_units is not None and units > max_units:
+                raise ParamError(units_param, f"{units} is more than {max_units}, the most one array holds; "
+                                 f"give 1 to {max_units}")
             if units % per_tile:
                 raise ParamError(units_param, f"{units} do not fill pattern {text!r}, which holds {per_tile}; "
                                  f"give a multiple of {per_tile}")

@@ -37,8 +37,26 @@ def parse_nets(text, known):
         if old not in known:
             raise ParamError("--nets", f"{old!r} is not a net of this primitive ({', '.join(sorted(known))})")
         out[old] = new
-    if len(set(out.values())) != len(out) or set(out.values()) & (set(known) - set(out)):
-        raise ParamError("--nets", f"{text!r} joins two nets under one name")
+    # SPICE, Magic and netgen read net names without case: CA=e beside the port E joins two nets
+    final = [out.get(k, k).casefold() for k in known]
+    if len(set(final)) != len(final):
+        raise ParamError("--nets", f"{text!r} joins two nets under one name (net names are compared without case)")
+    return out
+
+
+def inner_nets(ports, wanted):
+    """{wanted name: name} for a subcircuit's inner nets: each wanted name, or, where a port or an earlier
+    inner net holds it in any case, the name with _2, _3 ... added. SPICE reads names without case, so no
+    two names of a subcircuit may be equal when case is ignored."""
+    taken = {p.casefold() for p in ports}
+    out = {}
+    for name in wanted:
+        pick, k = name, 1
+        while pick.casefold() in taken:
+            k += 1
+            pick = f"{name}_{k}"
+        taken.add(pick.casefold())
+        out[name] = pick
     return out
 
 

@@ -13,7 +13,7 @@ from ..devices.npn import Npn
 from ..pattern import ParamError, Pattern
 from ..ring import M1_W as RING_M1_W
 from ..ring import Ring
-from .base import PROP_GROUP, PROP_PATTERN, finish, parse_nets
+from .base import PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
 
 DEVICES = ("npn13G2",)
 RINGS = ("ptap", "none")
@@ -26,6 +26,11 @@ PAD_VIA_W = 1800          # the span of Via1 on each Metal1 pad, nm: four across
 PAD_EXT = 1110           # Metal1 from each collector or base pad outward to its Via1 rows, nm
 VIA_ROW = 810            # height of those Via1 rows' Metal2 landing, nm: two rows
 CLEAR = 600               # from the units' implant edge to the first track, nm
+# The most units and dummies a side that Pair draws: one row of MAX_UNITS units with MAX_DUMMIES a side is
+# 1.88 mm long at Nx=1 and 6.67 mm at Nx=10 (pattern AB, drawn by `clump pair`). The TIS's Q0 holds 4 units
+# and 1 dummy a side.
+MAX_UNITS = 256
+MAX_DUMMIES = 16
 
 
 class Pair:
@@ -33,7 +38,7 @@ class Pair:
                  nets="", cell_name=None):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Pair draws ({', '.join(DEVICES)})")
-        self.pattern = Pattern(pattern, units=units, dummies=dummies)
+        self.pattern = Pattern(pattern, units=units, dummies=dummies, max_units=MAX_UNITS, max_dummies=MAX_DUMMIES)
         if len(self.pattern.rows) != 1:
             raise ParamError("--pattern", f"{pattern!r}: a pair is one row; give no '/'")
         if self.pattern.devices != ["A", "B"]:
@@ -164,7 +169,8 @@ class Pair:
         lines = [f"* {self.cell_name}: clump pair {self.dev}, pattern {self.pattern.text}, "
                  f"{self.units} units, {self.dummies} dummies a side",
                  f".subckt {self.cell_name} {ports}"]
-        vss = n.get("VSS", "VSS")
+        # without a ring the substrate is an inner net, named apart from every port in any case
+        vss = n.get("VSS") or inner_nets(n.values(), ["VSS"])["VSS"]
         k = {"A": 0, "B": 0, "D": 0}
         for _, _, c in self.pattern.slots():
             k[c] += 1

@@ -15,13 +15,18 @@ from .. import route, tech
 from ..devices.rppd import Rppd
 from ..pattern import ParamError, Pattern
 from ..ring import Ring
-from .base import PROP_GROUP, PROP_PATTERN, finish, parse_nets
+from .base import PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
 
 DEVICES = ("rppd",)
 RINGS = ("ptap", "none")
 TRACK_W = 1000            # Metal2 track width, nm: two rows of Via1 under it
 TRACK_PITCH = TRACK_W + tech.MN_WIDE_S + tech.M1_WIDE_S
 CLEAR = 800               # from the heads' outer edge to the first track, nm
+# The most segments and dummies a side that Res draws: one row of MAX_SEGMENTS segments with MAX_DUMMIES a
+# side is 0.63 mm long at w = 2 um (drawn by `clump res`). The TIS's R_F holds 8 segments and 2 dummies a
+# side.
+MAX_SEGMENTS = 256
+MAX_DUMMIES = 16
 
 
 def assign_tracks(links):
@@ -46,7 +51,8 @@ class Res:
                  nets="", cell_name=None):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Res draws ({', '.join(DEVICES)})")
-        self.pattern = Pattern(pattern, units=segments, dummies=dummies, units_param="--segments")
+        self.pattern = Pattern(pattern, units=segments, dummies=dummies, units_param="--segments",
+                               max_units=MAX_SEGMENTS, max_dummies=MAX_DUMMIES)
         if len(self.pattern.rows) != 1:
             raise ParamError("--pattern", f"{pattern!r}: a resistor array is one row; give no '/'")
         if ring not in RINGS:
@@ -164,11 +170,14 @@ class Res:
         n = {k: self.nets.get(k, k) for k in self.net_names()}
         vss = n.get("VSS", "0")
         w, l = self.w, self.l
+        chains = self.chains()
+        # the node after segment i of device A is A_s<i>, renamed if a port holds that name in any case
+        inner = inner_nets(n.values(), [f"{dev}_s{i}" for dev, run in chains.items() for i in range(1, len(run))])
         lines = [f"* {self.cell_name}: clump res {self.dev}, pattern {self.pattern.text}, "
                  f"{self.segments} segments, {self.dummies} dummies a side",
                  f".subckt {self.cell_name} {' '.join(n[k] for k in self.net_names())}"]
-        for dev, run in self.chains().items():
-            nodes = [n[dev + "1"]] + [f"{dev.lower()}{i}" for i in range(1, len(run))] + [n[dev + "2"]]
+        for dev, run in chains.items():
+            nodes = [n[dev + "1"]] + [inner[f"{dev}_s{i}"] for i in range(1, len(run))] + [n[dev + "2"]]
             for i in range(len(run)):
                 lines.append(f"XR{dev}{i + 1} {nodes[i]} {nodes[i + 1]} {vss} rppd w={w}e-6 l={l}e-6 m=1 b=0")
         for i in range(2 * self.dummies):

@@ -27,11 +27,16 @@ build/venv, checks the tools, and calls `make ci`.
 
 ## Using the library
 
-    clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap -o build/q0.gds
+    clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap
     clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 
-Each writes a GDS and, beside it, the SPICE subcircuit as drawn. Bad input gets one line on stderr naming
-the parameter, exit status 2, and no file. In Python:
+Each writes a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds and
+build/res_rppd_ABBAAB_s6_d2.gds; `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as
+drawn, whose net names differ even when case is ignored. `python -m clump` runs the same command. Bad input
+gets one line on stderr naming the parameter, exit status 2, and no file; that includes more than 256
+units or segments, or more than 16 dummies at each end of a row. These two commands are cells of
+`signoff run` too (DRC, LVS against the subcircuit they write, PEX), and every primitive added later joins
+them in the form this section shows. In Python:
 
     import klayout.db as db
     from clump.primitives.pair import Pair
@@ -63,7 +68,7 @@ designing, one bench at one corner:
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd), pattern.py, ring.py,
-                  route.py, primitives/ (Pair, Res), cli.py
+                  route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),

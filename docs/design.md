@@ -236,10 +236,12 @@ extraction, "c" for tis_q0 and "rc" for tis_rf), and from `benches/rf_dc.py` on 
 |---|---|---|---|
 | tis_q0 | area | 1013.1 um^2 (Nx=2); 1227.6 um^2 (Nx=3, the issue-11 sign-off run) | signoff run, drawn check |
 | tis_q0 | Via1 / Via2 cuts on each unit's collector and base; Via2 on each emitter | 8 / 10; 24 (Nx=2), 36 (Nx=3), equal for A and B | `Pair.vias` of the drawn cell |
-| tis_rf | area | 618.0 um^2 | signoff run, drawn check |
+| tis_rf | area | 616.17 um^2 (618.0 um^2 was this table's figure from a run before the ring's strap was last changed; every run logged since gives 616.17) | signoff run, drawn check (issue-9 run) |
 | tis_rf | R_F side P / side N, schematic (no wiring) | 290.34 / 290.34 Ohm | rf_dc on build/netlists/tis_rf.spice |
 | tis_rf | R_F side P / side N, extracted | 299.11 / 299.02 Ohm (sides 0.027% apart) | rf_dc on build/signoff/tis/netlists/tis_rf.spice |
 | tis_rf | R_F by hand, 4 x (260 Ohm/sq x l/w + 2 x 35 Ohm um / w) | 291.0 Ohm | the kit's rppd figures (Rspec, Rzspec of its PCell) |
+| pair_npn13G2_ABBA_u4_d1 (the README's `clump pair`) | area; wiring capacitance ("c") | 798.52 um^2; 19.66 fF | issue-9 run of `signoff run signoff/tis.toml --only drc,lvs,pex`: drc, lvs (6 devices, 6 ports) and pex pass |
+| res_rppd_ABBAAB_s6_d2 (the README's `clump res`) | area; wiring capacitance ("rc") | 321.71 um^2; 19.27 fF, 115 wiring resistors | the same run: drc, lvs (10 devices, 5 ports) and pex pass |
 
 The extracted R_F exceeds the schematic's by 8.8 Ohm a side: three links of two Via1 arrays, Metal1 stubs
 and a Metal2 track each, and the two ends. Magic counts 9 Ohm for each Via1 or Via2 cut (the kit's Magic
