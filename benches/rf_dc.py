@@ -43,9 +43,12 @@ class MeasureError(RuntimeError):
     pass
 
 
-def measure(netlist):
-    """{'P': ohm, 'N': ohm}; raises MeasureError when the netlist is missing or ngspice fails or prints
-    no figure."""
+def run_ngspice(deck, netlist, collect, netlist_text=None):
+    """Run a deck on a tis_rf netlist in a folder of its own and return collect(folder, printed text).
+    deck is a format string whose {netlist} is the file to include: netlist itself, or a copy in the
+    folder holding netlist_text where that is given (a netlist edited by the caller). Raises MeasureError
+    when the netlist is missing, PDK_ROOT holds no kit, or ngspice fails; collect raises it too when the
+    run gave no figure."""
     if not os.path.isfile(netlist):
         raise MeasureError(f"no netlist {netlist}")
     root = os.environ.get("PDK_ROOT")
@@ -54,20 +57,33 @@ def measure(netlist):
     work = tempfile.mkdtemp(prefix="rf_measure_")
     try:
         shutil.copy(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), work)
+        include = os.path.abspath(netlist)
+        if netlist_text is not None:
+            include = os.path.join(work, "tis_rf.spice")
+            with open(include, "w") as f:
+                f.write(netlist_text)
         with open(os.path.join(work, "rf.sp"), "w") as f:
-            f.write(DECK.format(netlist=os.path.abspath(netlist)))
+            f.write(deck.format(netlist=include))
         env = dict(os.environ, PDK="ihp-sg13g2")
         # no time limit: ngspice's operating point ends by its own iteration counts
         r = subprocess.run(["ngspice", "-b", "rf.sp"], cwd=work, capture_output=True, text=True, env=env)
         out = r.stdout + r.stderr
         if r.returncode != 0 or re.search(r"^\s*error|could not find|no such", out, re.I | re.M):
             raise MeasureError(f"ngspice failed on {netlist}:\n{out[-2000:]}")
+        return collect(work, out)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def measure(netlist):
+    """{'P': ohm, 'N': ohm}; raises MeasureError when the netlist is missing or ngspice fails or prints
+    no figure."""
+    def collect(work, out):
         vals = dict(re.findall(r"^rf_([pn])_ohm\s*=\s*([-+0-9.eE]+)", out, re.M))
         if set(vals) != {"p", "n"}:
             raise MeasureError(f"ngspice printed no R_F for {netlist}:\n{out[-2000:]}")
         return {"P": float(vals["p"]), "N": float(vals["n"])}
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+    return run_ngspice(DECK, netlist, collect)
 
 
 def judge(values, target, tol_pct, match_pct):

@@ -1,0 +1,222 @@
+"""Capacitance of each side of tis_rf to VSS at 10 GHz, tt, 27 C: the kit's rppd model alone against the
+extracted netlist, whose rppd lines carry postsim=1 (clump issue 9, item 5).
+
+    python3 benches/rf_cap.py SCHEMATIC EXTRACTED
+
+SCHEMATIC is tis_rf's schematic netlist (build/netlists/tis_rf.spice: rppd at the model's default
+postsim=0), EXTRACTED Magic's "rc" netlist of the same cell (build/extracted/tis_rf.spice from `signoff
+extract`, or build/signoff/tis/netlists/tis_rf.spice from `signoff run`).
+
+The kit's rppd subcircuit (its ngspice resistor models) puts the whole capacitance of a segment between
+its two terminals and its body node bn (VSS in tis_rf), half at each terminal: cax x a + cpx x p a
+terminal, with cax = 90 aF/um^2, cpx = 25 aF/um, a = (l + lhead) w / 2 and p = l + lhead + w (lhead =
+0.86 um, the two heads). postsim=1 takes w x ax x 1 um off a (ax = 175 aF/cax x (1 - 1/(1.5 l/um + 1)))
+and px = 4.6 um off p, floored at 0, and 4.5 Ohm um / w off each head's rz: at w = 4 um, l = 0.85 um, a
+goes from 3.42 um^2 to 0 and p from 5.71 um to 1.11 um, so a segment keeps 55.5 aF of its 901.1 aF.
+Magic writes each rppd body as a net of its own, tied to nothing (signoff's Rfloat lines), with the body's
+capacitance on it.
+
+Each side's two ports (OUTP and INP, or OUTN and INN) are tied to one AC source of 1 V (DC 0); VSS is
+ground; C = -Im(I) / (2 pi 10 GHz), I the source's branch current (ngspice's sense: into its + node).
+Two figures a side:
+  vss   the other side driven in phase by a source of its own: the side's capacitance to VSS alone
+        (coupling to the other side sees no voltage)
+  held  the other side's ports at AC ground: to VSS plus the coupling to the other side
+The ac run is one point at 10 GHz. Im(Y)/omega differs from C by terms of second order in omega R C (a side
+is 300 Ohm end to end and driven at both ends): on the schematic the run equals the hand sum within 0.01%.
+
+Runs on the command line: (a) model: SCHEMATIC as written; (b) extracted: EXTRACTED as written; (c)
+extracted_postsim0: EXTRACTED with every rppd at postsim=0 (the model's capacitance counted on top of
+Magic's, so doubled where both hold it); (d) extracted_nobody: EXTRACTED without the capacitors of its
+floating nets (the rppd bodies), to show what those bodies add to a side. Prints each figure in fF, the
+hand sums for the side's four segments, and extracted / model per side. Exit 0 with the figures, 1 when a
+netlist or ngspice fails or a side's extracted C to VSS is under LEAST_RATIO times the model's.
+"""
+
+import math
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import rf_dc  # noqa: E402
+import tisrun  # noqa: E402
+
+MeasureError = rf_dc.MeasureError
+
+FREQ_HZ = 10e9
+LEAST_RATIO = 0.8      # extraction plus model against the model alone, C to VSS (clump issue 9, item 5)
+
+# The raw's vectors: per side, (source of the in-phase run, source with the other side held)
+SOURCES = {"P": ("i(vcp)", "i(vpg)"), "N": ("i(vcn)", "i(vng)")}
+
+DECK = """Capacitance of each side of tis_rf to VSS at 10 GHz, tt, 27 C: a side's two ports on one 1 V AC source
+.lib cornerRES.lib res_typ
+.temp 27
+.include {netlist}
+* side P driven, side N's ports held at AC ground: C to VSS plus the coupling to side N
+xpg pg pg pgn pgn 0 tis_rf
+vpg pg 0 dc 0 ac 1
+vpgn pgn 0 dc 0 ac 0
+* side N driven, side P held
+xng ngp ngp ng ng 0 tis_rf
+vngp ngp 0 dc 0 ac 0
+vng ng 0 dc 0 ac 1
+* both sides driven in phase, each by a source of its own: each side's C to VSS alone
+xcm cp cp cn cn 0 tis_rf
+vcp cp 0 dc 0 ac 1
+vcn cn 0 dc 0 ac 1
+.control
+set num_threads=1
+set filetype=ascii
+ac lin 1 10g 10g
+write rf_cap.raw i(vcp) i(vpg) i(vcn) i(vng)
+.endc
+.end
+"""
+
+
+def read_figures(raw, freq_hz=FREQ_HZ):
+    """{'P': {'vss': F, 'held': F}, 'N': ...} from the deck's rawfile; MeasureError when it is missing,
+    garbled, lacks a vector, is at another frequency or gives a side no positive capacitance."""
+    try:
+        names, rows = tisrun.read_raw(raw, complex_values=True)
+    except tisrun.RunError as err:
+        raise MeasureError(str(err))
+    if len(rows) != 1 or names[0] != "frequency":
+        raise MeasureError(f"{raw}: {len(rows)} points of {names[0]}, not one frequency")
+    row = dict(zip(names, rows[0]))
+    f = row["frequency"].real
+    if not math.isclose(f, freq_hz, rel_tol=1e-9):
+        raise MeasureError(f"{raw}: run at {f:g} Hz, not {freq_hz:g} Hz")
+    out = {}
+    for side, pair in SOURCES.items():
+        missing = [v for v in pair if v not in row]
+        if missing:
+            raise MeasureError(f"{raw}: no vector {', '.join(missing)}")
+        c = {k: -row[v].imag / (2 * math.pi * f) for k, v in zip(("vss", "held"), pair)}
+        if min(c.values()) <= 0:
+            raise MeasureError(f"{raw}: side {side} gives no positive capacitance ({c})")
+        out[side] = c
+    return out
+
+
+def with_postsim(text, value):
+    """The netlist with every rppd instance at postsim=value; MeasureError when it has no rppd."""
+    lines, n = [], 0
+    for line in text.splitlines():
+        if re.match(r"x\S*\s.*\srppd(\s|$)", line, re.I):
+            n += 1
+            line, k = re.subn(r"\bpostsim\s*=\s*\S+", f"postsim={value}", line, flags=re.I)
+            if not k:
+                line += f" postsim={value}"
+        lines.append(line)
+    if not n:
+        raise MeasureError("no rppd instance in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def without_floating(text):
+    """The netlist without the capacitors that touch a floating net (one that signoff ties to ground by
+    an Rfloat line of 1e15 Ohm: Magic's rppd bodies); MeasureError when it names no such net."""
+    floating = {m.group(1).lower() for m in re.finditer(r"^rfloat\S*\s+(\S+)\s+0\s", text, re.I | re.M)}
+    if not floating:
+        raise MeasureError("no floating net (Rfloat line) in the netlist")
+    kept = [line for line in text.splitlines()
+            if not (re.match(r"c", line, re.I) and floating & {t.lower() for t in line.split()[1:3]})]
+    return "\n".join(kept) + "\n"
+
+
+def measure(netlist, postsim=None, drop_floating=False):
+    """read_figures of one ngspice run on netlist: as written, with every rppd at postsim (0 or 1), and/or
+    without its floating nets' capacitors."""
+    text = None
+    if postsim is not None or drop_floating:
+        if not os.path.isfile(netlist):
+            raise MeasureError(f"no netlist {netlist}")
+        with open(netlist) as f:
+            text = f.read()
+        if postsim is not None:
+            text = with_postsim(text, postsim)
+        if drop_floating:
+            text = without_floating(text)
+    return rf_dc.run_ngspice(DECK, netlist, lambda work, out: read_figures(os.path.join(work, "rf_cap.raw")),
+                             netlist_text=text)
+
+
+def hand(segments, w_um, l_um, postsim=0):
+    """C of a side to the body node, in F, by the kit's rppd expressions for b = 0: each segment
+    2 x (cax a + cpx p), a and p as in this module's docstring."""
+    cax, cpx, lhead = 90e-18, 25e-18, 0.86
+    a = 0.5 * (l_um + lhead) * w_um
+    p = l_um + lhead + w_um
+    if postsim:
+        ax = 175e-18 * (1 - 1 / (1.5 * l_um + 1)) / cax
+        a = max(a - w_um * ax, 0.0)
+        p = max(p - 115e-18 / cpx, 0.0)
+    return segments * 2 * (cax * a + cpx * p)
+
+
+def segments_of(netlist):
+    """(segments a side, w in um, l in um) of a schematic netlist's rppd instances that are no dummy (a
+    dummy has all three nodes on VSS), both sides alike; MeasureError when they differ in size or number."""
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"no netlist {netlist}")
+    sizes = []
+    with open(netlist) as f:
+        for line in f:
+            t = line.split()
+            if len(t) > 4 and t[0][0] in "xX" and t[4].lower() == "rppd" and {n.lower() for n in t[1:4]} != {"vss"}:
+                v = dict(re.findall(r"(\w+)=([-+0-9.eE]+)u", line))
+                if "w" not in v or "l" not in v:
+                    raise MeasureError(f"{netlist}: no w or l in {line.strip()!r}")
+                sizes.append((float(v["w"]), float(v["l"])))
+    if not sizes or len(set(sizes)) != 1 or len(sizes) % 2:
+        raise MeasureError(f"{netlist}: rppd segments {sizes} are not two equal sides")
+    return len(sizes) // 2, sizes[0][0], sizes[0][1]
+
+
+def judge(model, extracted, least=LEAST_RATIO):
+    """Faults of the sides whose extracted C to VSS is under least x the model's, the least ratio first.
+    Returns a list of lines; empty when clean."""
+    ratio = {s: extracted[s]["vss"] / model[s]["vss"] for s in model}
+    return [f"side {s}: extracted plus model {extracted[s]['vss'] * 1e15:.4g} fF to VSS is "
+            f"{ratio[s]:.3f} x the model alone's {model[s]['vss'] * 1e15:.4g} fF (least {least})"
+            for s in sorted(ratio, key=ratio.get) if ratio[s] < least]
+
+
+RUNS = ("model", "extracted", "extracted_postsim0", "extracted_nobody")
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.stderr.write("usage: rf_cap.py SCHEMATIC EXTRACTED\n")
+        return 2
+    sch, ext = argv[1], argv[2]
+    try:
+        n, w, l = segments_of(sch)
+        runs = {"model": measure(sch), "extracted": measure(ext),
+                "extracted_postsim0": measure(ext, postsim=0), "extracted_nobody": measure(ext, drop_floating=True)}
+    except MeasureError as err:
+        sys.stderr.write(f"rf_cap: {err}\n")
+        return 1
+    print(f"# a side: {n} rppd segments of w = {w:g} um, l = {l:g} um")
+    print(f"c_hand_ff = {hand(n, w, l) * 1e15:.4f}")
+    print(f"c_hand_postsim1_ff = {hand(n, w, l, postsim=1) * 1e15:.4f}")
+    for run in RUNS:
+        for side in "PN":
+            c = runs[run][side]
+            print(f"c_{run}_{side.lower()}_vss_ff = {c['vss'] * 1e15:.4f}")
+            print(f"c_{run}_{side.lower()}_held_ff = {c['held'] * 1e15:.4f}")
+            print(f"c_{run}_{side.lower()}_coupling_ff = {(c['held'] - c['vss']) * 1e15:.4f}")
+    for side in "PN":
+        print(f"ratio_{side.lower()} = {runs['extracted'][side]['vss'] / runs['model'][side]['vss']:.4f}")
+    faults = judge(runs["model"], runs["extracted"])
+    for f in faults:
+        sys.stderr.write(f"rf_cap: {f}\n")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

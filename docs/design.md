@@ -255,6 +255,50 @@ along the 2 um Metal3 track to the unit farthest from the pin. A and B see the s
 their tracks (slots 1 and 4 against 2 and 3). Not simulated. This hand sum is of the Nx=2 drawing; the Nx=3
 unit keeps the same base cuts, and its longer base stub was not summed again.
 
+### R_F's capacitance to VSS: the rppd model's postsim=1 against Magic's extraction (issue 9)
+
+The kit's rppd subcircuit puts a segment's whole capacitance between its terminals and its body node (VSS
+in tis_rf), half at each terminal: cax a + cpx p a terminal, cax = 90 aF/um^2, cpx = 25 aF/um,
+a = (l + 0.86 um) w / 2, p = l + 0.86 um + w. With postsim=1 (Magic writes it on every rppd) a loses
+w x 1.09 um and p loses 4.6 um, floored at 0: at w = 4 um, l = 0.85 um, a goes from 3.42 um^2 to 0 and p
+from 5.71 um to 1.11 um. By hand, a side of 4 segments: 4 x 2 x (90 aF x 3.42 + 25 aF x 5.71) = 3.604 fF
+with postsim=0, 4 x 2 x 25 aF x 1.11 = 0.222 fF with postsim=1; the kit leaves 3.382 fF a side to
+extraction (2.462 fF of area, of which the four bodies' l w is 1.224 fF, and 0.920 fF of perimeter).
+
+Run: `python3 benches/rf_cap.py build/netlists/tis_rf.spice build/extracted/tis_rf.spice` (after `make
+cells netlists` and `signoff extract signoff/tis.toml tis_rf`; the extracted file is byte for byte the
+tis_rf netlist, build/signoff/tis/netlists/tis_rf.spice, of the last `signoff run` before this section). One ac point at
+10 GHz, tt, 27 C; a side's OUTP and INP on one 1 V source, VSS at ground, C = Im(Y) / (2 pi 10 GHz).
+"To VSS" is with the other side driven in phase by a source of its own, so that the coupling between the
+sides sees no voltage; "other side held" has the other side's ports at AC ground and includes that coupling.
+
+| run | side P to VSS | side N to VSS | side P, other side held | coupling P-N |
+|---|---|---|---|---|
+| hand sum, postsim=0 / postsim=1 | 3.604 / 0.2220 fF | the same | | |
+| (a) schematic, kit model alone (postsim=0) | 3.604 fF | 3.604 fF | 3.604 fF | 0 |
+| (b) extracted as written: postsim=1 plus Magic's C | 11.08 fF | 10.22 fF | 21.72 fF | 10.64 fF |
+| (c) extracted with postsim forced to 0 (double-counted) | 14.46 fF | 13.60 fF | 25.07 fF | 10.62 fF |
+| (d) extracted without the floating body nets' C | 10.55 fF | 9.660 fF | 21.11 fF | 10.56 fF |
+
+(b) / (a): 3.07 (P), 2.84 (N). Extraction plus model does not give less than the model alone, so there is no
+pending row; `tests/test_rf_cap_after_signoff.py` holds (b) >= 0.8 x (a) on each side on the `signoff run`
+netlist. (c) - (b) = 3.376 fF (P) equals the 3.382 fF that postsim=1 takes off within 0.2%, and (a) equals
+the hand sum within 0.01%.
+
+What (b) holds: Magic writes each rppd body (the 4.0 um x 0.85 um under the resistor marker) as a net of its
+own tied to nothing, 0.312 fF to VSS each (1.248 fF on side P's four), reaching the side only in series with
+its 0.10 to 0.12 fF to each of its two heads: (b) - (d) = 0.53 fF (P). The rest is on the side's own five
+nets: 10.34 fF from OUTP, INP and the three links to VSS (the heads' poly, the Metal1 straps 4 um wide, the
+Metal2 links), plus the model's 0.222 fF. So the bodies' area capacitance is short by about 0.7 fF a side
+(1.224 fF at the model's rate against 0.53 fF), while the heads and wiring give 10.34 fF where postsim=1
+takes 2.158 fF (the heads' area and all perimeters) off. The coupling between the sides, 10.64 fF a side,
+is mostly Magic's 2.50 fF between each of side P's three links and a link of side N (each pair of Metal2
+links runs 0.46 um apart over 8.1 um, and one of the pair crosses the other's Metal1 straps) and 1.10 fF
+each between OUTP and OUTN and between INP and INN; these are Magic's figures, not summed by hand. With the
+sides in antiphase a side would see 11.08 + 2 x 10.64 = 32.36 fF (arithmetic on the figures, not run). The
+TIS's figures (section "The TIS at schematic level") use the schematic's tis_rf, so none of this wiring
+capacitance is in them. The four runs take 0.45 s on one core.
+
 ## The TIS at schematic level
 
 The block of "clump: architecture", section 5, with decisions 1 to 3: a PTAT bias made in the block, Vref
