@@ -301,6 +301,28 @@ sides in antiphase a side would see 11.08 + 2 x 10.64 = 32.36 fF (arithmetic on 
 TIS's figures (section "The TIS at schematic level") use the schematic's tis_rf, so none of this wiring
 capacitance is in them. The four runs take 0.45 s on one core.
 
+#### The TIS with R_F as extracted (issue-9 probe, not a sign-off)
+
+One probe of what that wiring does to the block: build/netlists/tis.spice with its `.subckt tis_rf` replaced
+by the signoff run's extracted tis_rf (rppd postsim=1, Magic's 97 Rw and 78 Cw, signoff's Rfloat on the
+floating body nets), everything else the schematic, run by `signoff sim signoff/tis.toml ac --corner C
+--schematic` in a scratch copy of the project (dark block; the ipdp = 2 mA point in brackets).
+
+| corner | peaking, schematic | peaking, R_F extracted | bw, schematic | bw, R_F extracted |
+|---|---|---|---|---|
+| tt | | 2.248 (2.236) dB | | 35.45 GHz |
+| slow_hot | | 2.043 (2.067) dB | 31.22 GHz (issue-11 closing run) | 27.90 GHz |
+| slow_cold | | 1.667 (1.650) dB | | 28.82 GHz |
+| fast_cold | 1.351 (1.348) dB | 2.589 (2.569) dB | 56.57 GHz | 47.02 GHz |
+| fast_hot | 1.692 (1.709) dB | 2.857 dB (the 2 mA point's operating point failed: "Transient op failed, timestep too small") | 51.26 GHz | 43.31 GHz |
+
+The peaking row (at most 2 dB) is missed at four corners once R_F's wiring is in; zt_1g and bw still meet
+their rows. At fast_cold, keeping only Magic's capacitances to VSS gives 1.481 dB, keeping only its
+couplings between nets gives 2.150 dB: the coupling, chiefly between the two sides' Metal2 links, is what
+raises the peaking (a capacitance from one side's R_F to the other side's acts as a negative C_F in
+differential mode). Blank cells were not run. This is the layout of tis_rf as issue 9 left it (the issue
+keeps behaviour); signoff/pending holds it as todo:design/rf_wiring_peaking.
+
 ## The TIS at schematic level
 
 The block of "clump: architecture", section 5, with decisions 1 to 3: a PTAT bias made in the block, Vref
