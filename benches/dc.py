@@ -33,20 +33,22 @@ class FigureError(RuntimeError):
     pass
 
 
-def m1_pieces(devices, nets):
-    """{'inp': [paths], 'inn': [paths]} of the NMOS sinks on the inputs; each side must have one."""
-    out = {"inp": [], "inn": []}
-    for d in devices:
-        if d.kind != "nmos":
-            continue
-        for side in out:
-            if ((nets.same(d.terms["d"], side) and nets.same(d.terms["s"], "0"))
-                    or (nets.same(d.terms["s"], side) and nets.same(d.terms["d"], "0"))):
-                out[side].append(d)
+def _on_inputs(devices, on, missing):
+    """{'inp': [...], 'inn': [...]}: the devices for which on(device, side) holds; each side must have one,
+    else FigureError with `missing` (its {side} the side's name)."""
+    out = {side: [d for d in devices if on(d, side)] for side in ("inp", "inn")}
     for side, pieces in out.items():
         if not pieces:
-            raise FigureError(f"no NMOS with its drain on {side.upper()} and its source on VSS (M1)")
+            raise FigureError(missing.format(side=side.upper()))
     return out
+
+
+def m1_pieces(devices, nets):
+    """{'inp': [paths], 'inn': [paths]} of the NMOS sinks on the inputs; each side must have one."""
+    def on(d, side):
+        return d.kind == "nmos" and ((nets.same(d.terms["d"], side) and nets.same(d.terms["s"], "0"))
+                                     or (nets.same(d.terms["s"], side) and nets.same(d.terms["d"], "0")))
+    return _on_inputs(devices, on, "no NMOS with its drain on {side} and its source on VSS (M1)")
 
 
 def ptat_unit(devices, nets):
@@ -71,16 +73,8 @@ def ptat_unit(devices, nets):
 def q0_pieces(devices, nets):
     """{'inp': [...], 'inn': [...]}: the npn13G2 with their base on INP and on INN (Q0); each side must have
     one."""
-    out = {"inp": [], "inn": []}
-    for d in devices:
-        if d.kind == "npn":
-            for side in out:
-                if nets.same(d.terms["b"], side):
-                    out[side].append(d)
-    for side, pieces in out.items():
-        if not pieces:
-            raise FigureError(f"no npn13G2 with its base on {side.upper()} (Q0)")
-    return out
+    return _on_inputs(devices, lambda d, side: d.kind == "npn" and nets.same(d.terms["b"], side),
+                      "no npn13G2 with its base on {side} (Q0)")
 
 
 def tail_pieces(devices, nets):

@@ -41,6 +41,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import rf_dc  # noqa: E402
+import tisnet  # noqa: E402
 import tisrun  # noqa: E402
 
 MeasureError = rf_dc.MeasureError
@@ -160,18 +161,24 @@ def hand(segments, w_um, l_um, postsim=0):
 
 def segments_of(netlist):
     """(segments a side, w in um, l in um) of a schematic netlist's rppd instances that are no dummy (a
-    dummy has all three nodes on VSS), both sides alike; MeasureError when they differ in size or number."""
+    dummy has all three nodes on VSS), both sides alike, read by tisnet; MeasureError when the netlist can't
+    be read or the segments differ in size or number."""
     if not os.path.isfile(netlist):
         raise MeasureError(f"no netlist {netlist}")
-    sizes = []
     with open(netlist) as f:
-        for line in f:
-            t = line.split()
-            if len(t) > 4 and t[0][0] in "xX" and t[4].lower() == "rppd" and {n.lower() for n in t[1:4]} != {"vss"}:
-                v = dict(re.findall(r"(\w+)=([-+0-9.eE]+)u", line))
-                if "w" not in v or "l" not in v:
-                    raise MeasureError(f"{netlist}: no w or l in {line.strip()!r}")
-                sizes.append((float(v["w"]), float(v["l"])))
+        text = f.read()
+    try:
+        _, devices, _ = tisnet.load(text, top="tis_rf", path="x")
+    except tisnet.NetlistError as err:
+        raise MeasureError(f"{netlist}: {err}")
+    sizes = []
+    for d in devices:
+        if d.model != "rppd" or set(d.terms.values()) == {"vss"}:
+            continue
+        wl = [re.fullmatch(r"([-+0-9.eE]+)u", d.params.get(k, "")) for k in ("w", "l")]
+        if not all(wl):
+            raise MeasureError(f"{netlist}: {d.path} has no w or l in um ({d.params})")
+        sizes.append(tuple(float(m.group(1)) for m in wl))
     if not sizes or len(set(sizes)) != 1 or len(sizes) % 2:
         raise MeasureError(f"{netlist}: rppd segments {sizes} are not two equal sides")
     return len(sizes) // 2, sizes[0][0], sizes[0][1]

@@ -10,6 +10,9 @@ from ..pattern import ParamError
 PROP_GROUP = 1        # "A", "B", ... or "D" for a dummy
 PROP_PATTERN = 2      # the declared pattern, on the primitive cell's ring or first shape
 
+# The most dummies at each end of a row that a primitive draws (the TIS's arrays hold 1 or 2)
+MAX_DUMMIES = 16
+
 
 class Placed:
     """A placed primitive: its cell, the instance in the parent, and its pins (net -> (metal, box)),

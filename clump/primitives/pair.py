@@ -13,7 +13,7 @@ from ..devices.npn import Npn
 from ..pattern import ParamError, Pattern
 from ..ring import M1_W as RING_M1_W
 from ..ring import Ring
-from .base import PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
+from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
 
 DEVICES = ("npn13G2",)
 RINGS = ("ptap", "none")
@@ -30,7 +30,6 @@ CLEAR = 600               # from the units' implant edge to the first track, nm
 # 1.88 mm long at Nx=1 and 6.67 mm at Nx=10 (pattern AB, drawn by `clump pair`). The TIS's Q0 holds 4 units
 # and 1 dummy a side.
 MAX_UNITS = 256
-MAX_DUMMIES = 16
 
 
 class Pair:

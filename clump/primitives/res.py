@@ -15,7 +15,7 @@ from .. import route, tech
 from ..devices.rppd import Rppd
 from ..pattern import ParamError, Pattern
 from ..ring import Ring
-from .base import PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
+from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
 
 DEVICES = ("rppd",)
 RINGS = ("ptap", "none")
@@ -26,7 +26,6 @@ CLEAR = 800               # from the heads' outer edge to the first track, nm
 # side is 0.63 mm long at w = 2 um (drawn by `clump res`). The TIS's R_F holds 8 segments and 2 dummies a
 # side.
 MAX_SEGMENTS = 256
-MAX_DUMMIES = 16
 
 
 def assign_tracks(links):
