@@ -18,7 +18,7 @@ README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
-.PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean
+.PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean alloc
 all: tis
 
 cells: $(GDS) $(README_GDS)
@@ -29,15 +29,15 @@ build/pair_npn13G2_ABBA_u4_d1.gds: $(SRC) Makefile
 build/res_rppd_ABBAAB_s6_d2.gds: $(SRC) Makefile
 	$(CLUMP) $(README_RES)
 
-# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=3 a side (docs/design.md, Q0 pair; Nx=3 for the noise row at slow_hot)
+# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=4 a side ("clump: TIS design", sections "Q0 pair" and "Winning back the noise margin")
 build/gds/tis_q0.gds: $(SRC) Makefile
-	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 3 \
+	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 \
 	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
 
 # R_F of both sides: four rppd segments a side in ABBABAAB (whose half ABBA is centred too), two dummies
-# a side, a ptap ring (docs/design.md, R_F array)
+# a side, a ptap ring ("clump: TIS design", section "R_F array")
 RF_W ?= 4.0
-RF_L ?= 0.85
+RF_L ?= 0.96
 build/gds/tis_rf.gds: $(SRC) Makefile
 	$(CLUMP) res --dev rppd --segments 8 --pattern ABBABAAB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
 	    --cell tis_rf --nets A1=OUTP,A2=INP,B1=OUTN,B2=INN -o $@
@@ -54,6 +54,18 @@ test:
 
 test-after-signoff:
 	$(PYTHON) -m pytest -q -m signoff tests
+
+# Design run of the layout allocation ("clump: TIS design", section "The layout allocation"): the block's
+# schematic netlist with every allocated parasitic in place, simulated in a scratch copy of the project.
+# Not a sign-off, and not part of `make ci`.
+ALLOC_BENCHES ?= ac noise dc loop
+alloc: netlists
+	rm -rf build/alloc
+	mkdir -p build/alloc/build/netlists
+	cp -r signoff benches build/alloc/
+	cp build/netlists/*.spice build/alloc/build/netlists/
+	$(PYTHON) benches/alloc.py build/netlists/tis.spice build/alloc/build/netlists/tis.spice
+	cd build/alloc && $(SIGNOFF) sim signoff/tis.toml $(ALLOC_BENCHES) --schematic
 
 pending:
 	@echo "signoff/pending: what is not met or not built yet"

@@ -6,7 +6,7 @@ VDD rises linearly from 0 to the corner's value in SIGNOFF_RAMP (10 ns or 10 us)
 from t = 0, through the fixture's clamp diodes while the block is off. The transient runs to the ramp's
 end plus 20 us (the IDCC settles in a few of its 0.2 to 0.8 us time constants), in 2,000 steps, with
 ngspice's Gear integration: the trapezoidal rule stops on the kit's VBIC model while the PTAT core turns
-on (docs/design.md, "Operating points in ngspice"). Gear runs at ngspice's default tolerances first and,
+on ("clump: TIS design", section "Operating points in ngspice"). Gear runs at ngspice's default tolerances first and,
 where that stops short, with reltol 1e-4 (INTEGRATION); a comment line names the setting that ran. Prints, as `name = number`:
     ptat_ua          collector current of the PTAT core's unit transistor at the end, uA
     offset_mv        v(outp) - v(outn) at the end, mV

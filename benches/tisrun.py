@@ -9,7 +9,7 @@ sets is 0 (the dark block).
 The operating point of the whole block is reached by continuation: from the dark block (PD currents 0,
 which ngspice's operating point finds directly) the PD DC currents are swept to their values in 20 steps,
 each point starting from the last (stage 1). ngspice's own operating point from zero fails at some PD
-points and corners with the kit's VBIC (self-heating) and PSP models (docs/design.md, "Operating points
+points and corners with the kit's VBIC (self-heating) and PSP models ("clump: TIS design", section "Operating points
 in ngspice"). An analysis that needs ngspice's operating point (ac, noise) then runs in stage 2, whose
 operating point must equal stage 1's on every port within 1 mV. Newton's path there depends on its start,
 so stage 2 tries a fixed list of starts in order (every net of stage 1's point as `.nodeset`; no

@@ -13,8 +13,9 @@ import rf_dc  # noqa: E402
 
 pytestmark = pytest.mark.signoff
 
-# docs/design.md, R_F array: 300 Ohm a side at tt with the cell's own wiring
-RF_TARGET_OHM = 300.0
+# "clump: TIS design", section "Winning back the noise margin": R_F 10 % longer, 330 Ohm a side at tt
+# with the cell's own wiring
+RF_TARGET_OHM = 330.0
 RF_TOL_PCT = 2.0
 RF_MATCH_PCT = 0.1
 

@@ -1,5 +1,5 @@
 """Each kind of figure that signoff does not re-simulate, from the run that `signoff run` has just made,
-against a hand calculation at tt (docs/design.md, "Figures against hand calculations"). The tolerances
+against a hand calculation at tt ("clump: TIS design", section "Figures against hand calculations"). The tolerances
 catch a factor of 2, a swapped sense or a wrong device; they do not hold the model to the hand formula.
 
 Reads build/signoff/tis/spec/{dc,ac}/tt/command.log and the dc run's stage1.raw. The PTAT current at tt and
@@ -40,13 +40,14 @@ def vt(temp_c):
     return K_Q * (temp_c + 273.15)
 
 
-# docs/design.md, "The TIS at schematic level": R_PTAT, RC1, R_F segments, and the bias in PTAT units
+# "clump: TIS design", section "The TIS at schematic level": R_PTAT, RC1, R_F segments, and the bias in PTAT units
 R_PTAT = (2.0, 10.64)
 RC1 = (8.0, 2.9)
-RF_SEGMENT = (4.0, 0.85)
+RF_SEGMENT = (4.0, 0.96)
 UNITS = {"tail": 160, "Vref sink": 8, "tail replica": 1, "tail gate diode": 1.15, "VN2 reference": 1,
-         "trim amplifier": 0.25, "PTAT core": 2, "Q2 sinks": 2 * 16, "Q1 base bias": 4, "IDCC tails": 2 * 0.025}
-VBE_Q2_1MA_TT = 0.873      # docs/design.md, Q0 pair: Q2, Nx=1 at 1.0 mA, VCE 1.4 V, tt
+         "trim amplifier": 0.25, "PTAT core": 2, "Q2 sinks": 2 * 16, "Q1 base bias": 4, "IDCC amplifier": 10 * 0.0375}
+VBE_Q2_1MA_TT = 0.873      # "clump: TIS design", section "Q0 pair": one emitter (Nx=1) at 1.0 mA, VCE 1.4 V, tt
+Q2_NX = 2
 
 
 def figures(bench, corner="tt"):
@@ -62,7 +63,7 @@ def test_ptat_at_tt_against_vt_ln8_over_rptat():
     hand = vt(27) * math.log(8) / rppd_ohm(*R_PTAT)
     sim = figures("dc")["ptat_ua"] * 1e-6
     assert hand == pytest.approx(38.04e-6, rel=1e-3)
-    # the core's Delta-Vbe carries its base currents and emitter resistance: +5 % (docs/design.md)
+    # the core's Delta-Vbe carries its base currents and emitter resistance: +5 % ("clump: TIS design")
     assert sim == pytest.approx(hand, rel=0.08)
 
 
@@ -98,7 +99,7 @@ def test_idd_against_the_sum_of_the_bias_currents():
     f = figures("dc")
     unit = f["ptat_ua"] * 1e-6
     hand = sum(UNITS.values()) * unit + 2 * f["idm1_min_ua"] * 1e-6
-    assert sum(UNITS.values()) == pytest.approx(209.45)
+    assert sum(UNITS.values()) == pytest.approx(209.775)
     # the Q2 sinks sit at VDS 1.3 V against their reference's 0.9 V, and the npn base currents add
     assert f["idd_ma"] * 1e-3 == pytest.approx(hand, rel=0.06)
 
@@ -112,7 +113,7 @@ def test_vce_max_is_q2_and_equals_its_node_voltages_and_the_hand_sum():
     unit = f["ptat_ua"] * 1e-6
     v_rc1 = UNITS["tail"] / 2 * unit * rppd_ohm(*RC1)
     i_q2 = 16 * unit + f["idm1_min_ua"] * 1e-6
-    vbe_q2 = VBE_Q2_1MA_TT - vt(27) * math.log(1e-3 / i_q2)
+    vbe_q2 = VBE_Q2_1MA_TT - vt(27) * math.log(Q2_NX * 1e-3 / i_q2)
     assert f["vce_max_v"] == pytest.approx(v_rc1 + vbe_q2, rel=0.03)
 
 
@@ -123,11 +124,11 @@ def test_zt_1g_against_rf_a_over_a_plus_1():
     unit = dc["ptat_ua"] * 1e-6
     rf = 4 * rppd_ohm(*RF_SEGMENT)
     ic_side = UNITS["tail"] / 2 * unit
-    re_side = VBIC_RE_NX1 / 2 / 3          # two units of Nx = 3 a side
+    re_side = VBIC_RE_NX1 / 2 / 4          # two units of Nx = 4 a side
     a_cascode = rppd_ohm(*RC1) / (vt(27) / ic_side + re_side)
     i_q2 = 16 * unit + dc["idm1_min_ua"] * 1e-6
-    r_out_q2 = vt(27) / i_q2 + VBIC_RE_NX1
+    r_out_q2 = vt(27) / i_q2 + VBIC_RE_NX1 / Q2_NX
     a = a_cascode * rf / (rf + r_out_q2)
     hand_db = 20 * math.log10(rf * a / (a + 1))
-    assert hand_db == pytest.approx(48.06, abs=0.05)
+    assert hand_db == pytest.approx(49.04, abs=0.05)
     assert ac["zt_1g_dbohm"] == pytest.approx(hand_db, abs=1.0)

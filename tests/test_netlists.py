@@ -82,8 +82,8 @@ def test_q0_pair(netlists):
     pins, devices = subckt(netlists["tis_q0"], "tis_q0")
     assert pins == ["CP", "CN", "INP", "INN", "VCM", "VSS"]
     assert len(devices) == 6
-    # docs/design.md, Q0 pair: two units of Nx=3 a side, dummies the same
-    assert all(model == "npn13G2" and params == {"Nx": "3"} for _, model, params in devices.values())
+    # "clump: TIS design", section "Winning back the noise margin": two units of Nx=4 a side, dummies the same
+    assert all(model == "npn13G2" and params == {"Nx": "4"} for _, model, params in devices.values())
     want = {"XQA1": ["CP", "INP", "VCM", "VSS"], "XQA2": ["CP", "INP", "VCM", "VSS"],
             "XQB1": ["CN", "INN", "VCM", "VSS"], "XQB2": ["CN", "INN", "VCM", "VSS"],
             "XQD1": ["VSS"] * 4, "XQD2": ["VSS"] * 4}
@@ -105,7 +105,7 @@ def test_rf_chains(netlists):
 
 
 def test_rf_trim_switches(netlists):
-    """Five sg13_hv_nmos a side across R_F, binary widths, gates on RFT0..RFT4 (docs/design.md, R_F trim)."""
+    """Five sg13_hv_nmos a side across R_F, binary widths, gates on RFT0..RFT4 ("clump: TIS design", section "The circuit")."""
     pins, devices = subckt(netlists["tis_rf_trim"], "tis_rf_trim")
     assert pins == ["OUTP", "INP", "OUTN", "INN", "VSS", "RFT0", "RFT1", "RFT2", "RFT3", "RFT4"]
     assert len(devices) == 10

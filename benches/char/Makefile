@@ -1,4 +1,4 @@
-# Device characterisation behind docs/design.md: runs each deck at its corners in build/runs/char/<corner>/.
+# Device characterisation behind "clump: TIS design": runs each deck at its corners in build/runs/char/<corner>/.
 # Usage: make -C benches/char -j3          (at most 3 ngspice runs at once; each deck sets num_threads=1)
 #        make -C benches/char ../../build/runs/char/tt/npn_ft.log   (one deck at one corner)
 # A deck includes corner.inc, which this file writes from the corner table of tis.limits.toml.
@@ -19,7 +19,7 @@ slow_cold_def := mos_ss hbt_wcs res_wcs cap_wcs 2.375 -40
 fast_hot_def  := mos_ff hbt_bcs res_bcs cap_bcs 2.625 125
 
 # decks run at every corner, and decks run at tt only
-ALL_DECKS := npn_vbe npn_q0_units rppd_seg vref_eq1 nmos_tail nmos_m1_gm tis_sketch_ac tis_sketch_spread
+ALL_DECKS := npn_vbe npn_q0_units rppd_seg vref_eq1 nmos_tail nmos_m1_gm nmos_m1_hv tis_sketch_ac tis_sketch_spread
 TT_DECKS  := npn_ft
 
 LOGS := $(foreach c,$(CORNERS),$(foreach d,$(ALL_DECKS),$(RUN)/$(c)/$(d).log)) \
@@ -35,6 +35,7 @@ $(RUN)/%/corner.inc:
 	@set -- $($(notdir $(@D))_def); { \
 	  echo "* corner $(notdir $(@D))"; \
 	  echo ".lib cornerMOSlv.lib $$1"; \
+	  echo ".lib cornerMOShv.lib $$1"; \
 	  echo ".lib cornerHBT.lib $$2"; \
 	  echo ".lib cornerRES.lib $$3"; \
 	  echo ".lib cornerCAP.lib $$4"; \

@@ -1,4 +1,4 @@
-* The TIS's design netlist of its sizing runs (docs/design.md, "The TIS at schematic level"), written for the end-to-end
+* The TIS's design netlist of its sizing runs ("clump: TIS design", section "The TIS at schematic level"), written for the end-to-end
 * tests of benches/dc.py: the circuit of xschem/tis/tis.sch without the layout's dummies, the R_F trims inside tis_rf
 * ---------------- PTAT core ----------------
 .subckt tis_ptat VDD VSS PB

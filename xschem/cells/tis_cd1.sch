@@ -14,8 +14,8 @@ N 0 30 0 70 {lab=VDD}
 C {lab_pin.sym} 0 70 3 0 {name=l2 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP
 model=cap_cmim
-w=26u
-l=26u
+w=36u
+l=36u
 m=1
 spiceprefix=X
 }
@@ -25,8 +25,8 @@ N 260 30 260 70 {lab=VDD}
 C {lab_pin.sym} 260 70 3 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CN
 model=cap_cmim
-w=26u
-l=26u
+w=36u
+l=36u
 m=1
 spiceprefix=X
 }

@@ -33,4 +33,4 @@ spiceprefix=X
 }
 T {C_F of the TIS: CFP across R_F from OUTP to INP, CFN from OUTN to INN (cap_cmim, 1.2 um square, the
 least MIM that the kit's rules allow above 1.3 um2). It damps the TIS loop's peaking, which Q0's Nx=3
-raised to 2.43 dB at fast_hot (docs/design.md, "Noise at slow_hot").} -340 280 0 0 0.3 0.3 {}
+raised to 2.43 dB at fast_hot ("clump: TIS design", section "Noise at slow_hot").} -340 280 0 0 0.3 0.3 {}

@@ -20,8 +20,8 @@ N 20 0 60 0 {lab=VSS}
 C {lab_pin.sym} 60 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MP
 l=0.45u
-w=40u
-ng=8
+w=24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -36,8 +36,8 @@ N 280 0 320 0 {lab=VSS}
 C {lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MN
 l=0.45u
-w=40u
-ng=8
+w=24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 70 3 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD1
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=4
 }
 N 220 -30 220 -70 {lab=CP}
 C {lab_pin.sym} 220 -70 1 0 {name=l5 sig_type=std_logic lab=CP}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 220 70 3 0 {name=l8 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QA1
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=4
 }
 N 420 -30 420 -70 {lab=CN}
 C {lab_pin.sym} 420 -70 1 0 {name=l9 sig_type=std_logic lab=CN}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 420 70 3 0 {name=l12 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=4
 }
 N 620 -30 620 -70 {lab=CN}
 C {lab_pin.sym} 620 -70 1 0 {name=l13 sig_type=std_logic lab=CN}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 70 3 0 {name=l16 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QB2
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=4
 }
 N 820 -30 820 -70 {lab=CP}
 C {lab_pin.sym} 820 -70 1 0 {name=l17 sig_type=std_logic lab=CP}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 820 70 3 0 {name=l20 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QA2
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=4
 }
 N 1020 -30 1020 -70 {lab=VSS}
 C {lab_pin.sym} 1020 -70 1 0 {name=l21 sig_type=std_logic lab=VSS}
@@ -90,5 +90,5 @@ C {lab_pin.sym} 1020 70 3 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=QD2
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=4
 }

@@ -23,7 +23,7 @@ C {lab_pin.sym} 60 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QP
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 N 280 -30 280 -70 {lab=VDD}
 C {lab_pin.sym} 280 -70 1 0 {name=l5 sig_type=std_logic lab=VDD}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=QN
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 N 540 -30 540 -70 {lab=OUTP}
 C {lab_pin.sym} 540 -70 1 0 {name=l9 sig_type=std_logic lab=OUTP}

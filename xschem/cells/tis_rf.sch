@@ -18,7 +18,7 @@ N 0 -30 0 -70 {lab=OUTP}
 C {lab_pin.sym} 0 -70 1 0 {name=l1 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RA1
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -29,7 +29,7 @@ N 0 30 0 70 {lab=RFP1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=RFP1}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RA2
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -40,7 +40,7 @@ N 0 130 0 170 {lab=RFP2}
 C {lab_pin.sym} 0 130 0 0 {name=l3 sig_type=std_logic lab=RFP2}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RA3
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -51,7 +51,7 @@ N 0 230 0 270 {lab=RFP3}
 C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=RFP3}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RA4
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -64,7 +64,7 @@ N 200 -30 200 -70 {lab=OUTN}
 C {lab_pin.sym} 200 -70 1 0 {name=l6 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RB1
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -75,7 +75,7 @@ N 200 30 200 70 {lab=RFN1}
 C {lab_pin.sym} 200 30 0 0 {name=l7 sig_type=std_logic lab=RFN1}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RB2
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -86,7 +86,7 @@ N 200 130 200 170 {lab=RFN2}
 C {lab_pin.sym} 200 130 0 0 {name=l8 sig_type=std_logic lab=RFN2}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RB3
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -97,7 +97,7 @@ N 200 230 200 270 {lab=RFN3}
 C {lab_pin.sym} 200 230 0 0 {name=l9 sig_type=std_logic lab=RFN3}
 C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=RB4
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -108,7 +108,7 @@ N 200 330 200 370 {lab=INN}
 C {lab_pin.sym} 200 370 3 0 {name=l10 sig_type=std_logic lab=INN}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD1
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -121,7 +121,7 @@ N 400 30 400 70 {lab=VSS}
 C {lab_pin.sym} 400 70 3 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RD2
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -134,7 +134,7 @@ N 500 30 500 70 {lab=VSS}
 C {lab_pin.sym} 500 70 3 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RD3
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -147,7 +147,7 @@ N 600 30 600 70 {lab=VSS}
 C {lab_pin.sym} 600 70 3 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RD4
 w=4u
-l=0.85u
+l=0.96u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=D2
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 N 520 -30 520 -70 {lab=n2}
 C {lab_pin.sym} 520 -70 1 0 {name=l9 sig_type=std_logic lab=n2}
@@ -294,5 +294,5 @@ spiceprefix=X
 b=0
 m=1
 }
-T {Vref of the TIS: diodes D1, D2 (npn13G2) from VDD, then R1: 20 segments R1_1-R1_20 of R_F's
-rppd (w = 4 um, l = 0.85 um); VREF is the last segment's end.} -340 1000 0 0 0.3 0.3 {}
+T {Vref of the TIS: diodes D1 (Nx = 1) and D2 (Nx = 2, Q2's density) from VDD, then R1: 20 rppd segments
+R1_1-R1_20 (w = 4 um, l = 0.85 um); VREF is the last segment's end.} -340 1000 0 0 0.3 0.3 {}

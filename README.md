@@ -60,10 +60,14 @@ The benches are commands that `signoff run` starts at every corner, PD point and
 (`benches/dc.py`, `ac.py`, `noise.py`, `loop.py`, `tran_settle.py`, `startup.py`, on `benches/tisrun.py`
 and `benches/tisnet.py`; the loop bench cuts its copy of the netlist with `benches/netcut.py`; the PD
 fixture is `benches/fixture.sp`). They find the block's devices by their nets, never by name, and reach the
-operating point by continuation in PD current (docs/design.md, "Operating points in ngspice"). While
+operating point by continuation in PD current ("clump: TIS design", section "Operating points in ngspice"). While
 designing, one bench at one corner:
 
     signoff sim signoff/tis.toml dc --corner slow_cold --at ipdp=2m
+
+`make alloc` is the design run of the layout allocation: a copy of the block's netlist with every parasitic
+that the layout may add (`benches/alloc.py`), simulated by `signoff sim` in build/alloc. It is not a sign-off
+and not part of `make ci`.
 
 ## Layout of the repository
 
@@ -72,10 +76,11 @@ designing, one bench at one corner:
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
-                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py; char/: characterisation decks
-                  behind docs/design.md
+                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, alloc.py; char/: characterisation decks
+                  behind doc/design.md
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
-    docs/         design.md (hand calculations, sizing, the schematic's figures), review.md (review table)
+    doc/          design.md (hand calculations, sizing, the schematic's figures), design_review.rst (the
+                  design review's table)
     tests/        pytest; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (patches)
 
 What is not built yet stands in signoff/pending, one row each, with its reason.

@@ -1,4 +1,4 @@
-# clump: TIS hand calculations and device figures
+# clump: TIS design
 
 The figures behind the TIS of "clump: architecture", section 5, and the budgets that "clump: design review of
 the plan", R4 and R5, ask for. Every figure comes from a deck in `benches/char/`, run with ngspice 45 and the
@@ -234,11 +234,11 @@ extraction, "c" for tis_q0 and "rc" for tis_rf), and from `benches/rf_dc.py` on 
 
 | cell | figure | value | from |
 |---|---|---|---|
-| tis_q0 | area | 1013.1 um^2 (Nx=2); 1227.6 um^2 (Nx=3, the issue-11 sign-off run) | signoff run, drawn check |
+| tis_q0 | area | 1013.1 um^2 (Nx=2); 1227.6 um^2 (Nx=3, the issue-11 sign-off run); 1442.2 um^2 (Nx=4, the run of section "Figures of the schematic") | signoff run, drawn check |
 | tis_q0 | Via1 / Via2 cuts on each unit's collector and base; Via2 on each emitter | 8 / 10; 24 (Nx=2), 36 (Nx=3), equal for A and B | `Pair.vias` of the drawn cell |
-| tis_rf | area | 616.17 um^2 (618.0 um^2 was this table's figure from a run before the ring's strap was last changed; every run logged since gives 616.17) | signoff run, drawn check (issue-9 run) |
+| tis_rf | area | 616.17 um^2 at l = 0.85 um (618.0 um^2 was this table's figure from a run before the ring's strap was last changed); 621.94 um^2 at l = 0.96 um | signoff run, drawn check (issue-9 run; run of section "Figures of the schematic") |
 | tis_rf | R_F side P / side N, schematic (no wiring) | 290.34 / 290.34 Ohm | rf_dc on build/netlists/tis_rf.spice |
-| tis_rf | R_F side P / side N, extracted | 299.11 / 299.02 Ohm (sides 0.027% apart) | rf_dc on build/signoff/tis/netlists/tis_rf.spice |
+| tis_rf | R_F side P / side N, extracted | 299.11 / 299.02 Ohm (sides 0.027% apart) at l = 0.85 um; 327.62 / 327.54 Ohm (0.025%) at l = 0.96 um | rf_dc on build/signoff/tis/netlists/tis_rf.spice (issue-9 run; run of section "Figures of the schematic") |
 | tis_rf | R_F by hand, 4 x (260 Ohm/sq x l/w + 2 x 35 Ohm um / w) | 291.0 Ohm | the kit's rppd figures (Rspec, Rzspec of its PCell) |
 | pair_npn13G2_ABBA_u4_d1 (the README's `clump pair`) | area; wiring capacitance ("c") | 798.52 um^2; 19.66 fF | issue-9 run of `signoff run signoff/tis.toml --only drc,lvs,pex`: drc, lvs (6 devices, 6 ports) and pex pass |
 | res_rppd_ABBAAB_s6_d2 (the README's `clump res`) | area; wiring capacitance ("rc") | 321.71 um^2; 19.27 fF, 115 wiring resistors | the same run: drc, lvs (10 devices, 5 ports) and pex pass |
@@ -246,7 +246,7 @@ extraction, "c" for tis_q0 and "rc" for tis_rf), and from `benches/rf_dc.py` on 
 The extracted R_F exceeds the schematic's by 8.8 Ohm a side: three links of two Via1 arrays, Metal1 stubs
 and a Metal2 track each, and the two ends. Magic counts 9 Ohm for each Via1 or Via2 cut (the kit's Magic
 technology, extract section), so each head carries a full row of cuts; a single cut a head had put 12 Ohm at
-each pin. `tests/test_after_signoff.py` holds the extracted R_F to 300 Ohm +- 2% and the sides to 0.1%.
+each pin. `tests/test_after_signoff.py` holds the extracted R_F to 300 Ohm +- 2% and the sides to 0.1% (330 Ohm since R_F grew 10 %, section "Winning back the noise margin").
 
 Q0's wiring resistance is not in its extracted netlist: Magic's resistance extraction writes no resistor for
 this cell, and signoff gives npn13G2 wiring no resistance in any case ('signoff help drawn'), so tis_q0 is
@@ -344,12 +344,14 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | Vref sink I_S (8 tail units, drain on VREF) | 8 | 0.32 mA |
 | tail replica MR, tail gate diode MD | 1 + 1.15 | 86 uA |
 | trim amplifier, VN2 reference, PTAT core | 0.25 + 1 + 2 | 130 uA |
-| Q2 sinks, Q1 base bias, IDCC tails | 2 x 16 + 4 + 0.05 | 1.44 mA |
-| sum | 209.45 | 8.38 mA, plus 2 I_D,M1 through Q2 |
+| Q2 sinks, Q1 base bias, IDCC amplifier | 2 x 16 + 4 + 0.375 | 1.46 mA |
+| sum | 209.775 | 8.39 mA, plus 2 I_D,M1 through Q2 |
 
 - Spread (design review F1): the hot corners' units differ by R_PTAT's section. `tis_sketch_spread.sp`
   (below) gives 45.3 uA at slow_hot and 55.1 uA at fast_hot, 1.217 apart (F1: 1.22).
-- IDD at fast_hot by hand: 209.45 x 55.1 uA + 2 x 0.3 mA = 12.1 mA, under the 14 mA row.
+- IDD at fast_hot by hand: 209.775 x 55.1 uA + 2 x 0.3 mA = 12.2 mA, under the 14 mA row. The IDCC
+  amplifier's 0.375 units are those of the amplifier of section "Winning back the noise margin" (it was
+  0.05 units before).
 - Gain: gm RC1 = (Ib1/2) RC1 / VT = 80 ln(8) RC1 / R_PTAT = 80 x 2.079 x 102.9 / 1414 = 12.1 (12.7 with the
   core's 40 uA), the same at every corner because RC1 (rppd w = 8 um, l = 2.9 um, 102.9 Ohm at tt) and R_PTAT
   are one resistor type. V_RC1 = gain x VT: 0.33 V at 27 C, 0.25 V at -40 C, 0.43 V at 125 C.
@@ -372,18 +374,18 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | tis_ptat | Delta-Vbe / R core: Q1 (1 unit) and Q8 (8 units) npn13G2 Nx = 1, R_PTAT, PMOS mirror MPA/MPB (lv, W 10 um, L 2 um), 15 and 20 kOhm level shifts; start-up: four hv PMOS in series (W 0.3 um, L 10 um, gates on VSS) into an NMOS clamp, and an injector from Q8's collectors with its source on the base node, which turns it off once the core runs | PB is the gate of every PMOS unit |
 | tis_bias | VN2 reference (1 unit into W 0.5 um, L 0.5 um); the tail gate VG: diode MD fed 1.15 units, trimmed by MTRIM, a copy of the trim amplifier's DR-side current; replica current into DR with an hv PMOS capacitor; trim amplifier: PMOS pair on DR and VCM | holds MR's drain DR near Vcm (decision 1) |
 | tis_tail | 169 units lv NMOS W 10 um, L 0.5 um: 160 tail (drain Vcm), 1 replica MR (drain DR), 8 Vref sink (drain VREF), one gate VG | W/L 3200 for the tail |
-| tis_vref | D1, D2 diode-connected npn13G2 Nx = 1 from VDD, R1 = 20 segments of R_F's rppd | I_S = 8 units |
-| tis_q0 | as drawn: 2 units Nx = 3 a side, ABBA, dummies | Nx = 3 since issue 11 (section "Noise") |
+| tis_vref | D1 (Nx = 1) and D2 (Nx = 2, Q2's density) diode-connected npn13G2 from VDD, R1 = 20 rppd segments of w = 4 um, l = 0.85 um | I_S = 8 units; D2 of Nx = 2 since this issue |
+| tis_q0 | as drawn: 2 units Nx = 4 a side, ABBA, dummies | Nx = 4 since this issue (section "Winning back the noise margin"), Nx = 3 in issue 11 |
 | tis_q1 | cascodes, 2 units Nx = 2 a side; base VB1 = VDD - I R_B (rppd 1.95 kOhm), sink through a diode and 1.3 kOhm (VN2, 4 units), 0.6 pF MIM to VSS | |
 | tis_rc1 | rppd w = 8 um, l = 2.9 um, 102.9 Ohm | |
-| tis_q2 | followers npn13G2 Nx = 1, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | |
-| tis_rf | as drawn: 4 segments a side, ABBABAAB, 300 Ohm with wiring | |
+| tis_q2 | followers npn13G2 Nx = 2, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | Nx = 2 since this issue |
+| tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), ABBABAAB, 328 Ohm with wiring | l = 0.96 um (R_F 10 % longer) since this issue |
 | tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from OUTP to INP and from OUTN to INN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
 | tis_rf_trim | five sg13_hv_nmos a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal and leaves R_F at its 300 Ohm | drawn into tis_rf with the own MOS (issue of the own MOS devices) |
-| tis_m1 | IDCC sinks sg13_hv_nmos W 40 um, L 0.45 um, ng 8 | VGS 0.7 to 1.4 V |
+| tis_m1 | IDCC sinks sg13_hv_nmos W 24 um, L 0.45 um, ng 4 | VGS 0.82 V (dark, fast_cold) to 1.67 V (2.25 mA, slow_hot); W 40 um before this issue |
 | tis_rd1 | rhigh w = 0.5 um, l = 11 um, 30 kOhm | |
-| tis_cd1 | cap_cmim 26 um x 26 um each, from GP and GN to VDD | about 1 pF |
-| tis_idcc_amp | PMOS pair (W 4 um, L 10 um, 0.5 uA a side, bodies on their source) into cascoded NMOS loads (L 20 um, cascodes on VN2); CMFB: PMOS pair on VCM and VREF, its VCM side's diode sets the loads | gain about 700 (0.46 V between the M1 gates over 0.64 mV of offset, tt, 2 mA on one input) |
+| tis_cd1 | cap_cmim 36 um x 36 um each, from GP and GN to VDD | about 2 pF; 26 um before this issue |
+| tis_idcc_amp | folded OTA: PMOS pair (W 8 um, L 10 um, 1.1 uA a side) into lv NMOS diodes, each output sinking a copy of the far side's diode current and a CMFB share through a cascode and a 20 um rhigh drop, fed by lv PMOS sources (W 19.2 um, L 16 um) through own-well PMOS cascodes; wide-swing cascode biases, npn diode level shifts in the bias branches; CMFB pair on VCM and VREF (section "Winning back the noise margin") | GP and GN from 0.7 V to 1.8 V within every card's limits |
 
 Choices that the plan did not name, each from a measured need:
 - Terminal-voltage limits. The cards allow every lv terminal pair 1.6 V, and every hv pair's VDB and VSB
@@ -414,60 +416,63 @@ Choices that the plan did not name, each from a measured need:
 
 ### Figures of the schematic
 
-`signoff run signoff/tis.toml` (8 cores) on the commit that closes issue 11 (Q0 of Nx=3, tis_cf), items
+`signoff run signoff/tis.toml` (8 cores, 497 s) on the commit that closes the issue "Win back the noise
+margin" (the amplifier, M1, Q0, Q2, R_F, D2 and CD1 of section "Winning back the noise margin"), items
 ROW/schematic (the block is not drawn yet), spec/values.csv; the worst value of each row at each corner over
 its PD points, ramps or mismatch statistics:
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| zt_1g (dBOhm) | >= 45 | 47.76 | 48.12 | 47.33 | 48.30 | 47.10 |
-| bw (GHz) | >= 25 | 40.34 | 31.22 | 56.57 | 32.00 | 51.26 |
-| noise (uArms) | <= 4.0 | 3.167 | 3.876 | 2.684 | 2.939 | 3.559 |
-| offset (mV, 9 PD pairs) | <= 5 | 0.62 | 1.68 | 0.40 | 0.62 | 0.80 |
-| offset_mc (mV, mean -+ 3 sigma of 40 samples) | +-15 | -3.96 | | | | |
-| offset_mc_corners (mV), own | +-15 | | -5.61 | -3.78 | -3.98 | -4.23 |
-| idd (mA) | <= 14 | 9.13 | 10.25 | 8.33 | 6.28 | 13.53 |
-| vce (V) | <= 1.5 | 1.20 | 1.23 | 1.29 | 1.17 | 1.25 |
-| peaking (dB), stretch | <= 2 | 1.18 | 1.14 | 1.35 | 0.76 | 1.69 |
-| bw_40 (GHz), stretch | >= 40 | 40.34 | **31.22** | 56.57 | **32.00** | 51.26 |
-| hpf (MHz), stretch | <= 2 | 0.41 | 0.26 | 0.59 | 0.30 | 0.49 |
-| hpf_2m (MHz), own stretch, 2 mA on INP | <= 2 | 0.87 | 0.61 | 1.14 | 0.83 | 0.85 |
-| m1_noise (%), stretch | <= 5 | **17.1** | **11.8** | **23.3** | **12.1** | **20.8** |
-| idm1_min (uA), own | >= 50 | 234.0 | 198.8 | 264.1 | 120.3 | 396.4 |
-| idm1_max (uA), own | <= 500 | 234.0 | 198.8 | 264.1 | 120.3 | 396.4 |
-| idm1_min_mc (uA, mean - 3 sigma), own stretch | >= 50 | 138.9 | 101.2 | 169.3 | **48.6** | 264.8 |
-| mos_margin (mV), own | >= 0 | 250.6 | 205.3 | 134.2 | 343.6 | 140.9 |
-| mos_margin_trim (mV), own | >= 0 | 250.6 | 197.1 | 134.2 | 338.5 | 140.9 |
-| ptat_running (uA), own | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.53 |
-| tail_saturation (mV), own | >= 0 | 231.1 | 96.1 | 368.5 | 161.5 | 289.1 |
-| pm_tis (deg), own | >= 45 | 57.45 | 65.85 | 51.04 | 59.70 | 55.39 |
-| pm_idcc (deg), own | >= 45 | 54.93 | 61.51 | 49.71 | 56.43 | 53.18 |
-| residual (mV), own | +-5 | -0.62 | -1.71 | -0.40 | -0.62 | -0.80 |
-| startup_ptat (uA), own, 10 ns and 10 us ramps | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.53 |
+| zt_1g (dBOhm) | >= 45 | 48.82 | 49.26 | 48.32 | 49.42 | 48.13 |
+| bw (GHz) | >= 25 | 44.45 | 33.28 | 67.43 | 35.77 | 55.42 |
+| noise (uArms) | <= 4.0 | 2.865 | 3.481 | 2.448 | 2.648 | 3.219 |
+| offset (mV, 9 PD pairs) | <= 5 | 0.88 | 1.33 | 0.63 | 0.69 | 1.11 |
+| offset_mc (mV, mean -+ 3 sigma of 40 samples) | +-15 | 6.82 | | | | |
+| offset_mc_corners (mV), own | +-15 | | -6.81 | 7.23 | 7.09 | -6.63 |
+| idd (mA) | <= 14 | 9.29 | 10.44 | 8.46 | 6.46 | 13.63 |
+| vce (V) | <= 1.5 | 1.18 | 1.19 | 1.29 | 1.14 | 1.22 |
+| peaking (dB), stretch | <= 2 | 1.10 | 1.03 | 1.31 | 0.63 | 1.62 |
+| bw_40 (GHz), stretch | >= 40 | 44.45 | **33.28** | 67.43 | **35.77** | 55.42 |
+| hpf (MHz), stretch | <= 2 | 0.43 | 0.28 | 0.59 | 0.36 | 0.47 |
+| hpf_2m (MHz), own stretch, 2 mA on INP | <= 2 | 0.77 | 0.54 | 1.02 | 0.70 | 0.78 |
+| m1_noise (%), stretch | <= 5 | **18.2** | **12.7** | **23.9** | **15.2** | **19.9** |
+| idm1_min (uA), own | >= 50 | 287.6 | 249.8 | 314.2 | 203.1 | 403.2 |
+| idm1_max (uA), own | <= 500 | 287.6 | 249.8 | 314.2 | 203.1 | 403.2 |
+| idm1_min_mc (uA, mean - 3 sigma), own stretch | >= 50 | 202.0 | 164.5 | 226.9 | 135.7 | 289.1 |
+| mos_margin (mV), own | >= 0 | 250.6 | 156.6 | 75.0 | 334.3 | 106.9 |
+| mos_margin_trim (mV), own | >= 0 | 250.6 | 139.8 | 134.2 | 319.9 | 106.9 |
+| ptat_running (uA), own | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.54 |
+| tail_saturation (mV), own | >= 0 | 247.0 | 124.1 | 376.8 | 162.4 | 326.0 |
+| pm_tis (deg), own | >= 45 | 66.31 | 66.29 | 67.02 | 68.55 | 64.49 |
+| pm_idcc (deg), own | >= 45 | 62.87 | 70.57 | 56.33 | 61.19 | 66.60 |
+| residual (mV), own | +-5 | -0.88 | -1.33 | -0.63 | -0.69 | -1.11 |
+| startup_ptat (uA), own, 10 ns and 10 us ramps | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.54 |
 | startup_offset (mV), own | +-5 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | startup_vin (V above VDD), own | <= 0.8 | 0.675 | 0.503 | 0.788 | 0.788 | 0.503 |
-| startup_inmos_margin (mV), own | >= 0 | **-201.8** | **-55.9** | **-181.7** | **-350.5** | **-108.5** |
+| startup_inmos_margin (mV), own | >= 0 | **-360.1** | **-145.6** | **-336.8** | **-524.8** | **-191.0** |
 
-Missed: the stretch rows bw_40 (slow_hot, slow_cold), m1_noise (every corner) and idm1_min_mc (slow_cold,
-1.4 uA short), and the own row startup_inmos_margin (below, and signoff/pending). The same run's settling
-figure tran_settle.settle_us, which no row holds: 5.11 us (tt), 2.47 (slow_hot), 6.03 (fast_cold), 9.07
-(slow_cold), 1.44 (fast_hot), each after the 2 mA step on INP (section "The IDCC in the time domain").
-The issue-10 schematic (Q0 of Nx=2, no C_F) had 4.083 uArms of noise at slow_hot, over the row, 30.31 GHz at
-slow_hot and 1.85 dB of peaking at fast_hot (`signoff sim signoff/tis.toml noise ac --corner C
---schematic` on that netlist).
+Missed: the stretch rows bw_40 (slow_hot, slow_cold) and m1_noise (every corner), and the own row
+startup_inmos_margin (below, and signoff/pending), which is worse than in the issue-11 closing run (-350.5 mV
+at slow_cold there). idm1_min_mc, 1.4 uA short at slow_cold in issue 11, is met. The same run's settling
+figure tran_settle.settle_us, which no row holds: 2.97 us (tt), 1.72 (slow_hot), 3.33 (fast_cold), 5.19
+(slow_cold), 0.94 (fast_hot), each after the 2 mA step on INP (section "The IDCC in the time domain").
+The issue-11 closing run gave 3.876 uArms of noise and 31.22 GHz at slow_hot, offset_mc -3.96 mV at tt and
+pm_idcc 49.71 deg at fast_cold; the issue-10 schematic (Q0 of Nx=2, no C_F) had 4.083 uArms of noise at
+slow_hot.
 
 ### Figures against hand calculations
 
 `tests/test_hand_figures.py` holds each kind of figure that signoff does not re-simulate to a hand value,
-from the same run (the dc and ac benches at tt, dark); figures of the issue-11 closing run (Q0 of Nx=3):
+from the same run (the dc and ac benches at tt, dark); figures of the run of section "Figures of the
+schematic" (Q0 of Nx=4, Q2 of Nx=2, R_F 10 % longer):
 
 | figure | hand | run | tolerance |
 |---|---|---|---|
 | ptat_ua at tt, 27 C | VT ln(8) / R_PTAT = 25.87 mV x 2.079 / 1414 Ohm = 38.04 uA | 40.01 uA (+5.2%) | 8% |
-| ptat_ua at tt, 125 C | 34.31 mV x 2.079 / 1439 Ohm = 49.58 uA | 52.50 uA (+5.9%; the test's own dc run) | 8%; the 125 C / 27 C ratio 2% |
-| idd_ma at tt | 209.45 units x 40.01 uA + 2 x 234.0 uA = 8.85 mA | 9.13 mA (+3.2%: the Q2 sinks at VDS 1.3 V against their reference's 0.9 V) | 6% |
-| vce_max_v at tt | Q2: V_RC1 + Vbe,Q2 = 80 x 40.01 uA x 102.9 Ohm + (0.873 V - VT ln(1 mA / 0.874 mA)) = 1.199 V; and VDD - V(OUTP) from the run's node voltages | 1.2043 V | 3%; 1 mV |
-| zt_1g_dbohm at tt | R_F A/(A+1), A = RC1 / (1/gm + re/3) x R_F / (R_F + 1/gm,Q2 + re,Q2) = 102.9 / (8.08 + 4.75) x 0.83 = 6.7, R_F 290.7 Ohm: 48.06 dBOhm (47.84 with Nx=2) | 47.76 dBOhm (C_F and the loop's second pole take the rest) | 1 dB |
+| ptat_ua at tt, 125 C | 34.31 mV x 2.079 / 1439 Ohm = 49.58 uA | the test's own dc run, within 8% | 8%; the 125 C / 27 C ratio 2% |
+| idd_ma at tt | 209.775 units x 40.01 uA + 2 x 287.6 uA = 8.97 mA | 9.29 mA (+3.6%: the Q2 sinks at VDS 1.3 V against their reference's 0.9 V) | 6% |
+| vce_max_v at tt | Q2: V_RC1 + Vbe,Q2 = 80 x 40.01 uA x 102.9 Ohm + (0.873 V - VT ln(2 x 1 mA / 0.928 mA)) = 0.329 + 0.853 = 1.183 V; and VDD - V(OUTP) from the run's node voltages | 1.1761 V | 3%; 1 mV |
+| zt_1g_dbohm at tt | R_F A/(A+1), A = RC1 / (1/gm + re/4) x R_F / (R_F + 1/gm,Q2 + re,Q2/2), R_F = 4 segments of w = 4 um, l = 0.96 um: 49.04 dBOhm | 48.82 dBOhm (C_F and the loop's second pole take the rest) | 1 dB |
 
 ### Operating points in ngspice
 
@@ -533,6 +538,144 @@ um, hv) sits near weak inversion at its 120 to 396 uA (gamma 0.79 at tt), so its
 current. The paper's 1.3% at 250 uA needs a sink of far lower gm per ampere, which needs a higher gate
 drive than the IDCC amplifier's lv loads allow at slow_hot (the M1 rows above).
 
+### Winning back the noise margin
+
+The issue-11 schematic met the noise row at slow_hot with 0.124 uArms to spare, and the drawn tis_q0 and
+tis_rf already took more than that ("clump: architecture", section 5, decision 4). The design target was
+3.5 uArms at slow_hot on the schematic, every other row held. It is reached with a narrower M1 (which needed
+a new IDCC amplifier), a larger Q0 and Q2, R_F 10 % longer and D2 at Q2's density: 3.481 uArms at slow_hot
+in the run of section "Figures of the schematic".
+
+#### The levers
+
+Each line is `signoff sim signoff/tis.toml noise ac --corner slow_hot --schematic` (dark block) on an edited
+copy of the schematic netlist; the copies are not kept. I_D,M1 is the dc bench's at slow_hot where it was run.
+The first block keeps the issue-11 amplifier, which cannot drive a narrow M1 with 2 mA on the input, so those
+lines hold in the dark only.
+
+| change | noise (uArms) | bw (GHz) | note |
+|---|---|---|---|
+| none (issue-11 closing run) | 3.876 | 31.22 | I_D,M1 198.8 uA |
+| M1 W 30 um (ng 6) | 3.788 | 31.71 | |
+| M1 W 25 um (ng 5) | 3.753 | 31.88 | |
+| M1 W 20 um (ng 4) | 3.691 | 32.21 | M1 still 8.9 % of the output noise |
+| M1 W 15 um (ng 3) | 3.650 | 32.38 | needs 2.02 V on its gate for 2.25 mA at slow_hot (table below) |
+| M1 W 20, Q0 Nx=4 | 3.604 | 32.42 | |
+| M1 W 20, Q0 Nx=4, Q2 Nx=2 | 3.544 | 36.73 | Q2's lower base resistance also widens the bandwidth |
+| M1 W 20, Q0 Nx=4, Q2 Nx=2, R_F segments l 0.962 um (R_F +10 %) | 3.472 | 33.93 | I_D,M1 329 uA: Q0's and Q2's lower Vbe raise equation (1) by 34 mV |
+| the same with D2 of Nx=2 | 3.438 | 33.50 | I_D,M1 253 uA; IDD 13.65 mA at fast_hot |
+
+Nine more lines of that session changed tis_vref's R1 segments together with R_F's, by a wrong edit (I_D,M1
+470 uA at slow_hot); they are left out. With the sixth version of the new amplifier (below; Q0 Nx=4, Q2 Nx=2,
+R_F +10 %, D2 Nx=2), and in the last line the amplifier as signed off:
+
+| M1 | other change | noise (uArms) | bw (GHz) |
+|---|---|---|---|
+| W 20 um (ng 4) | | 3.447 | 33.62 |
+| W 24 um (ng 4) | | 3.492 | 33.41 |
+| W 25 um (ng 5) | | 3.512 | 33.33 |
+| W 25 um | Q0 Nx=5 | 3.488 | 32.83 |
+| W 25 um | Q2 Nx=3 | 3.497 | 34.39 |
+| W 25 um | R_F +20 % (l 1.02 um) | 3.481 | 32.01 |
+| W 24 um | CD1 36 um (the block as signed off) | 3.481 | 33.28 |
+
+The block takes M1 W 24 um: W 20 um needs 1.80 V on the gate at slow_hot with 2.26 mA, which left the
+amplifier's PMOS cascode 0.11 V (dc bench, slow_hot, 2 mA on INP), and W 24 um takes 1.67 V in the signed-off
+run. VGS and gm of the hv sink, L 0.45 um, VDS 1.2 V (`benches/char/nmos_m1_hv.sp`, `make -C benches/char`):
+
+| W | VGS at 2.25 mA, slow_hot | VGS at 200 uA, fast_cold | gm at 200 uA, slow_hot |
+|---|---|---|---|
+| 15 um | 2.021 V | 0.820 V | 1.022 mS |
+| 20 um | 1.786 V | 0.786 V | 1.167 mS |
+| 24 um | 1.665 V | 0.773 V | 1.263 mS |
+| 40 um | 1.399 V | 0.718 V | 1.564 mS |
+ M1 is still 12.7 to
+23.9 % of the output noise (m1_noise), because its gm per ampere is set by the gate range: a sink that
+carries I_D,M1 dark and 11 times that lit cannot have a much larger overdrive in the dark.
+
+#### The IDCC amplifier
+
+M1 W 24 um takes its gate from 0.82 V (dark, fast_cold) to 1.67 V (2.25 mA, slow_hot) in the signed-off run. The issue-11
+amplifier drove the gates straight from its PMOS pair, whose sources sit one |VGS| above the outputs' 1.1
+to 1.6 V, with lv NMOS loads whose drains must stay under the cards' VDB limit of 1.6 V (hv cards too). The
+new amplifier folds the signal: the PMOS pair (W 8 um, L 10 um) works into lv NMOS diodes, and each output
+sinks a copy of the far side's diode current and a share of the CMFB's through an NMOS cascode and a 20 um
+rhigh drop (RSP, RSN), which keeps that cascode's drain under 1.6 V while GP reaches 1.8 V. The outputs are
+fed by lv PMOS sources (W 19.2 um, L 16 um, strong inversion for matching) through PMOS cascodes in their own
+wells, so a cascode sees at most its source to its drain. The cascodes take wide-swing biases from MKB and
+MPB, and npn13G2 diodes (QB1 to QB3) drop the bias branches' NMOS drains below 1.6 V. CD1 stays on the
+outputs as the loop's integrator, to VDD, and grows to 36 um x 36 um.
+
+Attempts, each judged by the dc bench at the five corners (9 PD pairs; mismatch where named) and then by
+the loop, tran_settle and start-up benches (`signoff sim signoff/tis.toml ... --schematic` on copies of the
+netlist, not kept; M1 W 20 um up to the eighth, W 24 um after):
+
+| attempt | result |
+|---|---|
+| folded OTA, hv mirrors W 1 um, L 2 um, hv cascodes on VN2 | the CM loop lost at fast_cold (VN2 0.68 V put the sinks at 0.03 V; I_D,M1 4.5 mA) |
+| replica bias for the cascodes | offsets 0.31 to 1.33 mV; the bias branch's NMOS drain at 1.92 V |
+| level shift in that branch | 40 mismatch samples: mean -+ 3 sigma up to 44 mV (weak-inversion mirrors of 2 um^2) |
+| hv mirrors in strong inversion (L 10 um) | sinks in triode at 0.28 V: offset 5.9 mV at fast_hot |
+| lv mirrors degenerated by rhigh, sources from PB | the PB-density sources (VDSAT 0.5 V) in triode; CM range lost at the hot corners |
+| hv sources from their own weak-inversion reference | CM regulates; offsets 0.3 to 2.2 mV; dark I_D,M1 as with the old amplifier |
+| M1 W 24 um, smaller drops | every dc row met, noise 3.488 uArms; after tran_settle's 2 mA step the block stayed overloaded (306 mV at tt, 498 mV at fast_cold) |
+| sources larger than the tail, so the CMFB can lift both outputs | the overload recovers (residual 1.66 mV at most); 3 sigma 18.7 mV at tt (weak-inversion sources) |
+| sources degenerated by rhigh | 3 sigma 22.8 mV: the kit's rhigh mismatch (smm_w 0.01 um on a 0.46 um body, about 2 %) defeats degeneration |
+| lv sources in strong inversion, wide-swing biases | sigma 2.8 mV at tt |
+| input pair W 8 um, sources L 16 um | sigma 2.07 mV; pm_idcc 31.2 deg at fast_cold, differential loop at 2 mA |
+| mirrors W 1 um, L 7 um / input pair back to W 4 um | 38.8 deg / 62.6 deg with sigma 4.0 mV |
+| input pair W 8 um, mirrors W 1.4 um, L 10 um, CD1 36 um (the block) | pm_idcc 56.3 deg, offset_mc 6.82 mV, every row met but startup_inmos_margin |
+
+The differential IDCC loop at 2 mA has its second poles in the mirror nodes (about 6 MHz) and in RD1's
+30 kOhm with the input pair's 0.6 pF of gate (about 9 MHz). Matching wants larger mirrors and pair, phase
+wants smaller, so the loop's crossover came down instead: CD1 36 um puts hpf at 0.28 to 0.59 MHz dark
+(0.46 to 0.94 MHz with 26 um) and hpf_2m at 1.02 MHz at most.
+
+### The layout allocation
+
+The schematic leaves 0.52 uArms of noise and 8.3 GHz of bandwidth at slow_hot to layout (section "Figures
+of the schematic"). The allocation gives that room out once, each side alike, to the nets that layout
+loads; a cell is drawn to its line. The sensitivities are those of "clump: architecture", section 5,
+decision 4 (the issue-11 schematic, one parasitic at a time).
+
+| budgeted net, each side | share | tis_q0 as drawn today (Nx=4) | tis_rf as drawn today (l 0.96 um) | sensitivity at slow_hot |
+|---|---|---|---|---|
+| INP, INN to VSS | 10 fF | 3.53 fF, 5.15 fF | the side's wiring adds 7.37 fF along R_F (11.15 fF extracted against the model's 3.78 fF), 1.48 fF at INP itself | +0.015 uArms/fF, -0.125 GHz/fF |
+| INP to INN | 1 fF | 4.50 fF | 1.10 fF | +0.030 uArms/fF, -0.26 GHz/fF |
+| OUTP to INN, OUTN to INP | 0.5 fF | | 10.62 fF between the sides' links and ends, as one figure | +0.018 uArms/fF, -0.22 GHz/fF, peaking +0.35 dB/fF |
+| RC1 nodes (XP, XN) to VSS | 10 fF | | | -0.175 GHz/fF, peaking +0.08 dB/fF |
+| OUTP, OUTN to VSS | 15 fF | | 1.68 fF at OUTP, 1.52 fF at OUTN | -0.13 GHz/fF, peaking +0.03 dB/fF |
+| Q0 base wiring, INP pin to the side's bases | 2 Ohm | about 1.2 to 2.7 Ohm by hand for the Nx=2 drawing (section "The cells as drawn and extracted"); not summed for Nx=4 | | +0.017 uArms/Ohm |
+| Q0 emitter wiring, the side's emitters to VCM | 0.5 Ohm | not summed | | +0.049 uArms/Ohm, -0.9 GHz/Ohm |
+
+Today's cells are from the extraction of the run of section "Figures of the schematic" (tis_q0 "c",
+tis_rf "rc" through `benches/rf_cap.py`); both are redrawn next to their lines. tis_q0's INP to INN (4.50
+fF against 1 fF) and tis_rf's coupling between the sides (10.62 fF against 2 fF in all) are the lines that
+the present drawings break.
+
+The design run puts every share in place at once: `make alloc` copies the project to build/alloc, adds the
+capacitors to `.subckt tis` and the two resistors a side to `.subckt tis_q0` (`benches/alloc.py`), and runs
+`signoff sim signoff/tis.toml ac noise dc loop --schematic` there. It is a design run, not a sign-off.
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| zt_1g (dBOhm) | >= 45 | 48.78 | 49.22 | 48.27 | 49.38 | 48.08 |
+| bw (GHz) | >= 25 | 35.43 | 27.84 | 46.22 | 29.69 | 41.59 |
+| noise (uArms) | <= 4.0 | 3.021 | 3.692 | 2.564 | 2.811 | 3.377 |
+| offset (mV) | <= 5 | 0.88 | 1.33 | 0.63 | 0.70 | 1.12 |
+| offset_mc, offset_mc_corners (mV) | +-15 | 6.82 | -6.82 | 7.23 | 7.09 | -6.64 |
+| idd (mA) | <= 14 | 9.28 | 10.43 | 8.45 | 6.46 | 13.61 |
+| vce (V) | <= 1.5 | 1.18 | 1.19 | 1.29 | 1.14 | 1.22 |
+| peaking (dB), stretch | <= 2 | **2.02** | 1.90 | **2.22** | 1.48 | **2.54** |
+| pm_tis (deg), own | >= 45 | 59.80 | 60.55 | 59.66 | 62.44 | 57.74 |
+| pm_idcc (deg), own | >= 45 | 63.02 | 70.67 | 56.51 | 61.34 | 66.76 |
+
+Every binding row and every own row of these benches is met at every corner, with 0.31 uArms and 2.8 GHz
+left at slow_hot. The stretch row peaking is missed at three corners: the RC1 and output capacitance raise
+it as the sensitivities say. A C_F of 1.4 um x 1.4 um in the same run brings fast_hot to 2.26 dB (3.702
+uArms, 27.67 GHz at slow_hot; ac and noise at slow_hot, fast_hot and fast_cold only); C_F is chosen again when
+tis_cf and the core are drawn.
+
 ### Loop stability (design review R2; second review, case 1)
 
 The loop bench (`benches/loop.py`, `benches/netcut.py`) cuts a copy of the netlist at the Q0 bases and at
@@ -542,11 +685,15 @@ a shunt current source, driven in differential (+1, -1) and common mode (+1, +1)
 margin over them and both modes. Phase margin is 180 deg - |phase| at each crossing of |T| = 1, the phase
 unwrapped from 10 kHz.
 
-Closing run: pm_tis_deg least 51.04 deg (fast_cold), pm_idcc_deg least 49.71 deg (fast_cold); at every
-corner the least is the common-mode loop at 2 mA, crossing near 0.6 to 1.2 MHz: the IDCC's common-mode
-feedback (Vcm to Vref through M1), seen from both cuts, whose crossover rises with M1's gm as its current
-rises (review case 1). The TIS's own differential loop crosses at 13.3 to 20.9 GHz with 64.3 (fast_hot) to
-68.3 deg (slow_cold) at 0 mA; 66.1 deg at 16.7 GHz at tt. Opened at the Q0 bases, the differential loop
+In the issue-11 closing run pm_tis_deg was least 51.04 deg and pm_idcc_deg 49.71 deg, both at fast_cold and
+both the common-mode loop at 2 mA, crossing near 0.6 to 1.2 MHz: the IDCC's common-mode feedback (Vcm to
+Vref through M1), seen from both cuts, whose crossover rises with M1's gm as its current rises (review case
+1). With the amplifier of section "Winning back the noise margin" (run of section "Figures of the
+schematic"), the least margins are the differential loops: pm_tis_deg 64.49 deg (fast_hot), the TIS's own
+loop at 0 mA crossing at 13.9 to 22.0 GHz over the corners; pm_idcc_deg 56.33 deg (fast_cold), the IDCC's
+differential loop at 2 mA on both inputs, crossing at 1.59 MHz (0.77 to 1.16 MHz at the other corners),
+where the amplifier's mirror nodes and RD1 with the input pair's gate add their phase.
+Opened at the Q0 bases, the differential loop
 starts near T = -20 at 10 kHz: with Q0's bases held, the IDCC's path through R_F is of positive sense, a
 right-half-plane pole of the opened loop; the closed block is stable (the dc, ac and start-up benches
 settle), and 180 deg - |phase| reads the margin either way, but the bench counts no encirclements.
@@ -566,31 +713,36 @@ from 32 to 62 us; every edge 100 ps; 80 us at 8,001 points, Gear integration, ou
 residual_mv is the worst v(outp) - v(outn) at the end of a phase; settle_us the longest time from an edge
 until the difference stays within 5 mV (the offset row) of the phase's end value.
 
-Closing run: residual -0.62 mV (tt) to -1.71 mV (slow_hot), each the 2 mA phase, equal to the dc bench's
-offset at ipdp = 2 mA, ipdn = 0 (-0.6236 against -0.6237 mV at tt). Settling after the 2 mA step on INP:
-5.11 us (tt), 2.47 (slow_hot), 6.03 (fast_cold), 9.07 (slow_cold), 1.44 (fast_hot); after it falls, 0.73 to
-1.42 us; after the paper's pulse 0.69 to 1.23 us, except slow_cold, 6.06 us. The small-signal IDCC at tt
-settles a 2 mA step's 489 mV (2 mA x |Zt(1 GHz)|) into 5 mV in tau ln(97.7) = 0.84 to 1.76 us, tau =
-1/(2 pi hpf) with hpf at 2 mA (0.87 MHz) and dark (0.41 MHz); the falling edge's 1.03 us lies inside, the
-rising edge's 5.11 us does not. The rising step overloads the block: 2 mA into OUTP through R_F is more than
-Q2's emitter current (dark, 0.69 mA at slow_cold to 1.34 mA at fast_hot), so Q2 cuts off, the Q0 pair
-switches over, v(outp) - v(outn) takes the wrong sign (+406 mV at tt, +586 mV at slow_cold) and the IDCC
-first drives the dark side's M1 up, for microseconds, until the block recovers (a diagnostic transient at tt
-of the first version of the bench, saving device currents, not kept). At slow_hot and fast_hot the
-excursion keeps its sign. Raising the Q2 sinks above 2 mA would take about 3 mA more, over the 14 mA row at
-fast_hot. The row is met; the overload is listed on signoff/pending (todo:design/step_overload), and its
-settling test is a listed miss.
+Run of section "Figures of the schematic": residual -0.63 mV (fast_cold) to -1.33 mV (slow_hot), each the
+2 mA phase, equal to the dc bench's offset at ipdp = 2 mA, ipdn = 0 (-0.8776 mV at tt in both). Settling
+after the 2 mA step on INP: 2.97 us (tt), 1.72 (slow_hot), 3.33 (fast_cold), 5.19 (slow_cold), 0.94
+(fast_hot); after it falls, 0.59 to 1.39 us; after the paper's pulse 0.52 to 1.46 us. The small-signal IDCC
+at tt settles a 2 mA step's 542 mV (2 mA x |Zt(1 GHz)|) into 5 mV in tau ln(108) = 0.97 to 1.74 us, tau =
+1/(2 pi hpf) with hpf at 2 mA (0.77 MHz) and dark (0.43 MHz). The falling edge's 0.88 us lies under that
+bracket, and its test is a listed miss (todo:design/settle_bracket): the one-pole bracket does not hold a
+loop of 56 to 71 deg of margin, whose step response rises faster than a single pole's. The rising edge's
+2.97 us lies over it: the rising step overloads the block. 2 mA into OUTP through R_F is more than Q2's
+emitter current, so Q2 cuts off for a while; the excursion keeps its sign at four corners (-398 to -548 mV)
+and takes the wrong sign at slow_cold (+447 mV). In the issue-11 closing run the rising edge took 1.44 to
+9.07 us, with the wrong sign at tt and slow_cold (+406 and +586 mV, a diagnostic transient of the first
+version of the bench, saving device currents, not kept). The fourth attempt of the new amplifier stayed in
+that overload for the rest of the phase (section "Winning back the noise margin"); the sources larger than
+the tail let the CMFB lift both outputs out of it. Raising the Q2 sinks above 2 mA would take about 3 mA
+more, over the 14 mA row at fast_hot. The row is met; the overload is listed on signoff/pending
+(todo:design/step_overload), and its settling test is a listed miss.
 
 ### Mismatch at every corner (second review, case 2)
 
 The locked row offset_mc runs 40 fixed-seed samples at tt; the own row offset_mc_corners runs the same 40
-samples and PD points (ipdp 0 and 2 mA, ipdn 0) at the other four corners with the same limits. Closing run:
-mean -+ 3 sigma within -3.96 mV at tt and -5.61 mV (slow_hot, 2 mA) elsewhere, against 15 mV. The own stretch
-row idm1_min_mc prints the dark block's smaller I_D,M1 over the same samples, mean - 3 sigma at every
-corner: 48.6 uA at slow_cold (1.4 uA under 50 uA), 101.2 uA at slow_hot, 138.9 to 264.8 uA elsewhere; with
-Q0 of Nx=2 it was 8.5 uA at slow_cold (`signoff run --only spec` before the change). Its sigma is 23.6 uA
-at slow_cold and 31.5 uA at tt: equation (1) divides every mismatch of its voltage terms (the Vbe of D1, D2,
-Q0 and Q2, I_S R1, V_RC1) and the IDCC amplifier's offset by R_F; which term dominates was not run.
+samples and PD points (ipdp 0 and 2 mA, ipdn 0) at the other four corners with the same limits. Run of
+section "Figures of the schematic": mean -+ 3 sigma within 6.82 mV at tt and 7.23 mV (fast_cold, dark)
+elsewhere, against 15 mV; the issue-11 closing run gave -3.96 mV at tt and -5.61 mV (slow_hot). The output
+offset is the IDCC amplifier's own input offset, and the new amplifier's is larger: its mirrors and sources
+add to the input pair's, and the attempts of section "Winning back the noise margin" trade it against the
+IDCC loop's phase. The own stretch row idm1_min_mc prints the dark block's smaller I_D,M1 over the same
+samples, mean - 3 sigma: 135.7 uA at slow_cold, 164.5 to 289.1 uA elsewhere (48.6 uA at slow_cold in issue
+11). Equation (1) divides every mismatch of its voltage terms (the Vbe of D1, D2, Q0 and Q2, I_S R1, V_RC1)
+and the IDCC amplifier's offset by R_F; which term dominates was not run.
 
 ### The issue-11 figures against second simulations and hand calculations
 
@@ -621,6 +773,12 @@ Tests marked `signoff` read the closing run's folders at tt and simulate only wh
 - In the characterisation decks above: mismatch (no _mismatch or _stat library sections used); noise,
   including M1's share; the high-pass corner and the IDCC phase margin over PD current (the 2.9 MHz above is
   a hand scaling). The TIS schematic's figures of these are in the sections of issue 11.
+- The layout allocation's design run (section "The layout allocation") runs ac, noise, dc and loop; the
+  start-up and tran_settle benches were not run with the allocated parasitics, and neither was the whole
+  schematic with C_F of 1.4 um (three corners of ac and noise only).
+- The IDCC amplifier's own figures (open-loop gain, output swing, offset contributions device by device) were
+  not run apart from the block: its attempts were judged by the block's benches only.
+- The wrong-signed overload after the 2 mA step at slow_cold was not examined device by device in this run.
 - Some operating points converge only by gmin stepping (singular-matrix notes in the logs of `vref_eq1.sp`,
   `npn_vbe.sp` and `npn_q0_units.sp`), and the hot-corner logs of `tis_sketch_ac.sp` carry r3_cmc "vmax"
   debug warnings from the iterations; each run ends with a converged point.
