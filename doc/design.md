@@ -608,7 +608,7 @@ outputs as the loop's integrator, to VDD, and grows to 36 um x 36 um.
 
 Attempts, each judged by the dc bench at the five corners (9 PD pairs; mismatch where named) and then by
 the loop, tran_settle and start-up benches (`signoff sim signoff/tis.toml ... --schematic` on copies of the
-netlist, not kept; M1 W 20 um up to the eighth, W 24 um after):
+netlist, not kept; M1 W 20 um in the first six, W 24 um after):
 
 | attempt | result |
 |---|---|
@@ -725,7 +725,7 @@ loop of 56 to 71 deg of margin, whose step response rises faster than a single p
 emitter current, so Q2 cuts off for a while; the excursion keeps its sign at four corners (-398 to -548 mV)
 and takes the wrong sign at slow_cold (+447 mV). In the issue-11 closing run the rising edge took 1.44 to
 9.07 us, with the wrong sign at tt and slow_cold (+406 and +586 mV, a diagnostic transient of the first
-version of the bench, saving device currents, not kept). The fourth attempt of the new amplifier stayed in
+version of the bench, saving device currents, not kept). The seventh attempt of the new amplifier stayed in
 that overload for the rest of the phase (section "Winning back the noise margin"); the sources larger than
 the tail let the CMFB lift both outputs out of it. Raising the Q2 sinks above 2 mA would take about 3 mA
 more, over the 14 mA row at fast_hot. The row is met; the overload is listed on signoff/pending
