@@ -14,6 +14,8 @@ only; nothing signed off reads it.
 import re
 import sys
 
+import tisnet
+
 # capacitances in F: (element, node a, node b, value)
 CAPACITORS = [
     ("calloc_inp", "INP", "VSS", 10e-15),
@@ -44,10 +46,26 @@ def _subckt(text, name):
     return m.start(), m.end()
 
 
+def block_nets(text):
+    """The nets of `.subckt tis` (lower case): its ports and every node of its element lines."""
+    try:
+        subckts = tisnet.parse(text)
+    except tisnet.NetlistError as err:
+        raise AllocError(str(err))
+    if "tis" not in subckts:
+        raise AllocError("no .subckt tis in the netlist")
+    ports, elements = subckts["tis"]
+    nets = set(ports)
+    for tok in elements:
+        nets.update(tisnet._instance(tok)[0] if tok[0].startswith("x") else
+                    [t for t in tok[1:3] if "=" not in t])
+    return nets
+
+
 def add_capacitors(text):
     start, end = _subckt(text, "tis")
     body = text[start:end]
-    nets = set(re.findall(r"[\w.]+", body.lower()))
+    nets = block_nets(text)
     for name, a, b, _ in CAPACITORS:
         for n in (a, b):
             if n.lower() not in nets:

@@ -75,6 +75,9 @@ def _drop_block_end(text):
      .replace("xq0 xp xn", "xq0 xq xn"), "no net xp"),
     (lambda t: t.replace("xqb CN INN VCM VSS", "xqb CN INP VCM VSS"), "no unit"),
     (_drop_block_end, "no .subckt tis"),
+    # xp named only as a parameter of a line, never as a node
+    (lambda t: t.replace("xq2p VDD xp OUTP", "xq2p VDD xq OUTP").replace("xrcp VDD xp VSS rppd w=8u l=2.9u b=0",
+     "xrcp VDD xq VSS rppd w=8u l=2.9u b=0 xp=1").replace("xq0 xp xn", "xq0 xq xn"), "no net xp"),
 ])
 def test_a_netlist_that_lacks_a_budgeted_net_fails(edit, message):
     with pytest.raises(alloc.AllocError, match=message):

@@ -82,8 +82,8 @@ def test_the_bench_figure_is_the_worst_phase():
 # the sign of an inverting transimpedance: current into INP lowers v(outp) - v(outn), so removing it raises
 # it. The IDCC then takes the error back with its time constant tau = 1 / (2 pi f_hpf), and the error stays
 # within the band after tau ln(E / band). tau moves with M1's current during the edge: on the issue-11
-# schematic the ac bench's hpf gave it at both ends (0.84 MHz, tau 0.19 us, at 2 mA on INP; 0.35 MHz, tau 0.46 us, dark; tt), so the
-# settling of a linear edge lies between tau_2m ln(E / band) and tau_dark ln(E / band): 0.86 to 2.06 us at
+# schematic the ac bench's hpf gave it at both ends (0.84 MHz, tau 0.19 us, at 2 mA on INP; 0.35 MHz, tau
+# 0.46 us, dark; tt), so the settling of a linear edge lies between tau_2m ln(E / band) and tau_dark ln(E / band): 0.86 to 2.06 us at
 # tt. A factor of 2 in the settling, in tau or in E moves the figure or the bracket by more than the
 # bracket's width allows at the point that `signoff sim` of the bench gave on the schematic (1.14 us for
 # the fall at tt: 2.27 us is over 2.06 and 0.57 us under 0.86).
