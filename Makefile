@@ -18,7 +18,7 @@ README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
-.PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean alloc
+.PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean alloc drawn
 all: tis
 
 cells: $(GDS) $(README_GDS)
@@ -29,18 +29,22 @@ build/pair_npn13G2_ABBA_u4_d1.gds: $(SRC) Makefile
 build/res_rppd_ABBAAB_s6_d2.gds: $(SRC) Makefile
 	$(CLUMP) $(README_RES)
 
-# Q0: ABBA with one dummy a side and a ptap ring; two npn13G2 units of Nx=4 a side ("clump: TIS design", sections "Q0 pair" and "Winning back the noise margin")
+# Q0: ABBA with one dummy a side, a ptap ring and the VSS shield between the base tracks; two npn13G2 units
+# of Nx=4 a side ("clump: TIS design", sections "Q0 pair", "Winning back the noise margin" and "Q0 and R_F
+# drawn for the input node")
 build/gds/tis_q0.gds: $(SRC) Makefile
 	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 \
 	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
 
-# R_F of both sides: four rppd segments a side in ABBABAAB (whose half ABBA is centred too), two dummies
-# a side, a ptap ring ("clump: TIS design", section "R_F array")
+# R_F of both sides: four rppd segments a side, the sides apart with a dummy on VSS between them, two
+# dummies at each end, a ptap ring, and 6 um of room above each side for its trim switches. The inputs sit
+# at the row's ends and the outputs either side of the middle dummy ("clump: TIS design", sections "R_F
+# array" and "Q0 and R_F drawn for the input node").
 RF_W ?= 4.0
 RF_L ?= 0.96
 build/gds/tis_rf.gds: $(SRC) Makefile
-	$(CLUMP) res --dev rppd --segments 8 --pattern ABBABAAB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
-	    --cell tis_rf --nets A1=OUTP,A2=INP,B1=OUTN,B2=INN -o $@
+	$(CLUMP) res --dev rppd --segments 8 --pattern AAAADBBBB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
+	    --room 6 --cell tis_rf --nets A1=INP,A2=OUTP,B1=OUTN,B2=INN -o $@
 
 include xschem/netlists.mk
 
@@ -67,6 +71,21 @@ alloc: netlists
 	$(PYTHON) benches/alloc.py build/netlists/tis.spice build/alloc/build/netlists/tis.spice
 	cd build/alloc && $(SIGNOFF) sim signoff/tis.toml $(ALLOC_BENCHES) --schematic
 
+# Design run of the drawn cells ("clump: TIS design", section "Q0 and R_F drawn for the input node"): the
+# block's schematic netlist with the extraction of every cell in CELLS in place of its schematic, and Q0's
+# wiring resistance by hand (`benches/drawn.py`), simulated in a scratch copy of the project. Not a
+# sign-off, and not part of `make ci`.
+DRAWN_BENCHES ?= ac noise dc loop
+drawn: cells netlists
+	rm -rf build/drawn
+	mkdir -p build/drawn/build/netlists
+	cp -r signoff benches build/drawn/
+	cp build/netlists/*.spice build/drawn/build/netlists/
+	$(SIGNOFF) extract signoff/tis.toml $(CELLS) --out build/drawn/extract --to build/drawn/extracted
+	$(PYTHON) benches/drawn.py build/netlists/tis.spice build/drawn/build/netlists/tis.spice \
+	    $(CELLS:%=build/drawn/extracted/%.spice)
+	cd build/drawn && $(SIGNOFF) sim signoff/tis.toml $(DRAWN_BENCHES) --schematic
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -79,4 +98,4 @@ ci:
 	$(MAKE) pending
 
 clean:
-	rm -rf build/gds build/netlists build/signoff $(README_GDS) $(README_GDS:.gds=.spice)
+	rm -rf build/gds build/netlists build/signoff build/alloc build/drawn $(README_GDS) $(README_GDS:.gds=.spice)

@@ -76,9 +76,9 @@ def add_capacitors(text):
     return text[:start] + body + text[end:]
 
 
-def add_q0_wiring(text):
+def add_q0_wiring(text, base_ohm=(Q0_BASE_OHM, Q0_BASE_OHM), emitter_ohm=Q0_EMITTER_OHM, prefix="ralloc"):
     """Each Q0 unit's base moves from INP (INN) to INP_q (INN_q) and its emitter from VCM to VCM_p (VCM_n),
-    and one resistor a side joins each to the pin."""
+    and one resistor a side joins each to the pin: base_ohm is (P side, N side)."""
     start, end = _subckt(text, "tis_q0")
     body = text[start:end]
     sides = {"INP": 0, "INN": 0}
@@ -97,8 +97,8 @@ def add_q0_wiring(text):
     if sides["INP"] == 0 or sides["INN"] == 0:
         raise AllocError(f"tis_q0 has no unit with its base on INP and one on INN (found {sides})")
     body = "\n".join(out) + "\n"
-    wiring = [f"ralloc_bp INP INP_q {Q0_BASE_OHM!r}", f"ralloc_bn INN INN_q {Q0_BASE_OHM!r}",
-              f"ralloc_ep VCM_p VCM {Q0_EMITTER_OHM!r}", f"ralloc_en VCM_n VCM {Q0_EMITTER_OHM!r}"]
+    wiring = [f"{prefix}_bp INP INP_q {base_ohm[0]!r}", f"{prefix}_bn INN INN_q {base_ohm[1]!r}",
+              f"{prefix}_ep VCM_p VCM {emitter_ohm!r}", f"{prefix}_en VCM_n VCM {emitter_ohm!r}"]
     cut = body.lower().rindex(".ends")
     body = body[:cut] + "\n".join(wiring) + "\n" + body[cut:]
     return text[:start] + body + text[end:]

@@ -46,6 +46,8 @@ def build_parser():
     a.add_argument("--dummies", type=_whole("--dummies"), default=1, help="dummy units at each end")
     a.add_argument("--ring", default="ptap", help="guard ring: ptap or none")
     a.add_argument("--nx", type=_whole("--nx"), default=1, help="emitters per unit")
+    a.add_argument("--shield", default=None,
+                   help="Metal3 track on the ring's net between the base tracks: vss (default with a ring) or none")
     a.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (CA CB BA BB E VSS)")
     a.add_argument("--cell", default=None, help="name of the cell drawn")
     a.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
@@ -58,6 +60,7 @@ def build_parser():
     r.add_argument("--ring", default="ptap", help="guard ring: ptap or none")
     r.add_argument("--w", type=_um, default=2.0, help="segment width, um")
     r.add_argument("--l", type=_um, default=1.0, help="segment length, um")
+    r.add_argument("--room", type=_um, default=0.0, help="empty band inside the ring above the top pins, um")
     r.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (A1 A2 B1 B2 ... VSS)")
     r.add_argument("--cell", default=None, help="name of the cell drawn")
     r.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
@@ -68,10 +71,10 @@ def _make(args):
     if args.command == "pair":
         from .primitives.pair import Pair
         return Pair(dev=args.dev, units=args.units, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
-                    nx=args.nx, nets=args.nets, cell_name=args.cell)
+                    nx=args.nx, nets=args.nets, cell_name=args.cell, shield=args.shield)
     from .primitives.res import Res
     return Res(dev=args.dev, segments=args.segments, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
-               w=args.w, l=args.l, nets=args.nets, cell_name=args.cell)
+               w=args.w, l=args.l, nets=args.nets, cell_name=args.cell, room=args.room)
 
 
 def main(argv=None):

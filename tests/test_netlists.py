@@ -93,7 +93,7 @@ def test_q0_pair(netlists):
 def test_rf_chains(netlists):
     pins, devices = subckt(netlists["tis_rf"], "tis_rf")
     assert pins == ["OUTP", "INP", "OUTN", "INN", "VSS"]
-    assert len(devices) == 12
+    assert len(devices) == 13
     assert all(model == "rppd" and nodes[2] == "VSS" for nodes, model, _ in devices.values())
     # One size for every segment, dummies included: the matching and the one-edit resize rely on it.
     sizes = {tuple(sorted(params.items())) for _, _, params in devices.values()}
@@ -101,7 +101,7 @@ def test_rf_chains(netlists):
     assert set(dict(next(iter(sizes)))) == {"w", "l", "b", "m"}
     assert chain(devices, "OUTP", "INP", pins) == ["XRA1", "XRA2", "XRA3", "XRA4"]
     assert chain(devices, "OUTN", "INN", pins) == ["XRB1", "XRB2", "XRB3", "XRB4"]
-    assert all(devices[f"XRD{k}"][0] == ["VSS"] * 3 for k in range(1, 5))
+    assert all(devices[f"XRD{k}"][0] == ["VSS"] * 3 for k in range(1, 6))
 
 
 def test_rf_trim_switches(netlists):

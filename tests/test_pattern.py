@@ -30,7 +30,7 @@ def test_dummies_do_not_move_centroids_relative_to_each_other():
 
 
 def test_rf_pattern_and_its_half_are_centred():
-    # R_F: ABBABAAB, whose half ABBA is centred too (so half the segments stays matched)
+    # ABBABAAB: its half ABBA is centred too
     assert Pattern("ABBABAAB").is_centred()
     assert Pattern("ABBABAAB"[:4]).is_centred()
 

@@ -3,7 +3,9 @@
 Each unit's collector and base go up and down on Metal2 stubs of one width and one via count to Metal3
 tracks, one track per net, all tracks and the emitter strap of one length (past every stub and emitter);
 the emitters of both devices join on a Metal3 strap through the units' middle, as a differential pair's do.
-Dummies have C, B and E tied to the ring's net.
+Dummies have C, B and E tied to the ring's net. Unless the pair has no ring or the shield is turned off, a
+Metal3 track on the ring's net runs between the two base tracks and is tied to the ring at both ends, so
+that the bases of a differential pair do not couple along the row.
 """
 
 import klayout.db as db
@@ -17,6 +19,7 @@ from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, inner_nets, par
 
 DEVICES = ("npn13G2",)
 RINGS = ("ptap", "none")
+SHIELDS = ("vss", "none")
 GAP = tech.ACT_S          # Activ space between neighbouring units' substrate ties (Act.b, 5.5)
 STUB_W = 1000             # Metal2 stub width, nm: 2.25 mA a unit at ordinary metal current density
 TRACK_W = 2000            # Metal3 track width, nm: a device's whole collector or base current
@@ -26,6 +29,8 @@ PAD_VIA_W = 1800          # the span of Via1 on each Metal1 pad, nm: four across
 PAD_EXT = 1110           # Metal1 from each collector or base pad outward to its Via1 rows, nm
 VIA_ROW = 810            # height of those Via1 rows' Metal2 landing, nm: two rows
 CLEAR = 600               # from the units' implant edge to the first track, nm
+SHIELD_W = 1000           # the base shield's Metal3 width, nm
+SHIELD_GAP = 1500         # from each base track to the shield, nm
 # The most units and dummies a side that Pair draws: one row of MAX_UNITS units with MAX_DUMMIES a side is
 # 1.88 mm long at Nx=1 and 6.67 mm at Nx=10 (pattern AB, drawn by `clump pair`). The TIS's Q0 holds 4 units
 # and 1 dummy a side.
@@ -34,12 +39,15 @@ MAX_UNITS = 256
 
 class Pair:
     def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1,
-                 nets="", cell_name=None):
+                 nets="", cell_name=None, shield=None):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Pair draws ({', '.join(DEVICES)})")
         self.pattern = Pattern(pattern, units=units, dummies=dummies, max_units=MAX_UNITS, max_dummies=MAX_DUMMIES)
         if len(self.pattern.rows) != 1:
             raise ParamError("--pattern", f"{pattern!r}: a pair is one row; give no '/'")
+        if "D" in pattern:
+            raise ParamError("--pattern", f"{pattern!r}: a pair's dummies stand at the row's ends; give them "
+                             "with --dummies")
         if self.pattern.devices != ["A", "B"]:
             raise ParamError("--pattern", f"{pattern!r}: a pair holds the devices A and B")
         if self.pattern.count("A") != self.pattern.count("B"):
@@ -48,8 +56,14 @@ class Pair:
             raise ParamError("--ring", f"{ring!r} is not one of {', '.join(RINGS)}")
         if dummies and ring == "none":
             raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
+        if shield is None:
+            shield = "none" if ring == "none" else "vss"
+        if shield not in SHIELDS:
+            raise ParamError("--shield", f"{shield!r} is not one of {', '.join(SHIELDS)}")
+        if shield != "none" and ring == "none":
+            raise ParamError("--shield", "the base shield is tied to the ring's net; give a ring or --shield none")
         self.unit = Npn(dev, nx)
-        self.dev, self.units, self.dummies, self.ring = dev, units, dummies, ring
+        self.dev, self.units, self.dummies, self.ring, self.shield = dev, units, dummies, ring, shield
         self.nets = parse_nets(nets, self.net_names())
         self.cell_name = cell_name or f"pair_{dev}_{pattern}_u{units}_d{dummies}"
 
@@ -75,8 +89,14 @@ class Pair:
         implant_bot = fp.bottom - 200
         top_tracks = {"CA": implant_top + CLEAR + TRACK_W // 2,
                       "CB": implant_top + CLEAR + TRACK_W // 2 + TRACK_PITCH}
-        bot_tracks = {"BA": implant_bot - CLEAR - TRACK_W // 2,
-                      "BB": implant_bot - CLEAR - TRACK_W // 2 - TRACK_PITCH}
+        # B's base track is the inner one: in a pattern that starts with A, A's units stand nearer the pins,
+        # and B's shorter stubs make up for its longer run along the track
+        bb = implant_bot - CLEAR - TRACK_W // 2
+        if self.shield == "none":
+            bot_tracks = {"BB": bb, "BA": bb - TRACK_PITCH}
+        else:
+            shield_y = bb - TRACK_W // 2 - SHIELD_GAP - SHIELD_W // 2
+            bot_tracks = {"BB": bb, "BA": shield_y - SHIELD_W // 2 - SHIELD_GAP - TRACK_W // 2}
         pins = {}
         vias = {}
         ends = []             # x of everything a track or the emitter strap must reach
@@ -131,13 +151,18 @@ class Pair:
         pins["E"] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
         self.vias = vias
 
-        # the ring around the units and all their routing
+        # the ring around the units and all their routing; with a shield, the outer base track keeps the
+        # same distance from the ring as from the shield
         inner = cell.bbox().enlarged(200, 200)
+        if self.shield != "none":
+            inner = db.Box(inner.left, inner.bottom - SHIELD_GAP, inner.right, inner.top)
         if self.ring != "none":
             r = Ring(self.ring, inner)
             pins.update(r.draw(layout, cell))
             strap = r.strap_box()
             self._tie_dummies(layout, cell, slots, xs, term, strap)
+            if self.shield != "none":
+                self._draw_shield(layout, cell, strap, shield_y)
         cell.set_property(PROP_PATTERN, self.pattern.text)
         self.pitch_nm = pitch
         return finish(layout, cell, pins, self.nets, at, parent)
@@ -160,6 +185,17 @@ class Pair:
             route.box(layout, cell, tech.METAL2, db.Box(min(xa), ey - 500, max(xa), ey + 500))
             route.via_array(layout, cell, tech.VIA1, db.Box(ring_m1, ey - 500, ring_m1 + RING_M1_W, ey + 500),
                             enc_x=tech.VIA_ENC)
+
+    def _draw_shield(self, layout, cell, strap, y):
+        """The base shield on Metal3 from one side of the ring's strap to the other, with a Via1 and Via2
+        stack onto the strap at each end."""
+        half = SHIELD_W // 2
+        route.box(layout, cell, tech.METAL3, db.Box(strap.left, y - half, strap.right, y + half))
+        for x in (strap.left, strap.right - RING_M1_W):
+            b = db.Box(x, y - half, x + RING_M1_W, y + half)
+            route.box(layout, cell, tech.METAL2, b)
+            route.via_array(layout, cell, tech.VIA1, b, enc_x=tech.VIA_ENC)
+            route.via_array(layout, cell, tech.VIA2, b, enc_x=tech.VIA_ENC)
 
     def spice(self):
         """The subcircuit as drawn, for users (LVS reads the xschem schematic instead)."""

@@ -6,7 +6,10 @@ ends at its last segment's P head (k even) or M head (k odd). Each link is a Met
 head from each head up (or down) to a Metal2 track, with one full Via1 array at each stub's end, so that
 a link adds two via arrays and a few squares of metal to the resistor; overlapping links get tracks of their
 own. A chain's ends are Metal1 stubs past every track, with a Via1 array to a Metal2 pin. Dummies have both
-heads tied to the ring's net. The body node of every segment is the substrate, the ring's net.
+heads tied to the ring's net: those at the row's ends on Metal1 to the ring's sides, any D inside the pattern
+on Metal1 straight up and down to the ring, so that it also screens the resistors on either side of it. The
+body node of every segment is the substrate, the ring's net. `room` leaves an empty band of that height
+inside the ring above the top pins, for parts drawn later beside the segments (R_F's trim switches).
 """
 
 import klayout.db as db
@@ -26,6 +29,7 @@ CLEAR = 800               # from the heads' outer edge to the first track, nm
 # side is 0.63 mm long at w = 2 um (drawn by `clump res`). The TIS's R_F holds 8 segments and 2 dummies a
 # side.
 MAX_SEGMENTS = 256
+MAX_ROOM_UM = 100
 
 
 def assign_tracks(links):
@@ -47,7 +51,7 @@ def assign_tracks(links):
 
 class Res:
     def __init__(self, dev="rppd", segments=6, pattern="ABBAAB", dummies=2, ring="ptap", w=2.0, l=1.0,
-                 nets="", cell_name=None):
+                 nets="", cell_name=None, room=0.0):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Res draws ({', '.join(DEVICES)})")
         self.pattern = Pattern(pattern, units=segments, dummies=dummies, units_param="--segments",
@@ -56,7 +60,7 @@ class Res:
             raise ParamError("--pattern", f"{pattern!r}: a resistor array is one row; give no '/'")
         if ring not in RINGS:
             raise ParamError("--ring", f"{ring!r} is not one of {', '.join(RINGS)}")
-        if dummies and ring == "none":
+        if ring == "none" and (dummies or "D" in pattern):
             raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
         try:
             self.segment = Rppd(w_um=w, l_um=l)
@@ -65,6 +69,9 @@ class Res:
             param = "--w" if msg.lstrip().startswith("w") else "--l" if msg.lstrip().startswith("l") else "--w/--l"
             raise ParamError(param, msg) from err
         self.dev, self.segments, self.dummies, self.ring, self.w, self.l = dev, segments, dummies, ring, w, l
+        if isinstance(room, bool) or not isinstance(room, (int, float)) or not 0 <= room <= MAX_ROOM_UM:
+            raise ParamError("--room", f"{room!r} is outside 0 to {MAX_ROOM_UM} um")
+        self.room_nm = tech.snap(room * 1000)
         self.nets = parse_nets(nets, self.net_names())
         self.cell_name = cell_name or f"res_{dev}_{pattern}_s{segments}_d{dummies}"
 
@@ -145,6 +152,7 @@ class Res:
         self.vias = vias
 
         inner = cell.bbox().enlarged(200, 200)       # units and all their routing
+        inner = db.Box(inner.left, inner.bottom, inner.right, inner.top + self.room_nm)
         if self.ring != "none":
             r = Ring(self.ring, inner)
             pins.update(r.draw(layout, cell))
@@ -155,6 +163,11 @@ class Res:
 
     def _tie_dummies(self, layout, cell, slots, xs, head, strap):
         n = len(xs)
+        for x, _, letter in slots:
+            if letter == "D" and self.dummies <= x < n - self.dummies:
+                top, bottom = head(x, "top"), head(x, "bottom")
+                route.box(layout, cell, tech.METAL1, db.Box(top.left, top.bottom, top.right, strap.top))
+                route.box(layout, cell, tech.METAL1, db.Box(bottom.left, strap.bottom, bottom.right, bottom.top))
         for side, run in (("left", range(0, self.dummies)), ("right", range(n - self.dummies, n))):
             if not run:
                 continue
@@ -179,7 +192,7 @@ class Res:
             nodes = [n[dev + "1"]] + [inner[f"{dev}_s{i}"] for i in range(1, len(run))] + [n[dev + "2"]]
             for i in range(len(run)):
                 lines.append(f"XR{dev}{i + 1} {nodes[i]} {nodes[i + 1]} {vss} rppd w={w}e-6 l={l}e-6 m=1 b=0")
-        for i in range(2 * self.dummies):
+        for i in range(self.pattern.count("D")):
             lines.append(f"XRD{i + 1} {vss} {vss} {vss} rppd w={w}e-6 l={l}e-6 m=1 b=0")
         lines.append(".ends")
         return "\n".join(lines) + "\n"

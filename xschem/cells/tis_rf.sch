@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {R_F of both sides: RA1-RA4 in series from OUTP to INP, RB1-RB4 from OUTN to INN,
-RD1-RD4 dummies with both ends on VSS. Every segment's body is on VSS.
-All twelve carry the same w, l, b and m on the instance (LVS compares numbers, not parameters):
+RD1-RD5 dummies with both ends on VSS (two at each end of the row, one between the sides).
+Every segment's body is on VSS. All thirteen carry the same w, l, b and m on the instance (LVS compares numbers, not parameters):
 change them together: sed -i 's/^w=.*/w=NEW/; s/^l=.*/l=NEW/' xschem/cells/tis_rf.sch.} -340 460 0 0 0.3 0.3 {}
 C {iopin.sym} -320 -100 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -320 -60 0 0 {name=p2 lab=INP}
@@ -158,3 +158,16 @@ N 700 -30 700 -70 {lab=VSS}
 C {lab_pin.sym} 700 -70 1 0 {name=l17 sig_type=std_logic lab=VSS}
 N 700 30 700 70 {lab=VSS}
 C {lab_pin.sym} 700 70 3 0 {name=l18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD5
+w=4u
+l=0.96u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 800 -30 800 -70 {lab=VSS}
+C {lab_pin.sym} 800 -70 1 0 {name=l19 sig_type=std_logic lab=VSS}
+N 800 30 800 70 {lab=VSS}
+C {lab_pin.sym} 800 70 3 0 {name=l20 sig_type=std_logic lab=VSS}

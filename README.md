@@ -46,8 +46,12 @@ them in the form this section shows. In Python:
     placed.pins      # {"CA": ("metal3", Box), ..., "VSS": ("metal1", Box)}
 
 A pattern is a string of device letters (D for a dummy, / between rows); `--dummies N` adds N dummies at
-each end of every row. `clump.pattern.Pattern(...).offset()` gives a pattern's own centroid offset in
-pitches: 0 for ABBA, a third of a pitch for ABBAAB.
+each end of every row. A pair's dummies stand only at the row's ends; a D inside a `clump res` pattern is
+a dummy whose heads are tied straight up and down to the ring, so it also screens the resistors on either
+side of it (the TIS's R_F is `AAAADBBBB`). A pair with a ring draws a Metal3 track on the ring's net between
+its two base tracks (`--shield none` leaves it out), and `clump res --room H` leaves an empty band H um
+high inside the ring above the top pins for parts drawn later. `clump.pattern.Pattern(...).offset()` gives
+a pattern's own centroid offset in pitches: 0 for ABBA, a third of a pitch for ABBAAB.
 
 ## The TIS and its benches
 
@@ -65,9 +69,11 @@ designing, one bench at one corner:
 
     signoff sim signoff/tis.toml dc --corner slow_cold --at ipdp=2m
 
-`make alloc` is the design run of the layout allocation: a copy of the block's netlist with every parasitic
-that the layout may add (`benches/alloc.py`), simulated by `signoff sim` in build/alloc. It is not a sign-off
-and not part of `make ci`.
+Two design runs stand beside `signoff run`; neither is a sign-off or part of `make ci`. `make alloc` runs
+a copy of the block's netlist with every parasitic that the layout may add (`benches/alloc.py`), and `make
+drawn` one with the extraction of the drawn cells (tis_q0, tis_rf) in place of their schematics and Q0's
+wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ... ac noise dc loop
+--schematic` in its own copy of the project (build/alloc, build/drawn).
 
 ## Layout of the repository
 
@@ -76,7 +82,7 @@ and not part of `make ci`.
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
-                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, alloc.py; char/: characterisation decks
+                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, rf_cap.py, alloc.py, drawn.py; char/: characterisation decks
                   behind doc/design.md
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
     doc/          design.md (hand calculations, sizing, the schematic's figures), design_review.rst (the
