@@ -3,6 +3,7 @@ output file; the GDS and the SPICE subcircuit beside it are written whole or not
 
 import argparse
 import os
+import re
 import sys
 
 from .pattern import ParamError
@@ -11,19 +12,31 @@ EXIT_BAD_INPUT = 2
 
 
 class _Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # argparse reads "--w -inf" or "--units -1e9" as a flag with no value. We widen its private test for
+        # negative numbers so that such values reach the flag's range check like any other.
+        self._negative_number_matcher = re.compile(r"-(\d[\d.]*|\.\d+)(e[-+]?\d+)?|-inf(inity)?|-nan", re.I)
+
     def error(self, message):
         # one line, as every other bad parameter gets
         sys.stderr.write(f"{self.prog}: {message}\n")
         sys.exit(EXIT_BAD_INPUT)
 
 
+# Values that are not numbers (or, for a count, not whole) go through unchanged, so that the primitive
+# refuses them with the flag's range, which only the primitive holds.
 def _whole(param):
     def conv(text):
         try:
-            value = int(text)
+            return int(text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-        return value
+            pass
+        try:
+            value = float(text)
+        except ValueError:
+            return text
+        return int(value) if value.is_integer() else value
     conv.__name__ = param
     return conv
 
@@ -32,7 +45,7 @@ def _um(text):
     try:
         return float(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a length in um") from None
+        return text
 
 
 def build_parser():

@@ -16,6 +16,16 @@ class ParamError(ValueError):
     def __init__(self, param, message):
         super().__init__(f"{param}: {message}")
         self.param = param
+        self.message = message
+
+
+def check_count(param, value, least, most=None):
+    """ParamError naming param unless value is a whole number from least to most (None: no upper bound)."""
+    span = f"{least} to {most}" if most is not None else f"{least} or more"
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParamError(param, f"{value!r} is not a whole number; give {span}")
+    if value < least or (most is not None and value > most):
+        raise ParamError(param, f"{value} is outside {span}")
 
 
 _ROW = re.compile(r"^[A-Z]+$")
@@ -24,7 +34,8 @@ _ROW = re.compile(r"^[A-Z]+$")
 class Pattern:
     """A parsed, validated pattern: `rows` is a list of strings, dummies included."""
 
-    def __init__(self, text, units=None, dummies=0, units_param="--units", max_units=None, max_dummies=None):
+    def __init__(self, text, units=None, dummies=0, units_param="--units", min_units=1, max_units=None,
+                 max_dummies=None):
         if not isinstance(text, str) or text == "":
             raise ParamError("--pattern", "is empty; give device letters such as ABBA, with / between rows")
         rows = text.split("/")
@@ -35,21 +46,13 @@ class Pattern:
                 raise ParamError("--pattern", f"{text!r} {what}; use letters A-Z (D for a dummy) and / between rows")
         if len({len(r) for r in rows}) != 1:
             raise ParamError("--pattern", f"{text!r} has rows of unequal length")
-        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-            raise ParamError("--dummies", f"{dummies!r} is not a whole number of 0 or more")
-        if max_dummies is not None and dummies > max_dummies:
-            raise ParamError("--dummies", f"{dummies} is more than {max_dummies}, the most at each end of a row; "
-                             f"give 0 to {max_dummies}")
+        check_count("--dummies", dummies, 0, max_dummies)
         devices = sorted({c for r in rows for c in r if c != "D"})
         if not devices:
             raise ParamError("--pattern", f"{text!r} holds no device, only dummies")
         per_tile = sum(1 for r in rows for c in r if c != "D")
         if units is not None:
-            if not isinstance(units, int) or isinstance(units, bool) or units <= 0:
-                raise ParamError(units_param, f"{units!r} is not a whole number of 1 or more")
-            if max_units is not None and units > max_units:
-                raise ParamError(units_param, f"{units} is more than {max_units}, the most one array holds; "
-                                 f"give 1 to {max_units}")
+            check_count(units_param, units, min_units, max_units)
             if units % per_tile:
                 raise ParamError(units_param, f"{units} do not fill pattern {text!r}, which holds {per_tile}; "
                                  f"give a multiple of {per_tile}")

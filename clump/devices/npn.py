@@ -10,8 +10,14 @@ import sys
 
 import klayout.db as db
 
+from ..pattern import ParamError, check_count
+
 DEVICES = ("npn13G2",)
 _loaded = False
+
+# emitters per unit, the range of the kit's PCell parameter Nx
+MIN_NX = 1
+MAX_NX = 10
 
 
 class KitError(RuntimeError):
@@ -54,9 +60,8 @@ class Npn:
 
     def __init__(self, dev="npn13G2", nx=1):
         if dev not in DEVICES:
-            raise ValueError(f"--dev: {dev!r} is not one of {', '.join(DEVICES)}")
-        if not isinstance(nx, int) or isinstance(nx, bool) or not 1 <= nx <= 10:
-            raise ValueError(f"--nx: {nx!r} is not a whole number from 1 to 10")
+            raise ParamError("--dev", f"{dev!r} is not one of {', '.join(DEVICES)}")
+        check_count("--nx", nx, MIN_NX, MAX_NX)
         self.dev = dev
         self.nx = nx
 

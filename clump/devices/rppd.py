@@ -21,6 +21,12 @@ import numbers
 import klayout.db as db
 
 from clump import tech
+from clump.pattern import ParamError
+
+# The layout rules give rppd no greatest w or l, so we take the kit's own: its PCell parameters stop both at
+# 1 mm (rppd_maxW, rppd_maxL). Some bound is needed anyway, since 1e9 um overflows klayout's 32-bit coordinates.
+MAX_W = 1000000
+MAX_L = 1000000
 
 # Head, from the body's end outward: SalBlock to ContBar (Rppd.c is a min and a max), the bar, then the
 # GatPoly end cap over it.
@@ -37,16 +43,16 @@ assert tech.RPPD_W - 2 * tech.CNTB_ENC_GAT >= tech.CNTB_L, "the narrowest head's
 assert tech.RPPD_SAL_CNT + (tech.CNT_W + _PAD_H) // 2 <= _HEAD_POLY, "the pad would overhang the GatPoly end"
 
 
-def _size(value, name, least):
-    """A length in um as whole nm, at least least and on the 5 nm grid, or ValueError naming the parameter."""
-    accepts = f"rppd accepts {name} >= {tech.um(least):g} um on the {tech.GRID} nm grid"
+def _size(value, name, least, most):
+    """A length in um as whole nm, from least to most and on the 5 nm grid, or ParamError naming the parameter."""
+    span = f"{tech.um(least):g} to {tech.um(most):g} um"
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"{name} = {value!r} is not a length in um; {accepts}")
+        raise ParamError(name, f"{value!r} is not a length in um; give {span}")
     nm = value * 1000.0
+    if not least <= nm <= most:
+        raise ParamError(name, f"{value:.12g} um is outside {span}")
     if abs(nm - tech.snap(nm)) > 1e-6:
-        raise ValueError(f"{name} = {value} um is off the {tech.GRID} nm grid; {accepts}")
-    if nm < least:
-        raise ValueError(f"{name} = {value} um is below {least.name} ({tech.um(least):g} um); {accepts}")
+        raise ParamError(name, f"{value:.12g} um is off the {tech.GRID} nm grid; give {span} in {tech.GRID} nm steps")
     return tech.snap(nm)
 
 
@@ -60,8 +66,8 @@ class Rppd:
     """A straight rppd segment of width w_um and length l_um (both in um)."""
 
     def __init__(self, w_um, l_um):
-        w = _size(w_um, "w_um", tech.RPPD_W)
-        l = _size(l_um, "l_um", tech.RPPD_L)
+        w = _size(w_um, "w_um", tech.RPPD_W, MAX_W)
+        l = _size(l_um, "l_um", tech.RPPD_L, MAX_L)
         self.w_nm, self.l_nm = w, l
         self.name = f"rppd_w{_tag(w)}_l{_tag(l)}"
         self.width_nm = w + 2 * _IMPLANT_X
@@ -103,7 +109,7 @@ class Rppd:
         GatPoly space (Gat.b) decides it; Metal1 (M1.b) and ContBar (CntB.b) spaces follow from the insets,
         and pSD, EXTBlock and SalBlock merge, since their gap is negative at this pitch.
         """
-        w = _size(w_um, "w_um", tech.RPPD_W)
+        w = _size(w_um, "w_um", tech.RPPD_W, MAX_W)
         gap = max(tech.GAT_S,
                   tech.M1_S - 2 * _PAD_INSET,
                   tech.CNTB_S - 2 * tech.CNTB_ENC_GAT)

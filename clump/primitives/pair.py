@@ -29,6 +29,7 @@ CLEAR = 600               # from the units' implant edge to the first track, nm
 # The most units and dummies a side that Pair draws: one row of MAX_UNITS units with MAX_DUMMIES a side is
 # 1.88 mm long at Nx=1 and 6.67 mm at Nx=10 (pattern AB, drawn by `clump pair`). The TIS's Q0 holds 4 units
 # and 1 dummy a side.
+MIN_UNITS = 2             # one of A and one of B
 MAX_UNITS = 256
 
 
@@ -37,7 +38,8 @@ class Pair:
                  nets="", cell_name=None):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Pair draws ({', '.join(DEVICES)})")
-        self.pattern = Pattern(pattern, units=units, dummies=dummies, max_units=MAX_UNITS, max_dummies=MAX_DUMMIES)
+        self.pattern = Pattern(pattern, units=units, dummies=dummies, min_units=MIN_UNITS, max_units=MAX_UNITS,
+                               max_dummies=MAX_DUMMIES)
         if len(self.pattern.rows) != 1:
             raise ParamError("--pattern", f"{pattern!r}: a pair is one row; give no '/'")
         if self.pattern.devices != ["A", "B"]:

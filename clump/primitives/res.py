@@ -60,10 +60,8 @@ class Res:
             raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
         try:
             self.segment = Rppd(w_um=w, l_um=l)
-        except ValueError as err:
-            msg = str(err)
-            param = "--w" if msg.lstrip().startswith("w") else "--l" if msg.lstrip().startswith("l") else "--w/--l"
-            raise ParamError(param, msg) from err
+        except ParamError as err:
+            raise ParamError({"w_um": "--w", "l_um": "--l"}[err.param], err.message) from err
         self.dev, self.segments, self.dummies, self.ring, self.w, self.l = dev, segments, dummies, ring, w, l
         self.nets = parse_nets(nets, self.net_names())
         self.cell_name = cell_name or f"res_{dev}_{pattern}_s{segments}_d{dummies}"

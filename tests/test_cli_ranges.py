@@ -1,0 +1,85 @@
+"""The numeric flags of `clump pair` and `clump res` at the ends of their ranges (issue 17, item 4)."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from clump import tech
+from clump.devices import npn, rppd
+from clump.pattern import ParamError
+from clump.primitives import base, pair, res
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# command without the flag, flag, least, most, one step, a value just inside that still draws quickly
+FLAGS = [
+    (["pair", "--pattern", "AB"], "--units", pair.MIN_UNITS, pair.MAX_UNITS, 1, pair.MIN_UNITS),
+    (["pair"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
+    (["pair"], "--nx", npn.MIN_NX, npn.MAX_NX, 1, npn.MAX_NX),
+    (["res", "--pattern", "A", "--dummies", "0"], "--segments", 1, res.MAX_SEGMENTS, 1, 1),
+    (["res"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
+    (["res", "--segments", "2", "--pattern", "AB", "--dummies", "0"], "--w",
+     tech.um(tech.RPPD_W), tech.um(rppd.MAX_W), tech.um(tech.GRID), tech.um(rppd.MAX_W)),
+    (["res", "--segments", "2", "--pattern", "AB", "--dummies", "0"], "--l",
+     tech.um(tech.RPPD_L), tech.um(rppd.MAX_L), tech.um(tech.GRID), tech.um(rppd.MAX_L)),
+]
+IDS = [f"{f[0][0]} {f[1]}" for f in FLAGS]
+
+
+def clump(args, cwd):
+    return subprocess.run([sys.executable, "-m", "clump", *args], cwd=cwd, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=ROOT))
+
+
+def text(value):
+    return f"{value:.12g}"
+
+
+def assert_refused(r, flag, least, most, folder):
+    lines = r.stderr.strip().splitlines()
+    assert r.returncode == 2, r.stderr
+    assert len(lines) == 1 and flag in lines[0] and f"{least:g} to {most:g}" in lines[0], r.stderr
+    assert os.listdir(folder) == []
+
+
+@pytest.mark.parametrize("end", ["below", "above"])
+@pytest.mark.parametrize("command, flag, least, most, step, inside", FLAGS, ids=IDS)
+def test_just_outside(tmp_path, command, flag, least, most, step, inside, end):
+    value = least - step if end == "below" else most + step
+    r = clump(command + [flag, text(value), "-o", str(tmp_path / "x.gds")], tmp_path)
+    assert_refused(r, flag, least, most, tmp_path)
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", "inf", "-inf"])
+@pytest.mark.parametrize("command, flag, least, most, step, inside", FLAGS, ids=IDS)
+def test_not_a_number(tmp_path, command, flag, least, most, step, inside, value):
+    r = clump(command + [flag, value, "-o", str(tmp_path / "x.gds")], tmp_path)
+    assert_refused(r, flag, least, most, tmp_path)
+
+
+@pytest.mark.parametrize("command, flag, least, most, step, inside", FLAGS, ids=IDS)
+def test_just_inside(tmp_path, command, flag, least, most, step, inside):
+    r = clump(command + [flag, text(inside), "-o", str(tmp_path / "x.gds")], tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert sorted(os.listdir(tmp_path)) == ["x.gds", "x.spice"]
+
+
+@pytest.mark.parametrize("flag", ["--w", "--l"])
+def test_off_grid_length(tmp_path, flag):
+    r = clump(["res", flag, "0.502", "-o", str(tmp_path / "x.gds")], tmp_path)
+    assert_refused(r, flag, tech.um(tech.RPPD_W), tech.um(rppd.MAX_W), tmp_path)
+    assert "grid" in r.stderr
+
+
+@pytest.mark.parametrize("make, flag", [
+    (lambda: pair.Pair(units=1, pattern="AB"), "--units"),
+    (lambda: pair.Pair(nx=11), "--nx"),
+    (lambda: res.Res(w=1000.005), "--w"),
+    (lambda: res.Res(l=float("nan")), "--l"),
+])
+def test_python_api_names_the_flag(make, flag):
+    with pytest.raises(ParamError) as e:
+        make()
+    assert e.value.param == flag

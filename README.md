@@ -32,11 +32,24 @@ build/venv, checks the tools, and calls `make ci`.
 
 Each writes a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds and
 build/res_rppd_ABBAAB_s6_d2.gds; `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as
-drawn, whose net names differ even when case is ignored. `python -m clump` runs the same command. Bad input
-gets one line on stderr naming the parameter, exit status 2, and no file; that includes more than 256
-units or segments, or more than 16 dummies at each end of a row. These two commands are cells of
-`signoff run` too (DRC, LVS against the subcircuit they write, PEX), and every primitive added later joins
-them in the form this section shows. In Python:
+drawn, whose net names differ even when case is ignored. `python -m clump` runs the same command. These two
+commands are cells of `signoff run` too (DRC, LVS against the subcircuit they write, PEX), and every
+primitive added later joins them in the form this section shows.
+
+Bad input gets one line on stderr naming the parameter, exit status 2, and no file. A numeric flag outside
+its range below, or one that is not a number (nan and inf included), is bad input:
+
+| flag | command | range |
+| --- | --- | --- |
+| `--units` | pair | 2 to 256 |
+| `--nx` | pair | 1 to 10, as the kit's npn13G2 takes it |
+| `--segments` | res | 1 to 256 |
+| `--dummies` | pair, res | 0 to 16 at each end of a row |
+| `--w`, `--l` | res | 0.5 to 1000 um, on the 5 nm grid |
+
+The least rppd width and length are the layout rules' Rppd.a and Rppd.e. The rules set no greatest, so we
+use the kit's own limit for its rppd PCell (1 mm). In Python the same checks raise
+`clump.pattern.ParamError`, whose `param` names the flag:
 
     import klayout.db as db
     from clump.primitives.pair import Pair
