@@ -64,10 +64,8 @@ class Res:
             raise ParamError("--ring", "dummies are tied to the ring's net; give a ring")
         try:
             self.segment = Rppd(w_um=w, l_um=l)
-        except ValueError as err:
-            msg = str(err)
-            param = "--w" if msg.lstrip().startswith("w") else "--l" if msg.lstrip().startswith("l") else "--w/--l"
-            raise ParamError(param, msg) from err
+        except ParamError as err:
+            raise ParamError({"w_um": "--w", "l_um": "--l"}[err.param], err.message) from err
         self.dev, self.segments, self.dummies, self.ring, self.w, self.l = dev, segments, dummies, ring, w, l
         if isinstance(room, bool) or not isinstance(room, (int, float)) or not 0 <= room <= MAX_ROOM_UM:
             raise ParamError("--room", f"{room!r} is outside 0 to {MAX_ROOM_UM} um")
