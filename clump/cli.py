@@ -24,19 +24,14 @@ class _Parser(argparse.ArgumentParser):
         sys.exit(EXIT_BAD_INPUT)
 
 
-# Values that are not numbers (or, for a count, not whole) go through unchanged, so that the primitive
-# refuses them with the flag's range, which only the primitive holds.
+# Values that are not numbers (or, for a count, not written as a whole number) go through unchanged, so that
+# the primitive refuses them with the flag's range, which only the primitive holds.
 def _whole(param):
     def conv(text):
         try:
             return int(text)
         except ValueError:
-            pass
-        try:
-            value = float(text)
-        except ValueError:
             return text
-        return int(value) if value.is_integer() else value
     conv.__name__ = param
     return conv
 

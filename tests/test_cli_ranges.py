@@ -24,6 +24,7 @@ FLAGS = [
      tech.um(tech.RPPD_W), tech.um(rppd.MAX_W), tech.um(tech.GRID), tech.um(rppd.MAX_W)),
     (["res", "--segments", "2", "--pattern", "AB", "--dummies", "0"], "--l",
      tech.um(tech.RPPD_L), tech.um(rppd.MAX_L), tech.um(tech.GRID), tech.um(rppd.MAX_L)),
+    (["res"], "--room", 0, res.MAX_ROOM_UM, tech.um(tech.GRID), 6),
 ]
 IDS = [f"{f[0][0]} {f[1]}" for f in FLAGS]
 
@@ -66,6 +67,14 @@ def test_just_inside(tmp_path, command, flag, least, most, step, inside):
     assert sorted(os.listdir(tmp_path)) == ["x.gds", "x.spice"]
 
 
+@pytest.mark.parametrize("value", ["4.0", "1e2"])
+@pytest.mark.parametrize("command, flag, least, most, step, inside", [f for f in FLAGS if isinstance(f[2], int)
+                                                                      and f[1] != "--room"])
+def test_count_written_as_a_decimal(tmp_path, command, flag, least, most, step, inside, value):
+    r = clump(command + [flag, value, "-o", str(tmp_path / "x.gds")], tmp_path)
+    assert_refused(r, flag, least, most, tmp_path)
+
+
 @pytest.mark.parametrize("flag", ["--w", "--l"])
 def test_off_grid_length(tmp_path, flag):
     r = clump(["res", flag, "0.502", "-o", str(tmp_path / "x.gds")], tmp_path)
@@ -78,6 +87,7 @@ def test_off_grid_length(tmp_path, flag):
     (lambda: pair.Pair(nx=11), "--nx"),
     (lambda: res.Res(w=1000.005), "--w"),
     (lambda: res.Res(l=float("nan")), "--l"),
+    (lambda: res.Res(room=6.002), "--room"),
 ])
 def test_python_api_names_the_flag(make, flag):
     with pytest.raises(ParamError) as e:

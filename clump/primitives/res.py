@@ -69,6 +69,9 @@ class Res:
         self.dev, self.segments, self.dummies, self.ring, self.w, self.l = dev, segments, dummies, ring, w, l
         if isinstance(room, bool) or not isinstance(room, (int, float)) or not 0 <= room <= MAX_ROOM_UM:
             raise ParamError("--room", f"{room!r} is outside 0 to {MAX_ROOM_UM} um")
+        if abs(room * 1000 - tech.snap(room * 1000)) > 1e-6:
+            raise ParamError("--room", f"{room:.12g} um is off the {tech.GRID} nm grid; give 0 to {MAX_ROOM_UM} um "
+                             f"in {tech.GRID} nm steps")
         self.room_nm = tech.snap(room * 1000)
         self.nets = parse_nets(nets, self.net_names())
         self.cell_name = cell_name or f"res_{dev}_{pattern}_s{segments}_d{dummies}"

@@ -46,6 +46,7 @@ its range below, or one that is not a number (nan and inf included), is bad inpu
 | `--segments` | res | 1 to 256 |
 | `--dummies` | pair, res | 0 to 16 at each end of a row |
 | `--w`, `--l` | res | 0.5 to 1000 um, on the 5 nm grid |
+| `--room` | res | 0 to 100 um, on the 5 nm grid |
 
 The least rppd width and length are the layout rules' Rppd.a and Rppd.e. The rules set no greatest, so we
 use the kit's own limit for its rppd PCell (1 mm). In Python the same checks raise
