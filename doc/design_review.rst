@@ -196,10 +196,14 @@ is closed only when that test or run has passed, and "open" means that the part 
        base tracks apart and its own INP-INN line.
      - The schematic's ``signoff run`` after the change. The design run with the redrawn tis_q0 and tis_rf
        extracted, at slow_hot and at every corner.
-     - Partly closed. The circuit change brings the schematic to 3.481 uArms at slow_hot with every binding
+     - Closed. The circuit change brings the schematic to 3.481 uArms at slow_hot with every binding
        and own row held but startup_inmos_margin, which was unmet before ("clump: TIS design", sections
-       "Winning back the noise margin" and "Figures of the schematic"). Q0's redraw and the design run with
-       the redrawn cells are open (the issue that redraws Q0 and R_F).
+       "Winning back the noise margin" and "Figures of the schematic"). Issue 17 redrew Q0 with a VSS track
+       between its base tracks (0.76 fF from INP to INN, 4.50 fF before) and R_F with its sides apart
+       (0.020 fF between them, 10.64 fF before). Its design run (``make drawn``) with both cells extracted
+       and Q0's wiring resistance by hand meets every binding row and the own rows of the ac, noise, dc and
+       loop benches at every corner, with 3.694 uArms and 30.44 GHz at slow_hot and 1.50 dB of peaking at
+       fast_hot ("clump: TIS design", section "Q0 and R_F drawn for the input node").
    * - L2
      - Limits set net by net add up. With 5 fF on each input, 2 Ohm in each base path and 1 Ohm in each
        emitter path, each inside its own limit, they give 4.034 uArms together.
@@ -211,7 +215,9 @@ is closed only when that test or run has passed, and "open" means that the part 
        in place at once and meets every binding row and the own rows of the ac, noise, dc and loop benches at
        every corner (3.692 uArms and 27.84 GHz at slow_hot); the stretch row peaking is missed (2.54 dB at
        fast_hot) ("clump: TIS design", section "The layout allocation"). The drawn cells are held to it as
-       they are drawn.
+       they are drawn. tis_q0 and tis_rf as redrawn in issue 17 meet every line of it but INP and INN to
+       VSS, where the two cells alone take more than the 10 fF of the whole input node
+       (todo:design/input_node_share).
    * - L3
      - The planned own check for npn13G2 wire resistance only printed a change. An extracted block at
        3.949 uArms passes while its true figure with the base and emitter wiring is 4.034 uArms. Signoff's own

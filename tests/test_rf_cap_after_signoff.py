@@ -31,7 +31,7 @@ def test_extraction_plus_model_holds_the_model_alone_capacitance():
     text = read(EXTRACTED, "`signoff run signoff/tis.toml`")
     # the comparison means what it says only on Magic's netlist with the kit's postsim=1 on every segment
     rppd = [line for line in text.splitlines() if re.match(r"x\S*\s.*\srppd\s", line, re.I)]
-    assert len(rppd) == 12 and all(re.search(r"\bpostsim=1\b", line) for line in rppd)
+    assert len(rppd) == 13 and all(re.search(r"\bpostsim=1\b", line) for line in rppd)
     assert re.search(r"^C\S*\s", text, re.M), "no capacitor in the extracted netlist"
 
     n, w, l = rf_cap.segments_of(SCHEMATIC)
@@ -39,3 +39,14 @@ def test_extraction_plus_model_holds_the_model_alone_capacitance():
     for side in "PN":
         assert model[side]["vss"] == pytest.approx(rf_cap.hand(n, w, l), rel=0.01, abs=0)
     assert rf_cap.judge(model, rf_cap.measure(EXTRACTED)) == []
+
+
+def test_the_sides_do_not_couple():
+    """R_F's sides apart: the coupling between them within the allocation's 0.5 fF for OUTP to INN and OUTN
+    to INP ("clump: TIS design", section "The layout allocation"); 10.6 fF when the sides interleaved."""
+    text = read(EXTRACTED, "`signoff run signoff/tis.toml`")
+    assert re.search(r"^C\S*\s", text, re.M), "no capacitor in the extracted netlist"
+    extracted = rf_cap.measure(EXTRACTED)
+    for side in "PN":
+        coupling = extracted[side]["held"] - extracted[side]["vss"]
+        assert -0.05e-15 <= coupling <= 0.5e-15, (side, coupling)

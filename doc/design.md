@@ -222,6 +222,7 @@ corner.
 - R_F: **4 segments a side of w = 4 um, l = 0.85 um**, in ABBABAAB (its half ABBA is centred too), two dummies
   at each end, a ptap ring (`clump res ... --segments 8 --pattern ABBABAAB --dummies 2`, Makefile, tis_rf).
   l is 0.035 um shorter than the proposal above so that R_F with the cell's own wiring is 300 Ohm at tt.
+  R_F is now l = 0.96 um and its sides no longer interleave (section "Q0 and R_F drawn for the input node").
 - The stack (tail, RC1, Ib0, Vref, M1) is not decided: the budget above has no constant-tail RC1 that meets
   both the tail's saturation at slow_cold and 25 GHz at slow_hot. It stays open on signoff/pending with the
   cells it concerns (todo:cell/tis_tail, tis_rc1, tis_vref, tis_m1).
@@ -255,7 +256,8 @@ extracted with capacitance only. By hand from the same table (Via1 and Via2 9 Oh
 and 10 Via2 (0.9 Ohm), about 2.4 Ohm; the two units of a side in parallel about 1.2 Ohm, plus up to 1.5 Ohm
 along the 2 um Metal3 track to the unit farthest from the pin. A and B see the same sum of distances along
 their tracks (slots 1 and 4 against 2 and 3). Not simulated. This hand sum is of the Nx=2 drawing; the Nx=3
-unit keeps the same base cuts, and its longer base stub was not summed again.
+unit keeps the same base cuts, and its longer base stub was not summed again. The redrawn tis_q0 (Nx=4, a shield
+between the base tracks) is summed again in section "Q0 and R_F drawn for the input node".
 
 ### R_F's capacitance to VSS: the rppd model's postsim=1 against Magic's extraction (issue 9)
 
@@ -321,7 +323,8 @@ their rows. At fast_cold, keeping only Magic's capacitances to VSS gives 1.481 d
 couplings between nets gives 2.150 dB: the coupling, chiefly between the two sides' Metal2 links, is what
 raises the peaking (a capacitance from one side's R_F to the other side's acts as a negative C_F in
 differential mode). Blank cells were not run. This is the layout of tis_rf as issue 9 left it (the issue
-keeps behaviour); signoff/pending holds it as todo:design/rf_wiring_peaking.
+keeps behaviour). The redrawn R_F, whose sides no longer couple, brings the peaking back under 2 dB at
+every corner (section "Q0 and R_F drawn for the input node").
 
 ## The TIS at schematic level
 
@@ -375,11 +378,11 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | tis_bias | VN2 reference (1 unit into W 0.5 um, L 0.5 um); the tail gate VG: diode MD fed 1.15 units, trimmed by MTRIM, a copy of the trim amplifier's DR-side current; replica current into DR with an hv PMOS capacitor; trim amplifier: PMOS pair on DR and VCM | holds MR's drain DR near Vcm (decision 1) |
 | tis_tail | 169 units lv NMOS W 10 um, L 0.5 um: 160 tail (drain Vcm), 1 replica MR (drain DR), 8 Vref sink (drain VREF), one gate VG | W/L 3200 for the tail |
 | tis_vref | D1 (Nx = 1) and D2 (Nx = 2, Q2's density) diode-connected npn13G2 from VDD, R1 = 20 rppd segments of w = 4 um, l = 0.85 um | I_S = 8 units; D2 of Nx = 2 since this issue |
-| tis_q0 | as drawn: 2 units Nx = 4 a side, ABBA, dummies | Nx = 4 since this issue (section "Winning back the noise margin"), Nx = 3 in issue 11 |
+| tis_q0 | as drawn: 2 units Nx = 4 a side, ABBA, dummies, a VSS shield between the base tracks | Nx = 4 since this issue (section "Winning back the noise margin"), Nx = 3 in issue 11; the shield since issue 17 |
 | tis_q1 | cascodes, 2 units Nx = 2 a side; base VB1 = VDD - I R_B (rppd 1.95 kOhm), sink through a diode and 1.3 kOhm (VN2, 4 units), 0.6 pF MIM to VSS | |
 | tis_rc1 | rppd w = 8 um, l = 2.9 um, 102.9 Ohm | |
 | tis_q2 | followers npn13G2 Nx = 2, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | Nx = 2 since this issue |
-| tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), ABBABAAB, 328 Ohm with wiring | l = 0.96 um (R_F 10 % longer) since this issue |
+| tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), AAAADBBBB, 326 Ohm with wiring | l = 0.96 um (R_F 10 % longer) since this issue; the sides apart since issue 17 (ABBABAAB before) |
 | tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from OUTP to INP and from OUTN to INN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
 | tis_rf_trim | five sg13_hv_nmos a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal and leaves R_F at its 300 Ohm | drawn into tis_rf with the own MOS (issue of the own MOS devices) |
 | tis_m1 | IDCC sinks sg13_hv_nmos W 24 um, L 0.45 um, ng 4 | VGS 0.82 V (dark, fast_cold) to 1.67 V (2.25 mA, slow_hot); W 40 um before this issue |
@@ -638,20 +641,21 @@ of the schematic"). The allocation gives that room out once, each side alike, to
 loads; a cell is drawn to its line. The sensitivities are those of "clump: architecture", section 5,
 decision 4 (the issue-11 schematic, one parasitic at a time).
 
-| budgeted net, each side | share | tis_q0 as drawn today (Nx=4) | tis_rf as drawn today (l 0.96 um) | sensitivity at slow_hot |
+| budgeted net, each side | share | tis_q0 as drawn (issue 17) | tis_rf as drawn (issue 17) | sensitivity at slow_hot |
 |---|---|---|---|---|
-| INP, INN to VSS | 10 fF | 3.53 fF, 5.15 fF | the side's wiring adds 7.37 fF along R_F (11.15 fF extracted against the model's 3.78 fF), 1.48 fF at INP itself | +0.015 uArms/fF, -0.125 GHz/fF |
-| INP to INN | 1 fF | 4.50 fF | 1.10 fF | +0.030 uArms/fF, -0.26 GHz/fF |
-| OUTP to INN, OUTN to INP | 0.5 fF | | 10.62 fF between the sides' links and ends, as one figure | +0.018 uArms/fF, -0.22 GHz/fF, peaking +0.35 dB/fF |
+| INP, INN to VSS | 10 fF | 7.33 fF (INP), 4.78 fF (INN) | 1.42 fF at each input pin, 6.66 fF along each side (10.44 fF extracted against the model's 3.78 fF) | +0.015 uArms/fF, -0.125 GHz/fF |
+| INP to INN | 1 fF | 0.76 fF | none written | +0.030 uArms/fF, -0.26 GHz/fF |
+| OUTP to INN, OUTN to INP | 0.5 fF | | none written (0.020 fF between the sides in all) | +0.018 uArms/fF, -0.22 GHz/fF, peaking +0.35 dB/fF |
 | RC1 nodes (XP, XN) to VSS | 10 fF | | | -0.175 GHz/fF, peaking +0.08 dB/fF |
-| OUTP, OUTN to VSS | 15 fF | | 1.68 fF at OUTP, 1.52 fF at OUTN | -0.13 GHz/fF, peaking +0.03 dB/fF |
-| Q0 base wiring, INP pin to the side's bases | 2 Ohm | about 1.2 to 2.7 Ohm by hand for the Nx=2 drawing (section "The cells as drawn and extracted"); not summed for Nx=4 | | +0.017 uArms/Ohm |
-| Q0 emitter wiring, the side's emitters to VCM | 0.5 Ohm | not summed | | +0.049 uArms/Ohm, -0.9 GHz/Ohm |
+| OUTP, OUTN to VSS | 15 fF | | 1.86 fF at each output pin | -0.13 GHz/fF, peaking +0.03 dB/fF |
+| Q0 base wiring, INP pin to the side's bases | 2 Ohm | 1.856 Ohm (INP), 1.931 Ohm (INN) by hand | | +0.017 uArms/Ohm |
+| Q0 emitter wiring, the side's emitters to VCM | 0.5 Ohm | 0.309 Ohm by hand | | +0.049 uArms/Ohm, -0.9 GHz/Ohm |
 
-Today's cells are from the extraction of the run of section "Figures of the schematic" (tis_q0 "c",
-tis_rf "rc" through `benches/rf_cap.py`); both are redrawn next to their lines. tis_q0's INP to INN (4.50
-fF against 1 fF) and tis_rf's coupling between the sides (10.62 fF against 2 fF in all) are the lines that
-the present drawings break.
+The cells' figures are those of section "Q0 and R_F drawn for the input node", which also gives the
+hand sums and the design run with both cells extracted. Before that issue, tis_q0 put 4.50 fF between INP
+and INN (its base tracks side by side) and tis_rf 10.62 fF between its sides, the two lines that the first
+drawings broke. The redrawn cells meet every line but INP and INN to VSS, where the two cells alone take
+more than the share of the whole input node.
 
 The design run puts every share in place at once: `make alloc` copies the project to build/alloc, adds the
 capacitors to `.subckt tis` and the two resistors a side to `.subckt tis_q0` (`benches/alloc.py`), and runs
@@ -675,6 +679,119 @@ left at slow_hot. The stretch row peaking is missed at three corners: the RC1 an
 it as the sensitivities say. A C_F of 1.4 um x 1.4 um in the same run brings fast_hot to 2.26 dB (3.702
 uArms, 27.67 GHz at slow_hot; ac and noise at slow_hot, fast_hot and fast_cold only); C_F is chosen again when
 tis_cf and the core are drawn.
+
+### Q0 and R_F drawn for the input node
+
+Both cells were redrawn to decision 4, item 3, of "clump: architecture", section 5. Q0 keeps its ABBA row
+of Nx = 4 units, but its two base tracks no longer run side by side. A Metal3 track on VSS, 1 um wide and
+1.5 um from each, runs between them and is tied to the ring at both ends through Via1 and Via2, and the
+outer base track keeps 1.5 um more from the ring. B's base track (INN) is the inner one. Its units stand in
+the middle of the row, and its shorter stubs make up for the longer run along the track from the pin at
+the track's left end. A and B keep equal metals, via counts and track lengths, and the drawn centroids of
+A and B still equal the pattern's (`tests/test_shield_and_split.py`).
+
+R_F no longer interleaves its sides, since the IDCC loop nulls the output offset whatever R_F's mismatch.
+The pattern is AAAADBBBB with two dummies at each end. Each side's four segments stand on their own half of
+the row, INP and INN at the row's ends and OUTP and OUTN either side of the middle dummy, whose heads are
+tied straight up and down to the ring on Metal1. That dummy screens the two outputs from each other, and no
+link of one side runs beside or across the other's. A band 6 um high is left empty inside the ring above
+each side's pins (`clump res --room 6`), where the side's five trim switches will sit between its INP and
+OUTP pins.
+
+| cell | figure | value | from |
+|---|---|---|---|
+| tis_q0 | area | 1816.8 um^2 (1442.2 um^2 with the base tracks side by side) | `signoff run --only drc,lvs,pex` of this issue, drawn check |
+| tis_rf | area | 845.9 um^2 (621.9 um^2 before; 6 um of room and one dummy more) | the same run |
+| tis_rf | R_F side P / side N, extracted | 326.27 / 326.27 Ohm (sides 0.000% apart) | `benches/rf_dc.py` on that run's extracted tis_rf |
+| tis_rf | C of a side to VSS / coupling between the sides, extracted | 10.44 fF / 0.020 fF (11.08 and 10.22 fF / 10.64 fF before) | `benches/rf_cap.py` on the same netlist |
+
+DRC, LVS and PEX pass on tis_q0, tis_rf and the README's two commands in that run.
+
+#### Q0's wiring resistance by hand
+
+The extraction writes no resistance for npn13G2 wiring, so Q0's base and emitter paths are summed from the
+drawing with the kit's Magic extraction figures (Via1 and Via2 9 Ohm a cut, Metal1 0.110 Ohm/sq, Metal2
+and Metal3 0.088 Ohm/sq). The geometry is that of the Makefile's tis_q0 (unit pitch 12.06 um, the four
+units' stubs at x = 14.835, 26.895, 38.955 and 51.015 um, each track's pin centred at x = 12.265 um).
+
+Each unit's base reaches its track through 8 Via1 cuts (1.125 Ohm), Metal1 of 0.46 squares from the Via1
+rows to the kit's base pad (0.05 Ohm), a Metal2 stub 1 um wide and 10 Via2 cuts (0.900 Ohm). The stub is
+2.965 squares to the inner (INN) track and 8.965 squares to the outer (INP) track, so a unit is 2.336 Ohm
+on INN and 2.864 Ohm on INP. The Metal3 track, 2 um wide, is 0.044 Ohm/um. A side's two units share the
+track, so its resistance from the pin is the track to the nearer unit in series with that unit in parallel
+with the rest:
+
+| side | track to the nearer unit | nearer unit in parallel with the link and the farther unit | total |
+|---|---|---|---|
+| INP (A, units 1 and 4) | 2.57 um, 0.113 Ohm | 2.864 // (36.18 um, 1.592 Ohm, + 2.864) = 1.743 Ohm | 1.856 Ohm |
+| INN (B, units 2 and 3) | 14.63 um, 0.644 Ohm | 2.336 // (12.06 um, 0.531 Ohm, + 2.336) = 1.287 Ohm | 1.931 Ohm |
+
+The emitters join on one Metal3 strap 1.2 um wide, each unit through 51 Via2 cuts (0.176 Ohm). The
+differential current of each A unit crosses one pitch of the strap to its B neighbour (0.884 Ohm), so the
+loop through one A and one B unit is 1.237 Ohm and each side sees a quarter of it, 0.309 Ohm, against VCM.
+The kit's own Metal1 inside the PCell (the base strip and the emitter stack under its Metal2) is not
+counted. `tests/test_drawn.py` sums the same paths again from the drawn shapes (stubs, via counts and
+tracks read from the layout) and holds the three figures within 3%.
+
+#### The allocation's lines for the two cells
+
+Magic's extraction of each cell (tis_q0 "c", tis_rf "rc", `make drawn`), summed net by net:
+
+| budgeted net, each side | share | tis_q0 | tis_rf |
+|---|---|---|---|
+| INP, INN to VSS | 10 fF | 7.33 fF (INP, outer track), 4.78 fF (INN); to VCM 1.46 and 2.02 fF | 1.42 fF at each input pin, and 6.66 fF along each side (10.44 fF against the model's 3.78 fF) |
+| INP to INN | 1 fF | 0.76 fF, where the INP stubs cross the INN track | none written |
+| OUTP to INN, OUTN to INP | 0.5 fF | | none written; the two sides couple by 0.020 fF in all |
+| OUTP, OUTN to VSS | 15 fF | | 1.86 fF at each output pin |
+| Q0 base wiring, pin to the side's bases | 2 Ohm | 1.856 Ohm (INP), 1.931 Ohm (INN) by hand | |
+| Q0 emitter wiring, the side's emitters to VCM | 0.5 Ohm | 0.309 Ohm by hand | |
+
+Every line is met but INP and INN to VSS. Q0 and R_F together put 8.75 fF (INP) and 6.20 fF (INN) at the
+input pins and 6.66 fF more along R_F, against 10 fF for the whole input node. So the rest of the input
+node (M1's drain wiring, C_F, the pin) has no capacitance share left. The run below shows what that costs.
+
+#### The design run with both cells extracted
+
+`make drawn` extracts tis_q0 and tis_rf (`signoff extract`), puts both in place of their schematics in a
+copy of the block's netlist with Q0's three resistances of the table above (`benches/drawn.py`), and runs
+`signoff sim signoff/tis.toml ac noise dc loop --schematic` in build/drawn (8 cores, 208 s). Everything
+else is the schematic, so none of the allocation's other shares is in it. The worst value of each row at
+each corner over its PD points or mismatch statistics:
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| zt_1g (dBOhm) | >= 45 | 48.99 | 49.44 | 48.49 | 49.56 | 48.34 |
+| bw (GHz) | >= 25 | 39.85 | 30.44 | 56.37 | 32.52 | 48.24 |
+| noise (uArms) | <= 4.0 | 3.018 | 3.694 | 2.558 | 2.813 | 3.366 |
+| offset (mV, 9 PD pairs) | <= 5 | 0.89 | 1.34 | 0.64 | 0.70 | 1.13 |
+| offset_mc, offset_mc_corners (mV) | +-15 | 6.82 | -6.80 | 7.23 | 7.09 | -6.62 |
+| idd (mA) | <= 14 | 9.27 | 10.43 | 8.44 | 6.45 | 13.60 |
+| vce (V) | <= 1.5 | 1.18 | 1.19 | 1.29 | 1.14 | 1.22 |
+| peaking (dB), stretch | <= 2 | 1.05 | 1.00 | 1.22 | 0.63 | 1.50 |
+| bw_40 (GHz), stretch | >= 40 | **39.85** | **30.44** | 56.37 | **32.52** | 48.24 |
+| hpf (MHz), stretch | <= 2 | 0.43 | 0.28 | 0.59 | 0.36 | 0.47 |
+| hpf_2m (MHz), own stretch | <= 2 | 0.78 | 0.55 | 1.03 | 0.71 | 0.79 |
+| m1_noise (%), stretch | <= 5 | **16.3** | **11.3** | **21.6** | **13.6** | **17.9** |
+| idm1_min, idm1_max (uA, dark), own | 50 to 500 | 278.9 | 241.5 | 305.1 | 197.9 | 388.6 |
+| idm1_min_mc (uA), own stretch | >= 50 | | | | 130.2 | |
+| mos_margin (mV), own | >= 0 | 250.6 | 159.0 | 71.2 | 335.4 | 106.9 |
+| mos_margin_trim (mV), own | >= 0 | | | | | 106.9 |
+| ptat_running (uA), own | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.54 |
+| tail_saturation (mV), own | >= 0 | 247.0 | 124.1 | 376.8 | 162.4 | 326.0 |
+| pm_tis (deg), own | >= 45 | 65.78 | 66.01 | 66.22 | 67.92 | 64.22 |
+| pm_idcc (deg), own | >= 45 | 62.37 | 70.20 | 55.77 | 60.70 | 66.05 |
+
+Every binding row and every own row of these benches is met at every corner. Against the schematic
+(section "Figures of the schematic") the two cells cost 0.21 uArms and 2.8 GHz at slow_hot, and the
+peaking at fast_hot falls from 1.62 to 1.50 dB. With the old R_F alone the peaking was 2.86 dB at fast_hot
+(section "The TIS with R_F as extracted"), so the coupling between R_F's sides was its cause, and
+todo:design/rf_wiring_peaking is closed by this run. The two cells alone give 3.694 uArms at slow_hot,
+where the allocation run with every share in place gave 3.692 uArms, so the input node has used its share
+and more. What is left for the rest of the signal path at slow_hot is 0.31 uArms and 5.4 GHz, and the
+capacitance at the input node is the first thing to win back (each of R_F's three links, Metal1 straps as
+wide as the heads and a Metal2 track, has 1.8 to 2.4 fF to VSS in the extraction). bw_40 is now also missed at tt (39.85 GHz). Blank cells were not printed
+by the run (idm1_min_mc and mos_margin_trim give their least value only). The start-up and tran_settle
+benches were not run on this netlist.
 
 ### Loop stability (design review R2; second review, case 1)
 
