@@ -100,3 +100,63 @@ class Pattern:
 
     def is_centred(self):
         return self.offset() == 0
+
+
+DEVICE_LETTERS = [c for c in "ABCEFGHIJKLMNOPQRSTUVWXYZ"]     # D stands for a dummy
+
+
+def parse_ratio(text, param="--ratio"):
+    """'1:4' -> [1, 4]: two or more positive whole numbers with ':' between them."""
+    parts = str(text).split(":")
+    if len(parts) < 2 or not all(p.isdigit() and int(p) > 0 for p in parts):
+        raise ParamError(param, f"{text!r} is not two or more positive whole numbers with ':' between them, "
+                         "such as 1:4 or 1:160:8")
+    if len(parts) > len(DEVICE_LETTERS):
+        raise ParamError(param, f"{text!r} names {len(parts)} devices; give at most {len(DEVICE_LETTERS)}")
+    return [int(p) for p in parts]
+
+
+def ratio_pattern(counts, centroid=True, param="--ratio"):
+    """The pattern text of devices A, B, C, ... with `counts` units each (no dummies).
+
+    With `centroid`, the units fill the most nearly square grid that they fill exactly, and every device's
+    units stand in pairs of slots that mirror each other through the grid's centre, so that every device's
+    centroid is the centre; a device of odd count takes the centre slot, so at most one count may be odd.
+    Without it, the units stand in one row, paired the same way, and the devices of odd count share the
+    middle slots. The pairs go out from the centre, each to the device with the largest share still to
+    place, less a quarter for each unit of that device already beside the pair (scaled by the share of the
+    array that the other devices hold, so that a device of most units is not pushed out), which spreads every
+    device over the whole array and keeps like units apart."""
+    n = sum(counts)
+    odd = [i for i, c in enumerate(counts) if c % 2]
+    if centroid:
+        if len(odd) > 1:
+            raise ParamError(param, f"{':'.join(map(str, counts))} gives {len(odd)} devices an odd unit count, and "
+                             "a common centroid holds at most one; double the ratio or leave out --centroid")
+        rows = max(r for r in range(1, int(n ** 0.5) + 1) if n % r == 0)
+    else:
+        rows = 1
+    cols = n // rows
+    cx, cy = Fraction(cols - 1, 2), Fraction(rows - 1, 2)
+    slots = sorted(((x, y) for y in range(rows) for x in range(cols)),
+                   key=lambda s: ((s[0] - cx) ** 2 + (s[1] - cy) ** 2, s[1], s[0]))
+    grid = {}
+    for i, slot in zip(odd, slots[:len(odd)]):
+        grid[slot] = DEVICE_LETTERS[i]
+    left = {i: c // 2 for i, c in enumerate(counts)}
+    total = dict(left)
+    def same_beside(i, pair):
+        near = {(a + dx, b + dy) for a, b in pair for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1))}
+        return sum(1 for s in near if grid.get(s) == DEVICE_LETTERS[i])
+
+    for x, y in slots[len(odd):]:
+        if (x, y) in grid:
+            continue
+        pair = [(x, y), (cols - 1 - x, rows - 1 - y)]
+        pick = max((i for i in left if left[i]),
+                   key=lambda i: (Fraction(left[i], total[i])
+                                  - Fraction(same_beside(i, pair) * (n - counts[i]), 4 * n), -i))
+        left[pick] -= 1
+        for slot in pair:
+            grid[slot] = DEVICE_LETTERS[pick]
+    return "/".join("".join(grid[(x, y)] for x in range(cols)) for y in reversed(range(rows)))

@@ -70,3 +70,37 @@ def test_offset_takes_the_worst_pair_in_either_order():
     assert Pattern("ABCCBA").offset() == 0
     # hand calculation: A at 0 and 1 (0.5), C at 3: 2.5 pitches apart
     assert Pattern("AABC").offset() == Pattern("CBAA").offset() == Fraction(5, 2)
+
+
+@pytest.mark.parametrize("counts", [[1, 4], [2, 2], [4, 4], [1, 8], [2, 6], [2, 8], [8, 8], [1, 160, 8], [3, 4, 6]])
+def test_ratio_pattern_is_common_centroid(counts):
+    from clump.pattern import DEVICE_LETTERS, ratio_pattern
+    p = Pattern(ratio_pattern(counts))
+    assert p.is_centred()
+    assert {d: p.count(d) for d in p.devices} == dict(zip(DEVICE_LETTERS, counts))
+    assert "D" not in p.devices
+
+
+def test_ratio_pattern_by_hand():
+    from clump.pattern import ratio_pattern
+    assert ratio_pattern([1, 4]) == "BBABB"
+    assert ratio_pattern([4, 4]) == "ABAB/BABA"
+    assert ratio_pattern([1, 8]) == "BBB/BAB/BBB"
+    # one row without --centroid; two odd counts share the middle
+    assert ratio_pattern([1, 1], centroid=False) == "AB"
+    assert ratio_pattern([1, 2, 1], centroid=False) == "BACB"
+
+
+def test_two_odd_counts_have_no_common_centroid():
+    from clump.pattern import ratio_pattern
+    with pytest.raises(ParamError) as e:
+        ratio_pattern([1, 3])
+    assert e.value.param == "--ratio" and "odd" in str(e.value)
+
+
+@pytest.mark.parametrize("text", ["1:0", "4", "a:b", "1:-2", "1::4", "", "1.5:3"])
+def test_garbled_ratio(text):
+    from clump.pattern import parse_ratio
+    with pytest.raises(ParamError) as e:
+        parse_ratio(text)
+    assert e.value.param == "--ratio"
