@@ -76,6 +76,16 @@ class Rule(int):
         return obj
 
 
+class Area(int):
+    """An area in nm² that remembers its rule name and its section of the layout rules."""
+
+    def __new__(cls, nm2, name, section):
+        obj = int.__new__(cls, nm2)
+        obj.name = name
+        obj.section = section
+        return obj
+
+
 def _r(nm, name, section):
     return Rule(nm, name, section)
 
@@ -146,3 +156,21 @@ CNTB_L = _r(340, "CntB.a1", "5.15")      # ContBar min length (its width is Cnt.
 CNTB_S = _r(280, "CntB.b", "5.15")       # ContBar min space
 CNTB_ENC_GAT = _r(70, "CntB.d", "5.15")  # GatPoly enclosure of ContBar
 CNTB_ENC_M1 = _r(50, "CntB.h1", "5.15")  # Metal1 enclosure of ContBar, all sides
+
+# MOS devices. The thin-oxide least L is Gat.a and the least finger width Act.a.
+NW_ENC_PACT = _r(310, "NW.c", "5.1")          # NWell enclosure of P+ Activ outside ThickGateOx
+NW_ENC_PACT_HV = _r(620, "NW.c1", "5.1")      # the same inside ThickGateOx
+ACT_SD_EXT = _r(230, "Act.c", "5.5")          # Activ source/drain extension past the gate
+TGO_ENC_ACT = _r(270, "TGO.a", "5.7")         # ThickGateOx extension over Activ
+TGO_ENC_GATE = _r(340, "TGO.c", "5.7")        # ThickGateOx extension over the gate (GatPoly over Activ)
+GAT_L_HV_N = _r(450, "Gat.a3", "5.8")         # least L of a 3.3 V NFET
+GAT_L_HV_P = _r(400, "Gat.a4", "5.8")         # least L of a 3.3 V PFET
+GAT_ENDCAP = _r(180, "Gat.c", "5.8")          # GatPoly extension over Activ
+GAT_S_ACT = _r(70, "Gat.d", "5.8")            # GatPoly space to Activ
+PSD_ENC_PACT_NW = _r(180, "pSD.c", "5.10")    # pSD enclosure of P+ Activ in NWell
+PSD_ENC_PGATE = _r(300, "pSD.i", "5.10")      # pSD enclosure of a PFET gate outside ThickGateOx
+PSD_ENC_PGATE_HV = _r(400, "pSD.i1", "5.10")  # the same inside ThickGateOx
+CNT_GAT_S_ACT = _r(140, "Cnt.e", "5.14")      # Cont on GatPoly space to Activ
+CNT_ACT_S_GAT = _r(110, "Cnt.f", "5.14")      # Cont on Activ space to GatPoly
+GAT_AREA = Area(90000, "Gat.e", "5.8")        # GatPoly least area, nm²
+M1_AREA = Area(90000, "M1.d", "5.16")         # Metal1 least area, nm²

@@ -27,5 +27,14 @@ def test_rules_equal_the_kits_table():
         assert int(r) == round(table[key] * 1000), f"{r.name}: {int(r)} nm here, {table[key]} um in the kit"
 
 
+def test_areas_equal_the_kits_table():
+    table = kit_rules()
+    areas = [v for v in vars(tech).values() if isinstance(v, tech.Area)]
+    assert areas
+    for a in areas:
+        key = a.name.replace(".", "_")
+        assert int(a) == round(table[key] * 1e6), f"{a.name}: {int(a)} nm² here, {table[key]} um² in the kit"
+
+
 def test_snap():
     assert tech.snap(7) == 5 and tech.snap(8) == 10 and tech.snap(1000) == 1000

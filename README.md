@@ -91,8 +91,8 @@ wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ..
 
 ## Layout of the repository
 
-    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd), pattern.py, ring.py,
-                  route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`)
+    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd and MOS), pattern.py,
+                  ring.py, route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
