@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump
 SIGNOFF ?= signoff
-CELLS  := tis_q0 tis_rf
+CELLS  := tis_q0 tis_rf tis_m1
 # Every cell of the TIS has a schematic (TIS_CELLS, listed in xschem/netlists.mk); CELLS above are those
 # with a layout generator.
 NETLIST_CELLS = $(TIS_CELLS)
@@ -45,6 +45,12 @@ RF_L ?= 0.96
 build/gds/tis_rf.gds: $(SRC) Makefile
 	$(CLUMP) res --dev rppd --segments 8 --pattern AAAADBBBB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
 	    --room 6 --cell tis_rf --nets A1=INP,A2=OUTP,B1=OUTN,B2=INN -o $@
+
+# M1: the two IDCC sinks, sg13_hv_nmos W 24 um, L 0.45 um, 4 fingers each, with one-finger dummies and a
+# ptap ring, each side's drain strips joined on Metal2 just below the Activ ("clump: TIS design", section
+# "M1 drawn for the input node")
+build/gds/tis_m1.gds: layout/tis_m1.py $(SRC) Makefile
+	$(PYTHON) layout/tis_m1.py $@
 
 include xschem/netlists.mk
 

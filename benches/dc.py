@@ -92,10 +92,13 @@ def tail_pieces(devices, nets):
     return tail
 
 
-def drain_sign(d, nets, high):
-    """+1 when the device's drain is on net `high` (its current flows into the drain), -1 when its source
-    is: the sign of ngspice's [ids] for current flowing from `high`."""
-    return 1.0 if nets.same(d.terms["d"], high) else -1.0
+def drain_sign(d, nets, high, v):
+    """The sign that turns ngspice's [ids] of NMOS piece d into the current it draws from net `high`. The
+    kit's PSP model reports [ids] in the orientation it takes inside, from the higher of drain and source to
+    the lower, whichever terminal the netlist calls the drain (an extractor writes some fingers reversed),
+    so the sense comes from the terminal voltages: +1 when the terminal on `high` is the higher one."""
+    on, other = ("d", "s") if nets.same(d.terms["d"], high) else ("s", "d")
+    return 1.0 if volts(v, d.terms[on]) >= volts(v, d.terms[other]) else -1.0
 
 
 def current_vector(d):
@@ -162,7 +165,8 @@ def figures(setup, last):
     f["idd_ma"] = 1e3 * last["i(vddmeter)"]
     v = vce(setup.devices, last)
     f["vce_max_v"] = v[0][0]
-    side = {s: 1e6 * amps(last, pieces, lambda d, s=s: drain_sign(d, setup.nets, s)) for s, pieces in m1.items()}
+    side = {s: 1e6 * amps(last, pieces, lambda d, s=s: drain_sign(d, setup.nets, s, last))
+            for s, pieces in m1.items()}
     f["idm1_min_ua"] = min(side.values())
     f["idm1_max_ua"] = max(side.values())
     margins = mos_margins(setup.devices, last)

@@ -167,6 +167,22 @@ def test_idm1_sums_the_pieces_that_extraction_splits_m1_into(tmp_path):
     assert "(2 pieces)" in notes[1]
 
 
+@pytest.mark.parametrize("inp_volts, want", [(0.6, 200.0), (-0.05, -200.0)])
+def test_idm1_of_a_piece_written_reversed(tmp_path, inp_volts, want):
+    # Magic writes some fingers with drain and source swapped; PSP's [ids] keeps its sign (from the higher
+    # terminal to the lower), so a reversed piece adds to the side's current while INP is above VSS
+    text = variant(read("tis_small_flat.spice"), "X23 INN NET__11 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8\n",
+                   "X23 INN NET__11 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4\n"
+                   "X26 VSS NET__11 INN__label3xt0 VSS sg13_hv_nmos w=20u l=0.45u ng=4\n"
+                   "Rw3 INN INN__label3xt0 2.1\n")
+    s = setup(tmp_path, text, "tis_small_flat.spice")
+    last = point(s, volts={"inn": inp_volts, "xdut.inn__label3xt0": inp_volts},
+                 amps={"xdut.x17": 500e-6, "xdut.x23": 120e-6, "xdut.x26": 80e-6})
+    f, notes = dc.figures(s, last)
+    assert (f["idm1_min_ua"], f["idm1_max_ua"]) == tuple(pytest.approx(x) for x in sorted((500.0, want)))
+    assert "(2 pieces)" in notes[1]
+
+
 def test_ptat_sums_the_parallel_pieces_of_the_unit_transistor(tmp_path):
     text = variant(read("tis_small_flat.spice"), "X3 NET__2 NET__2 VSS__label2xt0 VSS npn13G2 Nx=1\n",
                    "X3 NET__2 NET__2 VSS__label2xt0 VSS npn13G2 Nx=1\nX26 NET__2 NET__2 VSS VSS npn13G2 Nx=1\n")
@@ -271,6 +287,17 @@ def test_dc_bench_on_a_flat_renumbered_copy_gives_the_same_figures(design_run, t
     # 0.1 %; the offsets also within 1 uV, as the dark block's offset is itself below 1 nV
     for k in FIGURES:
         assert flat[k] == pytest.approx(hier[k], rel=1e-3, abs=1e-3 if k.startswith("offset") else 0), k
+
+
+def test_dc_bench_with_m1_split_and_half_of_it_reversed_gives_the_same_currents(design_run, tmp_path):
+    text = variant(read("tis_design.spice"), "xmp INP GP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8\n",
+                   "xmp INP GP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4\n"
+                   "xmq VSS GP INP VSS sg13_hv_nmos w=20u l=0.45u ng=4\n")
+    r, split = run_dc(tmp_path / "split", text)
+    assert r.returncode == 0, r.stderr
+    _, whole = design_run
+    for k in ("idm1_min_ua", "idm1_max_ua"):
+        assert split[k] == pytest.approx(whole[k], rel=1e-3), k
 
 
 def test_dc_bench_on_the_design_without_m1_exits_1(tmp_path):

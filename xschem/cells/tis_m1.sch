@@ -42,4 +42,37 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {M1 of the TIS: MP from INP to VSS under GP, MN from INN to VSS under GN.} -340 280 0 0 0.3 0.3 {}
+T {M1 of the TIS: MP from INP to VSS under GP, MN from INN to VSS under GN.
+MD1 and MD2: one-finger dummies at the row's ends, every terminal on VSS.} -340 280 0 0 0.3 0.3 {}
+N 540 -30 540 -70 {lab=VSS}
+C {lab_pin.sym} 540 -70 1 0 {name=l9 sig_type=std_logic lab=VSS}
+N 500 0 460 0 {lab=VSS}
+C {lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
+N 540 30 540 70 {lab=VSS}
+C {lab_pin.sym} 540 70 3 0 {name=l11 sig_type=std_logic lab=VSS}
+N 540 0 580 0 {lab=VSS}
+C {lab_pin.sym} 580 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MD1
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 800 -30 800 -70 {lab=VSS}
+C {lab_pin.sym} 800 -70 1 0 {name=l13 sig_type=std_logic lab=VSS}
+N 760 0 720 0 {lab=VSS}
+C {lab_pin.sym} 720 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
+N 800 30 800 70 {lab=VSS}
+C {lab_pin.sym} 800 70 3 0 {name=l15 sig_type=std_logic lab=VSS}
+N 800 0 840 0 {lab=VSS}
+C {lab_pin.sym} 840 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MD2
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
