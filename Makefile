@@ -1,6 +1,7 @@
 # clump: builds the TIS cells from source and signs them off.
 #   make tis   every layout and netlist, then signoff run
-#   make ci    unit tests, builds, signoff run, the tests that read its report, then the pending list
+#   make ci    unit tests, builds, the proof of the own devices, signoff run, the tests that read its
+#              report, then the pending list
 
 PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump
@@ -18,7 +19,7 @@ README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
-.PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean alloc drawn
+.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof
 all: tis
 
 cells: $(GDS) $(README_GDS)
@@ -54,7 +55,10 @@ signoff: cells netlists
 	$(SIGNOFF) run signoff/tis.toml
 
 test:
-	$(PYTHON) -m pytest -q -m "not signoff" tests
+	$(PYTHON) -m pytest -q -m "not signoff and not deck" tests
+
+test-deck:
+	$(PYTHON) -m pytest -q -m deck tests
 
 test-after-signoff:
 	$(PYTHON) -m pytest -q -m signoff tests
@@ -86,6 +90,14 @@ drawn: cells netlists
 	    $(CELLS:%=build/drawn/extracted/%.spice)
 	cd build/drawn && $(SIGNOFF) sim signoff/tis.toml $(DRAWN_BENCHES) --schematic
 
+# The proof of the own devices: each kind's sizes (tests/cases/proof_sizes.csv) drawn beside the kit's
+# PCells and extracted in one run of the kit's KLayout LVS deck; results in build/proof/KIND/pairs.txt.
+PROOF_KINDS := rppd
+proof: $(PROOF_KINDS:%=proof-%)
+
+proof-%:
+	$(PYTHON) -m clump.proof $* --table tests/cases/proof_sizes.csv --run-dir build/proof/$*
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -93,9 +105,11 @@ pending:
 ci:
 	$(MAKE) test
 	$(MAKE) cells netlists
+	$(MAKE) proof
+	$(MAKE) test-deck
 	$(MAKE) signoff
 	$(MAKE) test-after-signoff
 	$(MAKE) pending
 
 clean:
-	rm -rf build/gds build/netlists build/signoff build/alloc build/drawn $(README_GDS) $(README_GDS:.gds=.spice)
+	rm -rf build/gds build/netlists build/signoff build/alloc build/drawn build/proof $(README_GDS) $(README_GDS:.gds=.spice)

@@ -1,0 +1,42 @@
+"""Planted faults that the proof must catch, each through one run of the kit's LVS deck (marked deck)."""
+
+import klayout.db as db
+import pytest
+
+from clump import proof, tech
+
+pytestmark = pytest.mark.deck
+
+
+def rows(kind, sizes):
+    return [proof.Row(kind, k, w, l, ng, b, "case", "") for k, (w, l, ng, b) in enumerate(sizes, 1)]
+
+
+def changed_copy(layout, row, change):
+    """A copy of our own drawing of row, changed by change(layout, cell)."""
+    cell = proof.draw_own(layout, row)
+    copy = layout.create_cell(f"{cell.name}_planted")
+    copy.copy_tree(cell)
+    change(layout, copy)
+    return copy
+
+
+def narrower(layout, cell):
+    for layer in (tech.GATPOLY, tech.POLYRES):
+        shapes = cell.shapes(layout.layer(*layer))
+        for shape in list(shapes.each()):
+            box = shape.box
+            shape.box = db.Box(box.left, box.bottom, box.right - tech.GRID, box.top)
+
+
+def test_rppd_one_grid_step_short_in_w(tmp_path):
+    table = rows("rppd", [(4, 0.96, 1, 0), (0.5, 0.5, 1, 0)])
+
+    def draw(layout, row):
+        if row.index == 1:
+            return changed_copy(layout, row, narrower)
+        return proof.draw_own(layout, row)
+
+    outcome = proof.run("rppd", table, str(tmp_path), draw)
+    assert outcome.code == 1
+    assert outcome.differences == ["rppd row 1 (w=4 l=0.96 b=0, case): w own 3.995, kit 4"]

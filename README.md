@@ -89,10 +89,34 @@ drawn` one with the extraction of the drawn cells (tis_q0, tis_rf) in place of t
 wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ... ac noise dc loop
 --schematic` in its own copy of the project (build/alloc, build/drawn).
 
+## The proof of the own devices
+
+clump draws some devices itself instead of placing the kit's PCells (rppd so far, and the four MOS kinds
+next). `make proof` holds each of them to the kit. For one kind, every size in `tests/cases/proof_sizes.csv`
+is drawn as a row of one top cell, with our own device on the left and the kit's PCell of the same
+parameters on the right. The kit's KLayout LVS deck (in deep mode, netlist only, without
+simplification) then extracts that cell once. Every Metal1 piece carries a label naming its row and side
+(for example `r3_own_0`), so each extracted device is matched to its row by position and never by the
+order of the netlist. Both devices of a row must have the same device class, W, L and number of fingers
+(w, l and b for rppd). A size on which they differ stays in the table, with its reason in the `miss`
+column. One kind at a time:
+
+    python -m clump.proof rppd        # results in build/proof/rppd/pairs.txt
+
+| exit | meaning |
+| --- | --- |
+| 0 | every pair agrees, or differs only on a row listed as a miss |
+| 1 | a pair differs (one line on stderr for each difference) |
+| 2 | the proof could not run: no klayout on PATH, a deck failure, a netlist line it can't read, or a device of an unlisted row missing from the extraction |
+
+The deck takes about 8 s per kind. The tests that run it are marked `deck`, so `make test` leaves them out
+and `make test-deck` runs them. Both are part of `make ci`, as is `make proof`.
+
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd), pattern.py, ring.py,
-                  route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`)
+                  route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`),
+                  proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
