@@ -114,8 +114,8 @@ and `make test-deck` runs them. Both are part of `make ci`, as is `make proof`.
 
 ## Layout of the repository
 
-    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd), pattern.py, ring.py,
-                  route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`),
+    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd and MOS), pattern.py,
+                  ring.py, route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`),
                   proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
