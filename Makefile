@@ -92,7 +92,7 @@ drawn: cells netlists
 
 # The proof of the own devices: each kind's sizes (tests/cases/proof_sizes.csv) drawn beside the kit's
 # PCells and extracted in one run of the kit's KLayout LVS deck; results in build/proof/KIND/pairs.txt.
-PROOF_KINDS := rppd
+PROOF_KINDS := rppd sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
 proof: $(PROOF_KINDS:%=proof-%)
 
 proof-%:

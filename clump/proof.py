@@ -1,10 +1,10 @@
 """The proof of clump's own devices against the kit's PCells, one device kind at a time.
 
-Every size of a kind is drawn twice in one top cell, our own device on the left and the kit's PCell of the
-same parameters on the right, one row per size. Each Metal1 piece gets a label that names its row and side,
-and the kit's KLayout LVS deck extracts the whole cell once. Devices are matched to their twin through those
-labels, never through the order of the netlist, and each pair must agree on class, W, L and the finger
-count (w, l and b for a resistor).
+Every size of a kind is drawn as a row of one top cell, our own device on the left and the kit's PCell of
+the same parameters on the right, with a label on each Metal1 piece that names its row and side. The kit's
+KLayout LVS deck extracts the cell once, and we match each device to its row through those labels rather
+than through the netlist's order. Both devices of a row must agree on class, W, L and finger count (w, l and
+b for a resistor).
 """
 
 import argparse
@@ -21,6 +21,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
+from .devices.mos import Mos
 from .devices.npn import KitError, kit_root, load_library
 from .devices.rppd import Rppd
 
@@ -51,7 +52,7 @@ class Row:
 
     def __str__(self):
         extra = f"b={self.b}" if KINDS[self.kind].resistor else f"ng={self.ng}"
-        return f"w={self.w:g} l={self.l:g} {extra}"
+        return f"w={self.w:.12g} l={self.l:.12g} {extra}"
 
 
 @dataclass
@@ -60,7 +61,7 @@ class Kind:
     resistor: bool
 
     def pcell_params(self, row):
-        params = {"w": f"{row.w:g}u", "l": f"{row.l:g}u"}
+        params = {"w": f"{row.w:.12g}u", "l": f"{row.l:.12g}u"}
         if self.resistor:
             params["b"] = str(row.b)
         else:
@@ -70,6 +71,10 @@ class Kind:
 
 KINDS = {
     "rppd": Kind(pcell="rppd", resistor=True),
+    "sg13_lv_nmos": Kind(pcell="nmos", resistor=False),
+    "sg13_lv_pmos": Kind(pcell="pmos", resistor=False),
+    "sg13_hv_nmos": Kind(pcell="nmosHV", resistor=False),
+    "sg13_hv_pmos": Kind(pcell="pmosHV", resistor=False),
 }
 
 
@@ -79,7 +84,7 @@ def draw_own(layout, row):
         if row.b != 0:
             raise ValueError("our rppd is drawn straight only (b = 0)")
         return Rppd(w_um=row.w, l_um=row.l).draw(layout)
-    raise ValueError(f"no own device of kind {row.kind}")
+    return Mos(row.kind, w_um=row.w, l_um=row.l, ng=row.ng).draw(layout)
 
 
 # Table

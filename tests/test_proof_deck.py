@@ -40,3 +40,27 @@ def test_rppd_one_grid_step_short_in_w(tmp_path):
     outcome = proof.run("rppd", table, str(tmp_path), draw)
     assert outcome.code == 1
     assert outcome.differences == ["rppd row 1 (w=4 l=0.96 b=0, case): w own 3.995, kit 4"]
+
+
+def one_finger_less(layout, cell):
+    cell.flatten(True)
+    poly = layout.layer(*tech.GATPOLY)
+    gates = db.Region(cell.shapes(poly)) & db.Region(cell.shapes(layout.layer(*tech.ACTIV)))
+    last = max(gates.each(), key=lambda gate: gate.bbox().left).bbox()
+    kept = db.Region(cell.shapes(poly)) - db.Region(last)
+    cell.shapes(poly).clear()
+    cell.shapes(poly).insert(kept)
+
+
+def test_mos_with_a_finger_missing(tmp_path):
+    table = rows("sg13_hv_nmos", [(4.8, 0.45, 4, 0), (0.6, 0.45, 2, 0)])
+
+    def draw(layout, row):
+        if row.index == 1:
+            return changed_copy(layout, row, one_finger_less)
+        return proof.draw_own(layout, row)
+
+    outcome = proof.run("sg13_hv_nmos", table, str(tmp_path), draw)
+    assert outcome.code == 1
+    head = "sg13_hv_nmos row 1 (w=4.8 l=0.45 ng=4, case)"
+    assert outcome.differences == [f"{head}: ng own 3, kit 4", f"{head}: w own 3.6, kit 4.8"]

@@ -91,15 +91,16 @@ wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ..
 
 ## The proof of the own devices
 
-clump draws some devices itself instead of placing the kit's PCells (rppd so far, and the four MOS kinds
-next). `make proof` holds each of them to the kit. For one kind, every size in `tests/cases/proof_sizes.csv`
-is drawn as a row of one top cell, with our own device on the left and the kit's PCell of the same
-parameters on the right. The kit's KLayout LVS deck (in deep mode, netlist only, without
-simplification) then extracts that cell once. Every Metal1 piece carries a label naming its row and side
-(for example `r3_own_0`), so each extracted device is matched to its row by position and never by the
-order of the netlist. Both devices of a row must have the same device class, W, L and number of fingers
-(w, l and b for rppd). A size on which they differ stays in the table, with its reason in the `miss`
-column. One kind at a time:
+clump draws some devices itself instead of placing the kit's PCells: rppd and the four MOS kinds
+(sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos). `make proof` holds each of them to the kit. For
+one kind, every size in `tests/cases/proof_sizes.csv` is drawn as a row of one top cell, with our own
+device on the left and the kit's PCell of the same parameters on the right. The kit's KLayout LVS deck then
+extracts that cell once, in deep mode and netlist only. We run it without simplification, so every finger
+stays a device of its own and the fingers can be counted. Every Metal1 piece carries a label naming its row
+and side (for example `r3_own_0`), so each extracted device is matched to its row by position and never by
+the order of the netlist. Both devices of a row must have the same device class, W, L and number of
+fingers (w, l and b for rppd). A size on which they differ stays in the table, with its reason in the
+`miss` column. One kind at a time:
 
     python -m clump.proof rppd        # results in build/proof/rppd/pairs.txt
 
@@ -109,8 +110,9 @@ column. One kind at a time:
 | 1 | a pair differs (one line on stderr for each difference) |
 | 2 | the proof could not run: no klayout on PATH, a deck failure, a netlist line it can't read, or a device of an unlisted row missing from the extraction |
 
-The deck takes about 8 s per kind. The tests that run it are marked `deck`, so `make test` leaves them out
-and `make test-deck` runs them. Both are part of `make ci`, as is `make proof`.
+The deck takes 8 to 11 s per kind, so `make proof` runs in about a minute. The tests that run the deck are
+marked `deck`, so `make test` leaves them out and `make test-deck` runs them. Both are part of `make ci`,
+as is `make proof`.
 
 ## Layout of the repository
 
