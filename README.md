@@ -89,10 +89,36 @@ drawn` one with the extraction of the drawn cells (tis_q0, tis_rf, tis_m1) in pl
 wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ... ac noise dc loop
 --schematic` in its own copy of the project (build/alloc, build/drawn).
 
+## The proof of the own devices
+
+clump draws some devices itself instead of placing the kit's PCells: rppd and the four MOS kinds
+(sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos). `make proof` holds each of them to the kit. For
+one kind, every size in `tests/cases/proof_sizes.csv` is drawn as a row of one top cell, with our own
+device on the left and the kit's PCell of the same parameters on the right. The kit's KLayout LVS deck then
+extracts that cell once, in deep mode and netlist only. We run it without simplification, so every finger
+stays a device of its own and the fingers can be counted. Every Metal1 piece carries a label naming its row
+and side (for example `r3_own_0`), so each extracted device is matched to its row by position and never by
+the order of the netlist. Both devices of a row must have the same device class, W, L and number of
+fingers (w, l and b for rppd). A size on which they differ stays in the table, with its reason in the
+`miss` column. One kind at a time:
+
+    python -m clump.proof rppd        # results in build/proof/rppd/pairs.txt
+
+| exit | meaning |
+| --- | --- |
+| 0 | every pair agrees, or differs only on a row listed as a miss |
+| 1 | a pair differs (one line on stderr for each difference) |
+| 2 | the proof could not run: no klayout on PATH, a deck failure, a netlist line it can't read, or a device of an unlisted row missing from the extraction |
+
+The deck takes 8 to 11 s per kind, so `make proof` runs in about a minute. The tests that run the deck are
+marked `deck`, so `make test` leaves them out and `make test-deck` runs them. Both are part of `make ci`,
+as is `make proof`.
+
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd and MOS), pattern.py,
-                  ring.py, route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`)
+                  ring.py, route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`),
+                  proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     layout/       tis_m1.py: cells drawn from clump devices by a script of their own
