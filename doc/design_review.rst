@@ -28,8 +28,12 @@ is closed only when that test or run has passed, and "open" means that the part 
        INP fails. The first post-layout ``signoff run``.
      - Partly closed. benches/dc.py finds M1, Q0's tail, the PTAT core and every npn13G2 and MOS by their
        nets. tests/test_dc_bench.py passes a flat copy with M1 renumbered X17 on a split INP net (same figures
-       within 0.1%) and fails a netlist with no NMOS on INP. The post-layout run waits for the block's layout
-       (todo:cell/tis).
+       within 0.1%) and fails a netlist with no NMOS on INP. The first design run with tis_m1 extracted
+       (issue 18) printed I_D,M1 near 0 uA: Magic writes half of M1's fingers with drain and source swapped,
+       and the kit's PSP model keeps the sign of [ids] for such a piece, so the bench's sign by terminal
+       name cancelled the halves. The sense now comes from the terminal voltages, with two unit cases and an
+       end-to-end case of M1 split in two with one half reversed (the same currents within 0.1%). The
+       post-layout run waits for the block's layout (todo:cell/tis).
    * - R2
      - Both loops (R_F and IDCC) close inside the block. A plain deck only instantiates tis and no ideal probe
        may stay in the schematic, so pm_tis_deg and pm_idcc_deg are never printed.

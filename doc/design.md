@@ -793,6 +793,59 @@ wide as the heads and a Metal2 track, has 1.8 to 2.4 fF to VSS in the extraction
 by the run (idm1_min_mc and mos_margin_trim give their least value only). The start-up and tran_settle
 benches were not run on this netlist.
 
+### M1 drawn for the input node
+
+tis_m1 holds both IDCC sinks, MP (drain INP, gate GP) and MN (drain INN, gate GN), each sg13_hv_nmos of
+W 24 um, L 0.45 um in 4 fingers of the own MOS device, side by side in one row with a one-finger dummy of
+the same finger at each end and a ptap ring (`layout/tis_m1.py`). With 4 fingers the diffusions run S, D,
+S, D, S, so each side's two drain strips are inner ones and its outer strips are sources. A Metal2 strap
+1 um wide over each drain strip joins the two on a Metal2 bar 2.4 um high just below the Activ, and that
+bar is the INP (INN) pin. The straps and the bar are sized for the 2.4 mA that a side sinks with the PD lit.
+The sources run down on Metal1 to the ring's bottom strap, so MP's and MN's drains face each other only
+across both devices' outer sources. The cell is 177.5 um^2 and passes DRC, LVS and PEX in `signoff run`.
+
+Magic's extraction ("rc"), summed net by net:
+
+| net, each side | tis_m1 | the allocation's share for the net |
+|---|---|---|
+| INP, INN to VSS (wiring, beside the drain junctions of the device model) | 2.745 fF | 10 fF for the whole input node, taken already by tis_q0 and tis_rf (section "Q0 and R_F drawn for the input node") |
+| INP to GP, INN to GN | 0.865 fF | (GP and GN sit on CD1, so this loads the input much like a capacitance to VSS) |
+| INP to INN | 0.178 fF | 1 fF; with tis_q0's 0.76 fF the input node is at 0.94 fF |
+| GP, GN to VSS | 2.156 fF | not budgeted (GP and GN carry the IDCC's slow signal) |
+
+The drain path from the pin to each drain strip is 2.23 Ohm; the sources reach the ring through a few Ohm
+of Magic's resistor mesh, which degenerates M1 slightly. Both are in the run below.
+
+`make drawn` with tis_m1 added to CELLS (tis_q0, tis_rf and tis_m1 extracted, Q0's wiring by hand) runs
+ac, noise, dc and loop at every corner (8 cores shared with two other jobs, 285 s):
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| zt_1g (dBOhm) | >= 45 | 48.99 | 49.44 | 48.49 | 49.56 | 48.34 |
+| bw (GHz) | >= 25 | 39.43 | 30.16 | 55.60 | 32.19 | 47.70 |
+| noise (uArms) | <= 4.0 | 3.007 | 3.699 | 2.533 | 2.812 | 3.348 |
+| peaking (dB), stretch | <= 2 | 1.03 | 0.98 | 1.19 | 0.62 | 1.47 |
+| offset (mV, 9 PD pairs) | <= 5 | | 1.34 | | | |
+| offset_mc, offset_mc_corners (mV) | +-15 | -8.15 | -7.94 | -8.50 | -8.42 | -7.73 |
+| idd (mA) | <= 14 | 9.27 | 10.43 | 8.44 | 6.45 | 13.60 |
+| idm1_min, idm1_max (uA, dark), own | 50 to 500 | 278.9 | 241.4 | 305.1 | 197.8 | 388.6 |
+| idm1_min_mc (uA), own stretch | >= 50 | | | | 121.7 | |
+| mos_margin (mV), own | >= 0 | 250.6 | 149.8 | 72.6 | 326.5 | 106.9 |
+| m1_noise (%), stretch | <= 5 | **14.3** | **10.0** | **18.9** | **11.9** | **15.7** |
+| pm_tis (deg), own | >= 45 | 65.77 | 66.05 | 66.16 | 67.91 | 64.21 |
+| pm_idcc (deg), own | >= 45 | 62.67 | 70.40 | 56.16 | 61.04 | 66.31 |
+
+Every binding row and own row of these benches is met at every corner; vce (1.29 V), ptat_running,
+tail_saturation and hpf are within 1% of the run with tis_q0 and tis_rf alone. Against that run M1 costs
+0.006 uArms and 0.28 GHz at slow_hot and lowers m1_noise by 1.3 to 2.7 points, which we take to be the
+sources' wiring degenerating M1 (not run apart). offset_mc is 1.2 to 1.6 mV larger in magnitude at every corner (-8.15 mV at tt
+against 6.82 mV). Each of M1's fingers is now a device of its own with its own mismatch draw, so the
+samples are not those of the earlier run; whether the change is the draw or a real effect of the split
+devices was not run apart. Blank cells were not printed by the run. The first run of this netlist printed
+I_D,M1 near 0 uA because the dc bench read the sign of a reversed finger's current from its terminal
+names; the bench now takes it from the terminal voltages ("clump: design review table", R1), and the
+figures above are from the run after that change.
+
 ### Loop stability (design review R2; second review, case 1)
 
 The loop bench (`benches/loop.py`, `benches/netcut.py`) cuts a copy of the netlist at the Q0 bases and at
