@@ -15,7 +15,8 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 # holds these commands equal to the README's.
 README_PAIR := pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap
 README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
-README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds
+README_MIRROR := mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
+README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
 .PHONY: all cells netlists tis test test-after-signoff signoff pending ci clean alloc drawn
@@ -28,6 +29,9 @@ build/pair_npn13G2_ABBA_u4_d1.gds: $(SRC) Makefile
 
 build/res_rppd_ABBAAB_s6_d2.gds: $(SRC) Makefile
 	$(CLUMP) $(README_RES)
+
+build/mirror_sg13_lv_nmos_1x4_cc_d1.gds: $(SRC) Makefile
+	$(CLUMP) $(README_MIRROR)
 
 # Q0: ABBA with one dummy a side, a ptap ring and the VSS shield between the base tracks; two npn13G2 units
 # of Nx=4 a side ("clump: TIS design", sections "Q0 pair", "Winning back the noise margin" and "Q0 and R_F

@@ -72,6 +72,21 @@ def build_parser():
     r.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (A1 A2 B1 B2 ... VSS)")
     r.add_argument("--cell", default=None, help="name of the cell drawn")
     r.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
+
+    m = sub.add_parser("mirror", help="MOS devices of one unit size on one gate in a ratio, with dummies and a ring")
+    m.add_argument("--dev", default="sg13_lv_nmos",
+                   help="device (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos)")
+    m.add_argument("--ratio", default="1:1", help="unit counts of the devices A, B, C, ... such as 1:4 or 1:160:8")
+    m.add_argument("--centroid", action="store_true", help="2-D common centroid (default: one row, interleaved)")
+    m.add_argument("--w", type=_um, default=2.0, help="width of each unit, um (all fingers)")
+    m.add_argument("--l", type=_um, default=0.5, help="gate length, um")
+    m.add_argument("--ng", type=_whole("--ng"), default=2, help="fingers of each unit")
+    m.add_argument("--dummies", type=_whole("--dummies"), default=1,
+                   help="dummy units at each end of every row (and rows above and below with --centroid)")
+    m.add_argument("--ring", default=None, help="tie ring: ptap for NMOS, ntap for PMOS (the default follows --dev)")
+    m.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (G S DA DB ... VSS or VDD)")
+    m.add_argument("--cell", default=None, help="name of the cell drawn")
+    m.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
     return p
 
 
@@ -80,6 +95,10 @@ def _make(args):
         from .primitives.pair import Pair
         return Pair(dev=args.dev, units=args.units, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
                     nx=args.nx, nets=args.nets, cell_name=args.cell, shield=args.shield)
+    if args.command == "mirror":
+        from .primitives.mirror import Mirror
+        return Mirror(dev=args.dev, ratio=args.ratio, centroid=args.centroid, w=args.w, l=args.l, ng=args.ng,
+                      dummies=args.dummies, ring=args.ring, nets=args.nets, cell_name=args.cell)
     from .primitives.res import Res
     return Res(dev=args.dev, segments=args.segments, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
                w=args.w, l=args.l, nets=args.nets, cell_name=args.cell, room=args.room)

@@ -92,6 +92,7 @@ def _r(nm, name, section):
 
 # Section 5.1 NWell
 NW_ENC_NTAP = _r(240, "NW.e", "5.1")     # NWell enclosure of an NWell tie's N+ Activ
+NW_ENC_NTAP_HV = _r(620, "NW.e1", "5.1")  # the same inside ThickGateOx
 # Section 5.5 Activ
 ACT_W = _r(150, "Act.a", "5.5")          # min width
 ACT_S = _r(210, "Act.b", "5.5")          # min space

@@ -9,6 +9,7 @@ import pytest
 
 PAIR = ["pair", "--dev", "npn13G2", "--units", "4", "--pattern", "ABBA", "--dummies", "1", "--ring", "ptap"]
 RES = ["res", "--dev", "rppd", "--segments", "6", "--pattern", "ABBAAB", "--dummies", "2"]
+MIRROR = ["mirror", "--dev", "sg13_lv_nmos", "--ratio", "1:4", "--centroid"]
 
 
 def clump(args, cwd):
@@ -67,7 +68,7 @@ def test_missing_kit(tmp_path):
     assert not (tmp_path / "q.gds").exists()
 
 
-@pytest.mark.parametrize("cmd", [PAIR, RES])
+@pytest.mark.parametrize("cmd", [PAIR, RES, MIRROR])
 def test_same_command_twice_is_byte_identical(tmp_path, cmd):
     a, b = tmp_path / "a.gds", tmp_path / "b.gds"
     for out in (a, b):

@@ -1,4 +1,4 @@
-"""The numeric flags of `clump pair` and `clump res` at the ends of their ranges (issue 17, item 4)."""
+"""The numeric flags of `clump pair`, `clump res` and `clump mirror` at the ends of their ranges (issue 17, item 4)."""
 
 import os
 import subprocess
@@ -7,9 +7,9 @@ import sys
 import pytest
 
 from clump import tech
-from clump.devices import npn, rppd
+from clump.devices import mos, npn, rppd
 from clump.pattern import ParamError
-from clump.primitives import base, pair, res
+from clump.primitives import base, mirror, pair, res
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -25,6 +25,11 @@ FLAGS = [
     (["res", "--segments", "2", "--pattern", "AB", "--dummies", "0"], "--l",
      tech.um(tech.RPPD_L), tech.um(rppd.MAX_L), tech.um(tech.GRID), tech.um(rppd.MAX_L)),
     (["res"], "--room", 0, res.MAX_ROOM_UM, tech.um(tech.GRID), 6),
+    (["mirror", "--ng", "1"], "--w", tech.um(tech.ACT_W), tech.um(mos.MAX_FINGER_W), tech.um(tech.GRID),
+     tech.um(mos.MAX_FINGER_W)),
+    (["mirror"], "--l", tech.um(tech.GAT_W), tech.um(mos.MAX_L), tech.um(tech.GRID), tech.um(mos.MAX_L)),
+    (["mirror", "--w", "15"], "--ng", 1, mos.MAX_NG, 1, mos.MAX_NG),
+    (["mirror"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
 ]
 IDS = [f"{f[0][0]} {f[1]}" for f in FLAGS]
 
@@ -88,6 +93,8 @@ def test_off_grid_length(tmp_path, flag):
     (lambda: res.Res(w=1000.005), "--w"),
     (lambda: res.Res(l=float("nan")), "--l"),
     (lambda: res.Res(room=6.002), "--room"),
+    (lambda: mirror.Mirror(ng=0), "--ng"),
+    (lambda: mirror.Mirror(ratio="1:0"), "--ratio"),
 ])
 def test_python_api_names_the_flag(make, flag):
     with pytest.raises(ParamError) as e:

@@ -29,12 +29,13 @@ build/venv, checks the tools, and calls `make ci`.
 
     clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap
     clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
+    clump mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
 
-Each writes a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds and
-build/res_rppd_ABBAAB_s6_d2.gds; `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as
-drawn, whose net names differ even when case is ignored. `python -m clump` runs the same command. These two
-commands are cells of `signoff run` too (DRC, LVS against the subcircuit they write, PEX), and every
-primitive added later joins them in the form this section shows.
+Each writes a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds,
+build/res_rppd_ABBAAB_s6_d2.gds and build/mirror_sg13_lv_nmos_1x4_cc_d1.gds; `-o FILE.gds` writes
+elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even when case is ignored.
+`python -m clump` runs the same command. These commands are cells of `signoff run` too (DRC, LVS against
+the subcircuit they write, PEX), and every primitive added later joins them in the form this section shows.
 
 Bad input gets one line on stderr naming the parameter, exit status 2, and no file. A numeric flag outside
 its range below, or one that is not a number (nan and inf included), is bad input:
@@ -44,12 +45,17 @@ its range below, or one that is not a number (nan and inf included), is bad inpu
 | `--units` | pair | 2 to 256 |
 | `--nx` | pair | 1 to 10, as the kit's npn13G2 takes it |
 | `--segments` | res | 1 to 256 |
-| `--dummies` | pair, res | 0 to 16 at each end of a row |
+| `--dummies` | pair, res, mirror | 0 to 16 at each end of a row |
 | `--w`, `--l` | res | 0.5 to 1000 um, on the 5 nm grid |
 | `--room` | res | 0 to 100 um, on the 5 nm grid |
+| `--ratio` | mirror | two or more positive whole numbers, 256 units at most in all |
+| `--w` | mirror | fingers (`--w` / `--ng`) from 0.15 um (hv 0.3 um) to 100 um, on the 5 nm grid |
+| `--l` | mirror | from 0.13 um (sg13_hv_nmos 0.45 um, sg13_hv_pmos 0.4 um) to 100 um, on the 5 nm grid |
+| `--ng` | mirror | 1 to 100 |
 
 The least rppd width and length are the layout rules' Rppd.a and Rppd.e. The rules set no greatest, so we
-use the kit's own limit for its rppd PCell (1 mm). In Python the same checks raise
+use the kit's own limit for its rppd PCell (1 mm). The MOS limits are the kit's PCell minimums and ten times
+its 10 um maximum, because the TIS has longer devices. In Python the same checks raise
 `clump.pattern.ParamError`, whose `param` names the flag:
 
     import klayout.db as db
@@ -66,6 +72,53 @@ side of it (the TIS's R_F is `AAAADBBBB`). A pair with a ring draws a Metal3 tra
 its two base tracks (`--shield none` leaves it out), and `clump res --room H` leaves an empty band H um
 high inside the ring above the top pins for parts drawn later. `clump.pattern.Pattern(...).offset()` gives
 a pattern's own centroid offset in pitches: 0 for ABBA, a third of a pitch for ABBAAB.
+
+### Current mirrors
+
+`clump mirror` draws MOS devices of one unit size that share one gate and one source, in the ratio of
+their unit counts. `--ratio 1:4` makes device A of one unit and device B of four, and `1:160:8` makes three
+devices on one gate, as the TIS's tail needs. Every unit is the same transistor: `--w` is its width over all
+of its `--ng` fingers, and `--l` its length (by default 2 um in two fingers, and 0.5 um). `--dev` takes any of
+sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos.
+
+With `--centroid` the units fill the most nearly square grid whose rows they fill exactly, and each device's
+units stand in pairs mirrored through the grid's centre, so every device has its centroid there. A device
+with an odd count takes the centre slot, so at most one count may be odd. Without `--centroid` the units
+are interleaved in one row in the same way. `--dummies N` places N dummies at each end of every row and,
+with `--centroid`, N whole rows of dummies above and below.
+
+| net | what it joins |
+| --- | --- |
+| `G` | the gates of every unit |
+| `S` | the sources of every unit |
+| `DA`, `DB`, `DC`, `DE`, ... | the drains of device A, B, C, E, ... (D is the dummy's letter) |
+| `VSS` or `VDD` | the ring: the bulk of every unit, and all four terminals of every dummy |
+
+Device A is the reference, but its drain is not tied to the gate. A plain diode-connected mirror joins DA
+and G outside the cell; the TIS's tail keeps its replica's drain on a net of its own. An NMOS array gets a
+ptap ring on VSS. A PMOS array gets an ntap ring on VDD and one NWell over the array and the ring, and a
+ring that does not fit the device is refused. The hv devices get one ThickGateOx over the array and the
+ring. S is kept apart from the ring's net (`--nets S=VSS` is refused), so a mirror whose sources sit on
+ground must join S to the ring at the level above.
+
+The array is built of row bands, all of one height. Each band holds, from the bottom, a tie strip that runs
+into the ring on both sides and keeps every unit within the 20 um latch-up distance ("SG13G2 Layout Rules",
+section 7.2), then the row's Metal2 tracks (S nearest the units, then DA, DB, ...), the units, and the row's
+gate track above them. Source and drain strips drop to their tracks on Metal1 and the gate pads rise to
+theirs, each through one Via1 array, so every unit of a device has the same metals and cuts. Metal3 columns
+at the left of the array join the rows of each net and carry the pins. A dummy has its strips and gate pad
+joined on Metal1 and taken down to its band's tie strip.
+
+The `clump mirror` command above draws a cell of 29.68 um x 18.66 um (553.8 um2). Its five units stand in
+one row as BBABB, because 5 is prime, with one dummy at each end and a row of seven dummies above and below,
+16 dummies in all. In Python:
+
+    import klayout.db as db
+    from clump.primitives.mirror import Mirror
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    placed = Mirror(dev="sg13_lv_nmos", ratio="1:4", centroid=True).place(layout, at=(0, 0))
+    placed.pins      # {"G": ("metal3", Box), "S": ..., "DA": ..., "DB": ..., "VSS": ("metal1", Box)}
 
 ## The TIS and its benches
 
@@ -92,7 +145,8 @@ wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ..
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd and MOS), pattern.py,
-                  ring.py, route.py, primitives/ (Pair, Res), cli.py and __main__.py (`clump`, `python -m clump`)
+                  ring.py, route.py, primitives/ (Pair, Res, Mirror), cli.py and __main__.py (`clump`,
+                  `python -m clump`)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
