@@ -116,11 +116,31 @@ def parse_ratio(text, param="--ratio"):
     return [int(p) for p in parts]
 
 
+def _grid_with_fill(n):
+    """(rows, cols) of the most nearly square grid of two rows or more that holds n units with an even
+    number of slots left over (so that they pair up through the centre) and, for odd n, a centre slot."""
+    best = None
+    for rows in range(2, n + 1):
+        if n % 2 and rows % 2 == 0:
+            continue
+        cols = -(-n // rows)
+        while (rows * cols - n) % 2 or (n % 2 and cols % 2 == 0):
+            cols += 1
+        if cols < rows:
+            break
+        key = (rows * cols, cols - rows)
+        if best is None or key < best[0]:
+            best = (key, (rows, cols))
+    return best[1]
+
+
 def ratio_pattern(counts, centroid=True, param="--ratio"):
     """The pattern text of devices A, B, C, ... with `counts` units each (no dummies).
 
-    With `centroid`, the units fill the most nearly square grid that they fill exactly, and every device's
-    units stand in pairs of slots that mirror each other through the grid's centre, so that every device's
+    With `centroid`, the units fill the most nearly square grid that they fill exactly, or, where that
+    grid is a single row (a prime count), the smallest grid of two rows or more with dummies (D) in the
+    slots farthest from the centre; every device's units stand in pairs of slots that mirror each other
+    through the grid's centre, so that every device's
     centroid is the centre; a device of odd count takes the centre slot, so at most one count may be odd.
     Without it, the units stand in one row, paired the same way, and the devices of odd count share the
     middle slots. The pairs go out from the centre, each to the device with the largest share still to
@@ -134,13 +154,22 @@ def ratio_pattern(counts, centroid=True, param="--ratio"):
             raise ParamError(param, f"{':'.join(map(str, counts))} gives {len(odd)} devices an odd unit count, and "
                              "a common centroid holds at most one; double the ratio or leave out --centroid")
         rows = max(r for r in range(1, int(n ** 0.5) + 1) if n % r == 0)
+        cols = n // rows
+        if rows == 1 and n > 3:
+            rows, cols = _grid_with_fill(n)
     else:
-        rows = 1
-    cols = n // rows
+        rows, cols = 1, n
     cx, cy = Fraction(cols - 1, 2), Fraction(rows - 1, 2)
     slots = sorted(((x, y) for y in range(rows) for x in range(cols)),
                    key=lambda s: ((s[0] - cx) ** 2 + (s[1] - cy) ** 2, s[1], s[0]))
     grid = {}
+    # a grid larger than the units: dummies in the slots farthest from the centre, in mirrored pairs
+    for x, y in reversed(slots):
+        if len(grid) == rows * cols - n:
+            break
+        if (x, y) not in grid:
+            grid[(x, y)] = grid[(cols - 1 - x, rows - 1 - y)] = "D"
+    slots = [slot for slot in slots if slot not in grid]
     for i, slot in zip(odd, slots[:len(odd)]):
         grid[slot] = DEVICE_LETTERS[i]
     left = {i: c // 2 for i, c in enumerate(counts)}

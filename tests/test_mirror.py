@@ -133,6 +133,7 @@ def test_dummies_are_on_the_rings_net_and_units_are_not(size):
     expected = 2 * n * len(mirror.pattern.rows)
     if size.get("centroid"):
         expected += 2 * n * (columns - 2 * n)
+    expected += mirror.declared.count("D")          # a prime count's grid has dummies of its own
     assert len(dummies) == expected
     for letter, inst in units(p.cell):
         pieces = [b.transformed(inst.trans) for b in unit.strips + unit.terminals["G"]]

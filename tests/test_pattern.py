@@ -83,7 +83,7 @@ def test_ratio_pattern_is_common_centroid(counts):
 
 def test_ratio_pattern_by_hand():
     from clump.pattern import ratio_pattern
-    assert ratio_pattern([1, 4]) == "BBABB"
+    assert ratio_pattern([1, 4]) == "DBD/BAB/DBD"          # five units: a 3 x 3 grid, dummies in the corners
     assert ratio_pattern([4, 4]) == "ABAB/BABA"
     assert ratio_pattern([1, 8]) == "BBB/BAB/BBB"
     # one row without --centroid; two odd counts share the middle

@@ -86,7 +86,7 @@ class Mos:
             raise ParamError("--dev", f"{dev!r} is not one of {', '.join(KINDS)}")
         check_count("--ng", ng, 1, MAX_NG)
         hv, pmos, least_l, least_w = KINDS[dev]
-        w = _length(w_um, "--w", least_w, MAX_FINGER_W * ng, "width")
+        w = _length(w_um, "--w", least_w * ng, MAX_FINGER_W * ng, "width")
         finger = w // ng
         if finger * ng != w or finger % tech.GRID:
             raise ParamError("--w", f"{w_um:.12g} um in {ng} fingers gives fingers off the {tech.GRID} nm grid; "

@@ -82,7 +82,9 @@ of its `--ng` fingers, and `--l` its length (by default 2 um in two fingers, and
 sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos.
 
 With `--centroid` the units fill the most nearly square grid whose rows they fill exactly, and each device's
-units stand in pairs mirrored through the grid's centre, so every device has its centroid there. A device
+units stand in pairs mirrored through the grid's centre, so every device has its centroid there. Where that
+grid would be a single row (a prime count of five or more), the units take the smallest grid of two rows or
+more instead, and dummies fill its slots farthest from the centre, also in mirrored pairs. A device
 with an odd count takes the centre slot, so at most one count may be odd. Without `--centroid` the units
 are interleaved in one row in the same way. `--dummies N` places N dummies at each end of every row and,
 with `--centroid`, N whole rows of dummies above and below.
@@ -109,9 +111,9 @@ theirs, each through one Via1 array, so every unit of a device has the same meta
 at the left of the array join the rows of each net and carry the pins. A dummy has its strips and gate pad
 joined on Metal1 and taken down to its band's tie strip.
 
-The `clump mirror` command above draws a cell of 29.68 um x 18.66 um (553.8 um2). Its five units stand in
-one row as BBABB, because 5 is prime, with one dummy at each end and a row of seven dummies above and below,
-16 dummies in all. In Python:
+The `clump mirror` command above draws its five units in a 3 x 3 grid, DBD/BAB/DBD: A in the centre, B
+on the four sides, dummies in the corners. With one dummy at each end of every row and a row of five dummies
+above and below, the array holds 25 slots, 20 of them dummies, in a cell of 744.3 um2. In Python:
 
     import klayout.db as db
     from clump.primitives.mirror import Mirror
