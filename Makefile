@@ -17,7 +17,9 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 README_PAIR := pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap
 README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 README_MIRROR := mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
-README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds
+README_CAP  := cap --dev cap_cmim --array 2x2 --shield metal1
+README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds \
+               build/cap_cap_cmim_2x2_1x1_metal1_d0.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
 .PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof
@@ -33,6 +35,9 @@ build/res_rppd_ABBAAB_s6_d2.gds: $(SRC) Makefile
 
 build/mirror_sg13_lv_nmos_1x4_cc_d1.gds: $(SRC) Makefile
 	$(CLUMP) $(README_MIRROR)
+
+build/cap_cap_cmim_2x2_1x1_metal1_d0.gds: $(SRC) Makefile
+	$(CLUMP) $(README_CAP)
 
 # Q0: ABBA with one dummy a side, a ptap ring and the VSS shield between the base tracks; two npn13G2 units
 # of Nx=4 a side ("clump: TIS design", sections "Q0 pair", "Winning back the noise margin" and "Q0 and R_F

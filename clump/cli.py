@@ -87,6 +87,21 @@ def build_parser():
     m.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (G S DA DB ... VSS or VDD)")
     m.add_argument("--cell", default=None, help="name of the cell drawn")
     m.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
+
+    c = sub.add_parser("cap", help="MIM capacitors of equal units in a common-centroid array, with dummies and a shield")
+    c.add_argument("--dev", default="cap_cmim", help="device (cap_cmim)")
+    c.add_argument("--array", default="2x2", help="rows x columns of units, such as 2x2 or 3x4")
+    c.add_argument("--ratio", default="1:1",
+                   help="the capacitors A, B, C, ... in units, such as 1:1 or 1:3; the array holds a whole multiple")
+    c.add_argument("--w", type=_um, default=5.0, help="width of each unit's MIM plate, um")
+    c.add_argument("--l", type=_um, default=5.0, help="length of each unit's MIM plate, um")
+    c.add_argument("--dummies", type=_whole("--dummies"), default=0,
+                   help="rings of dummy units around the array, their plates on the shield net")
+    c.add_argument("--shield", default="none", help="metal of the plate under the array: metal1 to metal4, or none")
+    c.add_argument("--shield-net", default="VSS", help="net of the shield and the dummies (default VSS)")
+    c.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (AT AB BT BB ...)")
+    c.add_argument("--cell", default=None, help="name of the cell drawn")
+    c.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
     return p
 
 
@@ -95,6 +110,10 @@ def _make(args):
         from .primitives.pair import Pair
         return Pair(dev=args.dev, units=args.units, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
                     nx=args.nx, nets=args.nets, cell_name=args.cell, shield=args.shield)
+    if args.command == "cap":
+        from .primitives.cap import Cap
+        return Cap(dev=args.dev, array=args.array, ratio=args.ratio, w=args.w, l=args.l, dummies=args.dummies,
+                   shield=args.shield, shield_net=args.shield_net, nets=args.nets, cell_name=args.cell)
     if args.command == "mirror":
         from .primitives.mirror import Mirror
         return Mirror(dev=args.dev, ratio=args.ratio, centroid=args.centroid, w=args.w, l=args.l, ng=args.ng,

@@ -159,6 +159,14 @@ def ratio_pattern(counts, centroid=True, param="--ratio"):
             rows, cols = _grid_with_fill(n)
     else:
         rows, cols = 1, n
+    return _fill(counts, rows, cols)
+
+
+def _fill(counts, rows, cols):
+    """The pattern text of `counts` units in a grid of rows x cols, paired through its centre as
+    ratio_pattern describes; slots left over are dummies."""
+    n = sum(counts)
+    odd = [i for i, c in enumerate(counts) if c % 2]
     cx, cy = Fraction(cols - 1, 2), Fraction(rows - 1, 2)
     slots = sorted(((x, y) for y in range(rows) for x in range(cols)),
                    key=lambda s: ((s[0] - cx) ** 2 + (s[1] - cy) ** 2, s[1], s[0]))
@@ -189,3 +197,16 @@ def ratio_pattern(counts, centroid=True, param="--ratio"):
         for slot in pair:
             grid[slot] = DEVICE_LETTERS[pick]
     return "/".join("".join(grid[(x, y)] for x in range(cols)) for y in reversed(range(rows)))
+
+
+def grid_pattern(counts, rows, cols, param="--ratio"):
+    """The pattern text of devices A, B, C, ... with `counts` units each, filling a grid of rows x cols
+    exactly, paired through the centre as ratio_pattern pairs them, so that every device's centroid is the
+    grid's centre."""
+    if sum(counts) != rows * cols:
+        raise ParamError(param, f"{sum(counts)} units do not fill a grid of {rows} x {cols}")
+    odd = [i for i, c in enumerate(counts) if c % 2]
+    if len(odd) > 1:
+        raise ParamError(param, f"{':'.join(map(str, counts))} gives {len(odd)} devices an odd unit count, and "
+                         "a common centroid holds at most one")
+    return _fill(counts, rows, cols)

@@ -39,8 +39,11 @@ METAL5_TEXT = (67, 25)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
@@ -62,6 +65,8 @@ METALS = {
     "metal3": dict(layer=METAL3, pin=METAL3_PIN, text=METAL3_TEXT, via_below=VIA2),
     "metal4": dict(layer=METAL4, pin=METAL4_PIN, text=METAL4_TEXT, via_below=VIA3),
     "metal5": dict(layer=METAL5, pin=METAL5_PIN, text=METAL5_TEXT, via_below=VIA4),
+    "topmetal1": dict(layer=TOPMETAL1, pin=TOPMETAL1_PIN, text=TOPMETAL1_TEXT, via_below=TOPVIA1),
+    "topmetal2": dict(layer=TOPMETAL2, pin=TOPMETAL2_PIN, text=TOPMETAL2_TEXT, via_below=TOPVIA2),
 }
 METAL_ORDER = list(METALS)
 
@@ -175,3 +180,21 @@ CNT_GAT_S_ACT = _r(140, "Cnt.e", "5.14")      # Cont on GatPoly space to Activ
 CNT_ACT_S_GAT = _r(110, "Cnt.f", "5.14")      # Cont on Activ space to GatPoly
 GAT_AREA = Area(90000, "Gat.e", "5.8")        # GatPoly least area, nm²
 M1_AREA = Area(90000, "M1.d", "5.16")         # Metal1 least area, nm²
+
+# MIM capacitors and the metals above Metal5
+MN_HUGE_S = _r(600, "Mn.f", "5.17")           # Metal(n) space where a line is wider than 10 um over a 10 um run
+TV1_W = _r(420, "TV1.a", "5.21")              # exact width
+TV1_S = _r(420, "TV1.b", "5.21")
+TV1_ENC_M5 = _r(100, "TV1.c", "5.21")
+TV1_ENC_TM1 = _r(420, "TV1.d", "5.21")
+TM1_W = _r(1640, "TM1.a", "5.22")
+TM1_S = _r(1640, "TM1.b", "5.22")
+TV2_W = _r(900, "TV2.a", "5.24")              # exact width
+TV2_S = _r(1060, "TV2.b", "5.24")
+TV2_ENC_TM1 = _r(500, "TV2.c", "5.24")
+TV2_ENC_TM2 = _r(500, "TV2.d", "5.24")
+TM2_W = _r(2000, "TM2.a", "5.25")
+TM2_S = _r(2000, "TM2.b", "5.25")
+MIM_ENC_M5 = _r(600, "Mim.c", "6.11")         # Metal5 enclosure of MIM
+MIM_S_TM1 = _r(600, "Mim.e", "6.11")          # TopMetal1 space to MIM
+SLIT_FREE_W = _r(30000, "Slt.c", "7.3")       # widest metal without slits

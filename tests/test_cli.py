@@ -10,6 +10,7 @@ import pytest
 PAIR = ["pair", "--dev", "npn13G2", "--units", "4", "--pattern", "ABBA", "--dummies", "1", "--ring", "ptap"]
 RES = ["res", "--dev", "rppd", "--segments", "6", "--pattern", "ABBAAB", "--dummies", "2"]
 MIRROR = ["mirror", "--dev", "sg13_lv_nmos", "--ratio", "1:4", "--centroid"]
+CAP = ["cap", "--dev", "cap_cmim", "--array", "3x3", "--ratio", "1:8", "--dummies", "1", "--shield", "metal2"]
 
 
 def clump(args, cwd):
@@ -68,7 +69,7 @@ def test_missing_kit(tmp_path):
     assert not (tmp_path / "q.gds").exists()
 
 
-@pytest.mark.parametrize("cmd", [PAIR, RES, MIRROR])
+@pytest.mark.parametrize("cmd", [PAIR, RES, MIRROR, CAP])
 def test_same_command_twice_is_byte_identical(tmp_path, cmd):
     a, b = tmp_path / "a.gds", tmp_path / "b.gds"
     for out in (a, b):

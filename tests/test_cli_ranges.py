@@ -1,4 +1,5 @@
-"""The numeric flags of `clump pair`, `clump res` and `clump mirror` at the ends of their ranges (issue 17, item 4)."""
+"""The numeric flags of `clump pair`, `clump res`, `clump mirror` and `clump cap` at the ends of their ranges
+(issue 17, item 4)."""
 
 import os
 import subprocess
@@ -9,7 +10,7 @@ import pytest
 from clump import tech
 from clump.devices import mos, npn, rppd
 from clump.pattern import ParamError
-from clump.primitives import base, mirror, pair, res
+from clump.primitives import base, cap, mirror, pair, res
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -30,6 +31,7 @@ FLAGS = [
     (["mirror"], "--l", tech.um(tech.GAT_W), tech.um(mos.MAX_L), tech.um(tech.GRID), tech.um(mos.MAX_L)),
     (["mirror", "--w", "15"], "--ng", 1, mos.MAX_NG, 1, mos.MAX_NG),
     (["mirror"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
+    (["cap", "--shield", "metal1"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
 ]
 IDS = [f"{f[0][0]} {f[1]}" for f in FLAGS]
 
@@ -95,6 +97,10 @@ def test_off_grid_length(tmp_path, flag):
     (lambda: res.Res(room=6.002), "--room"),
     (lambda: mirror.Mirror(ng=0), "--ng"),
     (lambda: mirror.Mirror(ratio="1:0"), "--ratio"),
+    (lambda: cap.Cap(array="0x2"), "--array"),
+    (lambda: cap.Cap(array=(2, 2), ratio="1:0"), "--ratio"),
+    (lambda: cap.Cap(l=30.0, shield="metal1"), "--l"),
+    (lambda: cap.Cap(dummies=1.0, shield="metal1"), "--dummies"),
 ])
 def test_python_api_names_the_flag(make, flag):
     with pytest.raises(ParamError) as e:

@@ -104,3 +104,30 @@ def test_garbled_ratio(text):
     with pytest.raises(ParamError) as e:
         parse_ratio(text)
     assert e.value.param == "--ratio"
+
+
+@pytest.mark.parametrize("counts, rows, cols", [
+    ([2, 2], 2, 2), ([1, 8], 3, 3), ([2, 6], 2, 4), ([4, 4], 4, 2), ([2, 2], 1, 4), ([4, 5], 3, 3),
+    ([4, 4, 4, 4], 4, 4), ([2, 2, 2], 2, 3), ([2, 14], 4, 4), ([8, 8, 16], 4, 8),
+])
+def test_grid_pattern_fills_the_grid_with_a_common_centroid(counts, rows, cols):
+    from clump.pattern import DEVICE_LETTERS, grid_pattern
+    p = Pattern(grid_pattern(counts, rows, cols))
+    assert len(p.rows) == rows and p.columns == cols
+    assert p.is_centred()
+    assert {d: p.count(d) for d in p.devices} == dict(zip(DEVICE_LETTERS, counts))
+
+
+def test_grid_pattern_by_hand():
+    from clump.pattern import grid_pattern
+    assert grid_pattern([2, 2], 2, 2) == "BA/AB"
+    assert grid_pattern([2, 2], 1, 4) == "BAAB"
+    assert grid_pattern([1, 8], 3, 3) == "BBB/BAB/BBB"
+
+
+@pytest.mark.parametrize("counts, rows, cols", [([1, 3], 2, 2), ([2, 2], 2, 3), ([1, 1, 1], 1, 3)])
+def test_grid_pattern_refuses(counts, rows, cols):
+    from clump.pattern import grid_pattern
+    with pytest.raises(ParamError) as e:
+        grid_pattern(counts, rows, cols)
+    assert e.value.param == "--ratio"
