@@ -102,7 +102,7 @@ drawn: cells netlists
 
 # The proof of the own devices: each kind's sizes (tests/cases/proof_sizes.csv) drawn beside the kit's
 # PCells and extracted in one run of the kit's KLayout LVS deck; results in build/proof/KIND/pairs.txt.
-PROOF_KINDS := rppd sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
+PROOF_KINDS := rppd sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos cap_cmim
 proof: $(PROOF_KINDS:%=proof-%)
 
 proof-%:

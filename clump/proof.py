@@ -1,10 +1,11 @@
 """The proof of clump's own devices against the kit's PCells, one device kind at a time.
 
 Every size of a kind is drawn as a row of one top cell, our own device on the left and the kit's PCell of
-the same parameters on the right, with a label on each Metal1 piece that names its row and side. The kit's
-KLayout LVS deck extracts the cell once, and we match each device to its row through those labels rather
-than through the netlist's order. Both devices of a row must agree on class, W, L and finger count (w, l and
-b for a resistor).
+the same parameters on the right, with a label on each piece of its terminal metal (Metal1, or Metal5 and
+TopMetal1 for a MIM capacitor) that names its row and side. The kit's KLayout LVS deck extracts the cell
+once, and we match each device to its row through those labels rather than through the netlist's order.
+Both devices of a row must agree on class, W, L and finger count (w, l and b for a resistor, w and l for a
+capacitor).
 """
 
 import argparse
@@ -21,6 +22,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
+from .devices.cmim import Cmim
 from .devices.mos import Mos
 from .devices.npn import KitError, kit_root, load_library
 from .devices.rppd import Rppd
@@ -51,30 +53,38 @@ class Row:
     miss: str
 
     def __str__(self):
-        extra = f"b={self.b}" if KINDS[self.kind].resistor else f"ng={self.ng}"
-        return f"w={self.w:.12g} l={self.l:.12g} {extra}"
+        family = KINDS[self.kind].family
+        extra = {"res": f" b={self.b}", "mos": f" ng={self.ng}", "cap": ""}[family]
+        return f"w={self.w:.12g} l={self.l:.12g}{extra}"
+
+
+# Metal and label layers of the terminals
+METAL1_LABELS = ((tech.METAL1, tech.METAL1_TEXT),)
+PLATE_LABELS = ((tech.METAL5, tech.METAL5_TEXT), (tech.TOPMETAL1, tech.TOPMETAL1_TEXT))
 
 
 @dataclass
 class Kind:
     pcell: str
-    resistor: bool
+    family: str             # mos, res or cap
+    labels: tuple = METAL1_LABELS
 
     def pcell_params(self, row):
         params = {"w": f"{row.w:.12g}u", "l": f"{row.l:.12g}u"}
-        if self.resistor:
+        if self.family == "res":
             params["b"] = str(row.b)
-        else:
+        elif self.family == "mos":
             params["ng"] = str(row.ng)
         return params
 
 
 KINDS = {
-    "rppd": Kind(pcell="rppd", resistor=True),
-    "sg13_lv_nmos": Kind(pcell="nmos", resistor=False),
-    "sg13_lv_pmos": Kind(pcell="pmos", resistor=False),
-    "sg13_hv_nmos": Kind(pcell="nmosHV", resistor=False),
-    "sg13_hv_pmos": Kind(pcell="pmosHV", resistor=False),
+    "rppd": Kind(pcell="rppd", family="res"),
+    "sg13_lv_nmos": Kind(pcell="nmos", family="mos"),
+    "sg13_lv_pmos": Kind(pcell="pmos", family="mos"),
+    "sg13_hv_nmos": Kind(pcell="nmosHV", family="mos"),
+    "sg13_hv_pmos": Kind(pcell="pmosHV", family="mos"),
+    "cap_cmim": Kind(pcell="cmim", family="cap", labels=PLATE_LABELS),
 }
 
 
@@ -84,6 +94,8 @@ def draw_own(layout, row):
         if row.b != 0:
             raise ValueError("our rppd is drawn straight only (b = 0)")
         return Rppd(w_um=row.w, l_um=row.l).draw(layout)
+    if row.kind == "cap_cmim":
+        return Cmim(w_um=row.w, l_um=row.l).draw(layout)
     return Mos(row.kind, w_um=row.w, l_um=row.l, ng=row.ng).draw(layout)
 
 
@@ -126,11 +138,11 @@ def _label_point(polygon):
         centre = part.bbox().center()
         if polygon.inside(centre):
             return centre
-    raise ValueError(f"no point inside the Metal1 polygon {polygon}")
+    raise ValueError(f"no point inside the polygon {polygon}")
 
 
 def build(layout, rows, draw=draw_own):
-    """The top cell of one kind: per row, own device left, kit PCell right, every Metal1 piece labelled.
+    """The top cell of one kind: per row, own device left, kit PCell right, every terminal metal piece labelled.
 
     Returns the top cell and {(row index, side): reason} for every device that could not be drawn.
     """
@@ -139,8 +151,7 @@ def build(layout, rows, draw=draw_own):
     layout.dbu = tech.DBU
     layout.technology_name = "sg13g2"
     top = layout.create_cell(f"proof_{rows[0].kind}")
-    metal1 = layout.layer(*tech.METAL1)
-    text = layout.layer(*tech.METAL1_TEXT)
+    labels = [(layout.layer(*metal), layout.layer(*text)) for metal, text in kind.labels]
 
     cells = {}
     failed = {}
@@ -168,10 +179,12 @@ def build(layout, rows, draw=draw_own):
                 box = cell.bbox()
                 place = db.Trans(x - box.left, y - box.bottom)
                 top.insert(db.CellInstArray(cell.cell_index(), place))
-                pieces = db.Region(cell.begin_shapes_rec(metal1)).merged()
-                for number, polygon in enumerate(pieces.each()):
-                    point = place * _label_point(polygon)
-                    top.shapes(text).insert(db.Text(f"r{row.index}_{side}_{number}", point.x, point.y))
+                number = 0
+                for metal, text in labels:
+                    for polygon in db.Region(cell.begin_shapes_rec(metal)).merged().each():
+                        point = place * _label_point(polygon)
+                        top.shapes(text).insert(db.Text(f"r{row.index}_{side}_{number}", point.x, point.y))
+                        number += 1
             x = own_width + GAP
         y += max((c.bbox().height() for c in pair if c is not None), default=0) + GAP
     return top, failed
@@ -386,9 +399,10 @@ def _values(devices, name, where):
 def measure(kind, devices, where):
     """What the extraction says of one side of a pair, as {quantity: text}."""
     found = {"class": "/".join(sorted({d.model for d in devices}))}
-    if KINDS[kind].resistor:
+    family = KINDS[kind].family
+    if family in ("res", "cap"):
         found["devices"] = str(len(devices))
-        for name in ("w", "l", "b"):
+        for name in ("w", "l", "b") if family == "res" else ("w", "l"):
             found[name] = _values(devices, name, where)
     else:
         found["ng"] = str(len(devices))

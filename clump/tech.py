@@ -39,6 +39,7 @@ METAL5_TEXT = (67, 25)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 SALBLOCK = (28, 0)
@@ -175,3 +176,18 @@ CNT_GAT_S_ACT = _r(140, "Cnt.e", "5.14")      # Cont on GatPoly space to Activ
 CNT_ACT_S_GAT = _r(110, "Cnt.f", "5.14")      # Cont on Activ space to GatPoly
 GAT_AREA = Area(90000, "Gat.e", "5.8")        # GatPoly least area, nm²
 M1_AREA = Area(90000, "M1.d", "5.16")         # Metal1 least area, nm²
+
+# MIM capacitor (cap_cmim). The deck spells these MIM.x and the rule table Mim_x. Vmim takes TopVia1's
+# size, and TopMetal1 encloses it as it does TopVia1.
+MIM_W = _r(1140, "MIM.a", "6.11")             # least plate width
+MIM_S = _r(600, "MIM.b", "6.11")              # plate to plate
+MIM_ENC_M5 = _r(600, "MIM.c", "6.11")         # Metal5 enclosure of MIM
+MIM_ENC_VIA = _r(360, "MIM.d", "6.11")        # MIM enclosure of TopVia1 and Vmim
+MIM_S_TM1 = _r(600, "MIM.e", "6.11")          # TopMetal1 space to MIM
+MIM_AREA = Area(1300000, "MIM.f", "6.11")     # least plate area, nm²
+MIM_MAX_AREA = Area(5625000000, "MIM.g", "6.11")   # largest plate area, nm²
+TV1_W = _r(420, "TV1.a", "5.21")              # exact TopVia1 width
+TV1_S = _r(420, "TV1.b", "5.21")
+TV1_ENC_TM1 = _r(420, "TV1.d", "5.21")        # TopMetal1 enclosure of TopVia1
+TM1_W = _r(1640, "TM1.a", "5.22")
+TM1_S = _r(1640, "TM1.b", "5.22")

@@ -132,9 +132,9 @@ is closed only when that test or run has passed, and "open" means that the part 
      - Every size of one kind, own and PCell side by side, is placed under one top cell. One deck run is made
        per kind, and devices are matched by position.
      - The proof tests' run time, one deck run per kind, written in the closing note.
-     - Closed for rppd and the four MOS kinds. ``make proof`` holds 6 or 7 sizes of each kind in one deck
-       run, 7.4 to 10.5 s a kind over two runs and 45 to 56 s for all five on one core. cap_cmim has no own
-       drawing yet (todo:proof/devices).
+     - Closed. ``make proof`` holds 6 or 7 sizes of rppd and of each MOS kind in one deck run, 7.4 to 10.5 s
+       a kind over two runs and 45 to 56 s for all five on one core. cap_cmim, drawn since issue 19, adds 8
+       sizes in one run of 7.6 to 9.9 s, and all six kinds took 49 s.
    * - R11
      - The lv card limits every terminal pair to 1.6 V. An R_F trim switch whose channel sits near 1.4 V needs
        a gate near 2.2 V (VGB 2.2 V), and an off switch sees VGD of -1.68 V at fast_hot. Signoff does not

@@ -64,3 +64,28 @@ def test_mos_with_a_finger_missing(tmp_path):
     assert outcome.code == 1
     head = "sg13_hv_nmos row 1 (w=4.8 l=0.45 ng=4, case)"
     assert outcome.differences == [f"{head}: ng own 3, kit 4", f"{head}: w own 3.6, kit 4.8"]
+
+
+def plate_short(in_w, in_l):
+    """A change that takes one grid step off the MIM plate in w, l or both, leaving Vmim and both metals."""
+    def change(layout, cell):
+        shapes = cell.shapes(layout.layer(*tech.MIM))
+        for shape in list(shapes.each()):
+            box = shape.box
+            shape.box = db.Box(box.left, box.bottom, box.right - in_w * tech.GRID, box.top - in_l * tech.GRID)
+    return change
+
+
+def test_mim_plate_one_grid_step_short(tmp_path):
+    table = rows("cap_cmim", [(1.2, 1.2, 1, 0), (36, 36, 1, 0), (1.14, 1.145, 1, 0)])
+    changes = {1: plate_short(1, 0), 2: plate_short(0, 1)}
+
+    def draw(layout, row):
+        if row.index in changes:
+            return changed_copy(layout, row, changes[row.index])
+        return proof.draw_own(layout, row)
+
+    outcome = proof.run("cap_cmim", table, str(tmp_path), draw)
+    assert outcome.code == 1
+    assert outcome.differences == ["cap_cmim row 1 (w=1.2 l=1.2, case): w own 1.195, kit 1.2",
+                                   "cap_cmim row 2 (w=36 l=36, case): l own 35.995, kit 36"]

@@ -55,8 +55,10 @@ its range below, or one that is not a number (nan and inf included), is bad inpu
 
 The least rppd width and length are the layout rules' Rppd.a and Rppd.e. The rules set no greatest, so we
 use the kit's own limit for its rppd PCell (1 mm). The MOS limits are the kit's PCell minimums and ten times
-its 10 um maximum, because the TIS has longer devices. In Python the same checks raise
-`clump.pattern.ParamError`, whose `param` names the flag:
+its 10 um maximum, because the TIS has longer devices. The cap_cmim unit (`clump.devices.cmim.Cmim`) takes
+w and l from 1.14 um (MIM.a) to the kit's 1 mm, and a plate of 1.3 to 5625 um² (MIM.f and MIM.g), so
+1.14 um x 1.14 um is refused on `--l`. In Python the same checks raise `clump.pattern.ParamError`, whose
+`param` names the flag:
 
     import klayout.db as db
     from clump.primitives.pair import Pair
@@ -146,15 +148,16 @@ wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ..
 
 ## The proof of the own devices
 
-clump draws some devices itself instead of placing the kit's PCells: rppd and the four MOS kinds
-(sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos). `make proof` holds each of them to the kit. For
-one kind, every size in `tests/cases/proof_sizes.csv` is drawn as a row of one top cell, with our own
-device on the left and the kit's PCell of the same parameters on the right. The kit's KLayout LVS deck then
-extracts that cell once, in deep mode and netlist only. We run it without simplification, so every finger
-stays a device of its own and the fingers can be counted. Every Metal1 piece carries a label naming its row
-and side (for example `r3_own_0`), so each extracted device is matched to its row by position and never by
-the order of the netlist. Both devices of a row must have the same device class, W, L and number of
-fingers (w, l and b for rppd). A size on which they differ stays in the table, with its reason in the
+clump draws some devices itself instead of placing the kit's PCells: rppd, the four MOS kinds
+(sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos) and the cap_cmim unit. `make proof` holds each of
+them to the kit. For one kind, every size in `tests/cases/proof_sizes.csv` is drawn as a row of one top
+cell, with our own device on the left and the kit's PCell of the same parameters on the right. The kit's
+KLayout LVS deck then extracts that cell once, in deep mode and netlist only. We run it without
+simplification, so every finger stays a device of its own and the fingers can be counted. Every piece of
+terminal metal (Metal1, or Metal5 and TopMetal1 for cap_cmim) carries a label naming its row and side (for
+example `r3_own_0`), so each extracted device is matched to its row by position and never by the order of
+the netlist. Both devices of a row must have the same device class, W, L and number of fingers (w, l and b
+for rppd, w and l for cap_cmim). A size on which they differ stays in the table, with its reason in the
 `miss` column. One kind at a time:
 
     python -m clump.proof rppd        # results in build/proof/rppd/pairs.txt
@@ -165,13 +168,13 @@ fingers (w, l and b for rppd). A size on which they differ stays in the table, w
 | 1 | a pair differs (one line on stderr for each difference) |
 | 2 | the proof could not run: no klayout on PATH, a deck failure, a netlist line it can't read, or a device of an unlisted row missing from the extraction |
 
-The deck takes 8 to 11 s per kind, so `make proof` runs in about a minute. The tests that run the deck are
+The deck takes 6 to 11 s per kind, so `make proof` runs in about a minute. The tests that run the deck are
 marked `deck`, so `make test` leaves them out and `make test-deck` runs them. Both are part of `make ci`,
 as is `make proof`.
 
 ## Layout of the repository
 
-    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd and MOS), pattern.py,
+    clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd, MOS and cap_cmim), pattern.py,
                   ring.py, route.py, primitives/ (Pair, Res, Mirror), cli.py and __main__.py (`clump`,
                   `python -m clump`), proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
