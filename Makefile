@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump
 SIGNOFF ?= signoff
-CELLS  := tis_q0 tis_rf tis_m1
+CELLS  := tis_q0 tis_rf tis_m1 tis_cf
 # Every cell of the TIS has a schematic (TIS_CELLS, listed in xschem/netlists.mk); CELLS above are those
 # with a layout generator.
 NETLIST_CELLS = $(TIS_CELLS)
@@ -56,6 +56,11 @@ build/gds/tis_rf.gds: $(SRC) Makefile
 # "M1 drawn for the input node")
 build/gds/tis_m1.gds: layout/tis_m1.py $(SRC) Makefile
 	$(PYTHON) layout/tis_m1.py $@
+
+# C_F: one cap_cmim of 1.2 um x 1.2 um a side, top plate on the input, bottom plate on the output ("clump:
+# TIS design", section "C_F and CD1 drawn")
+build/gds/tis_cf.gds: layout/tis_cf.py $(SRC) Makefile
+	$(PYTHON) layout/tis_cf.py $@
 
 include xschem/netlists.mk
 
