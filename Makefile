@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump
 SIGNOFF ?= signoff
-CELLS  := tis_q0 tis_rf tis_m1
+CELLS  := tis_q0 tis_rf tis_m1 tis_cf
 # Every cell of the TIS has a schematic (TIS_CELLS, listed in xschem/netlists.mk); CELLS above are those
 # with a layout generator.
 NETLIST_CELLS = $(TIS_CELLS)
@@ -62,6 +62,11 @@ build/gds/tis_rf.gds: $(SRC) Makefile
 build/gds/tis_m1.gds: layout/tis_m1.py $(SRC) Makefile
 	$(PYTHON) layout/tis_m1.py $@
 
+# C_F: one cap_cmim of 1.2 um x 1.2 um a side, top plate on the input, bottom plate on the output ("clump:
+# TIS design", section "C_F and CD1 drawn")
+build/gds/tis_cf.gds: layout/tis_cf.py $(SRC) Makefile
+	$(PYTHON) layout/tis_cf.py $@
+
 include xschem/netlists.mk
 
 tis: cells netlists signoff
@@ -107,7 +112,7 @@ drawn: cells netlists
 
 # The proof of the own devices: each kind's sizes (tests/cases/proof_sizes.csv) drawn beside the kit's
 # PCells and extracted in one run of the kit's KLayout LVS deck; results in build/proof/KIND/pairs.txt.
-PROOF_KINDS := rppd sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
+PROOF_KINDS := rppd sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos cap_cmim
 proof: $(PROOF_KINDS:%=proof-%)
 
 proof-%:

@@ -181,20 +181,27 @@ CNT_ACT_S_GAT = _r(110, "Cnt.f", "5.14")      # Cont on Activ space to GatPoly
 GAT_AREA = Area(90000, "Gat.e", "5.8")        # GatPoly least area, nm²
 M1_AREA = Area(90000, "M1.d", "5.16")         # Metal1 least area, nm²
 
-# MIM capacitors and the metals above Metal5
-MN_HUGE_S = _r(600, "Mn.f", "5.17")           # Metal(n) space where a line is wider than 10 um over a 10 um run
-TV1_W = _r(420, "TV1.a", "5.21")              # exact width
+# MIM capacitor (cap_cmim). The deck spells these MIM.x and the rule table Mim_x. Vmim takes TopVia1's
+# size, and TopMetal1 encloses it as it does TopVia1.
+MIM_W = _r(1140, "MIM.a", "6.11")             # least plate width
+MIM_S = _r(600, "MIM.b", "6.11")              # plate to plate
+MIM_ENC_M5 = _r(600, "MIM.c", "6.11")         # Metal5 enclosure of MIM
+MIM_ENC_VIA = _r(360, "MIM.d", "6.11")        # MIM enclosure of TopVia1 and Vmim
+MIM_S_TM1 = _r(600, "MIM.e", "6.11")          # TopMetal1 space to MIM
+MIM_AREA = Area(1300000, "MIM.f", "6.11")     # least plate area, nm²
+MIM_MAX_AREA = Area(5625000000, "MIM.g", "6.11")   # largest plate area, nm²
+TV1_W = _r(420, "TV1.a", "5.21")              # exact TopVia1 width
 TV1_S = _r(420, "TV1.b", "5.21")
-TV1_ENC_M5 = _r(100, "TV1.c", "5.21")
-TV1_ENC_TM1 = _r(420, "TV1.d", "5.21")
+TV1_ENC_TM1 = _r(420, "TV1.d", "5.21")        # TopMetal1 enclosure of TopVia1
 TM1_W = _r(1640, "TM1.a", "5.22")
 TM1_S = _r(1640, "TM1.b", "5.22")
-TV2_W = _r(900, "TV2.a", "5.24")              # exact width
+# Above Metal5: the routing of MIM arrays
+TV1_ENC_M5 = _r(100, "TV1.c", "5.21")         # Metal5 enclosure of TopVia1
+TV2_W = _r(900, "TV2.a", "5.24")              # exact TopVia2 width
 TV2_S = _r(1060, "TV2.b", "5.24")
 TV2_ENC_TM1 = _r(500, "TV2.c", "5.24")
 TV2_ENC_TM2 = _r(500, "TV2.d", "5.24")
 TM2_W = _r(2000, "TM2.a", "5.25")
 TM2_S = _r(2000, "TM2.b", "5.25")
-MIM_ENC_M5 = _r(600, "Mim.c", "6.11")         # Metal5 enclosure of MIM
-MIM_S_TM1 = _r(600, "Mim.e", "6.11")          # TopMetal1 space to MIM
-SLIT_FREE_W = _r(30000, "Slt.c", "7.3")       # widest metal without slits
+MN_HUGE_S = _r(600, "Mn.f", "5.17")           # Metal(n) space where a line is wider than 10 um over a 10 um run
+SLIT_FREE_W = _r(30000, "Slt.c", "7.3")       # widest metal that needs no slits
