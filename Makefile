@@ -18,8 +18,7 @@ README_PAIR := pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring pt
 README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 README_MIRROR := mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
 README_CAP  := cap --dev cap_cmim --array 2x2 --shield metal1
-README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds \
-               build/cap_cap_cmim_2x2_1x1_metal1_d0.gds
+README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds build/cap_cap_cmim_2x2_1x1_metal1_d0.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
 .PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof

@@ -1,5 +1,4 @@
-"""clump cap: refused input, the shield under every unit in one piece, equal cuts per unit, the drawn
-centroids, dummies on the shield net, and the subcircuit."""
+"""clump cap: refused input, the shield, the units' routing and centroids, dummies and the subcircuit."""
 
 import os
 import subprocess
@@ -76,6 +75,7 @@ def shield_faults(layout, cell, metal):
     (["--shield", "metal5"], "--shield"),                        # Metal5 holds the bottom plates
     (["--shield", "topmetal1"], "--shield"),
     (["--array", "20x20"], "--array"),                           # 400 units
+    (["--array", "1x1"], "--array"),
     (["--ratio", "1:2"], "--array"),                             # 4 units are not a multiple of 3
     (["--ratio", "1:3"], "--ratio"),                             # two odd counts have no common centroid
     (["--ratio", "1"], "--ratio"),

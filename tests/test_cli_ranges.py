@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from clump import tech
-from clump.devices import mos, npn, rppd
+from clump.devices import cmim, mos, npn, rppd
 from clump.pattern import ParamError
 from clump.primitives import base, cap, mirror, pair, res
 
@@ -32,6 +32,8 @@ FLAGS = [
     (["mirror", "--w", "15"], "--ng", 1, mos.MAX_NG, 1, mos.MAX_NG),
     (["mirror"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
     (["cap", "--shield", "metal1"], "--dummies", 0, base.MAX_DUMMIES, 1, 0),
+    (["cap"], "--w", tech.um(tech.MIM_W), tech.um(cmim.MAX_SIDE), tech.um(tech.GRID), tech.um(cmim.MAX_SIDE)),
+    (["cap"], "--l", tech.um(tech.MIM_W), tech.um(cmim.MAX_SIDE), tech.um(tech.GRID), tech.um(cmim.MAX_SIDE)),
 ]
 IDS = [f"{f[0][0]} {f[1]}" for f in FLAGS]
 

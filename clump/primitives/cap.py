@@ -1,13 +1,11 @@
 """Cap: two or more MIM capacitors of equal units in an R x C common-centroid array, with dummy units at the
 edges and a shield plate on a lower metal under the array.
 
-Every unit has its top plate (TopMetal1) taken to a TopMetal2 track through one TopMetal1 stub and one
-TopVia2 array, and its bottom plate (Metal5) to a TopMetal1 track through one Metal5 stub and one TopVia1
-array. The rows alternate in direction, so each channel between two rows carries only top-plate tracks or
-only bottom-plate tracks, half of them for the row below and half for the row above. Columns join each
-net's tracks: Metal5 ones at the left for the bottom plates, TopMetal1 ones at the right for the top plates.
-Dummies have both plates tied to the shield, which is drawn as one strip under each row of units with the
-strips joined at the left.
+Every unit takes its top plate on a TopMetal1 stub and one TopVia2 array to a TopMetal2 track, and its
+bottom plate on a Metal5 stub and one TopVia1 array to a TopMetal1 track. The rows alternate in direction,
+so a channel between two rows carries either top-plate or bottom-plate tracks, and columns at the left
+(Metal5) and right (TopMetal1) join each net's tracks. Dummies have both plates tied down to the shield,
+one strip under each row joined by a spine at the left.
 """
 
 import re
@@ -34,7 +32,7 @@ COLUMN_W = 2100
 COLUMN_S = 2000
 SIDE_CLEAR = 2000         # from the array or the shield's spine to the nearest column, nm
 SHIELD_ENC = 2000         # the shield strip past each row's footprints, nm
-SPINE_W = 4000            # the shield's joining strip at the right, nm
+SPINE_W = 4000            # the shield's joining strip at the left, nm
 TIE_OUT = 1500            # a dummy's tie past its footprint, nm
 # Magic keeps a Via4 0.81 um from MIM (its rule MIM.i) and a TopVia1 1.117 um from a MIM contact; the kit's
 # KLayout deck has neither, so the values are taken from Magic's tech file.
@@ -42,6 +40,10 @@ VIA4_MIM_S = 810
 TV1_MIM_S = 1200
 
 ARRAY = re.compile(r"^(\d+)x(\d+)$")
+
+assert TRACK_S >= max(tech.TM1_S, tech.TM2_S) and COLUMN_S >= max(tech.TM1_S, tech.TM2_S)
+assert min(STUB_W, TRACK_W, COLUMN_W) >= max(tech.TM1_W, tech.TM2_W)
+assert GAP >= tech.MN_HUGE_S
 
 
 def parse_array(text):
@@ -53,10 +55,12 @@ def parse_array(text):
         if not m:
             raise ParamError("--array", f"{text!r} is not ROWSxCOLUMNS, such as 2x2 or 3x4")
         rows, cols = int(m.group(1)), int(m.group(2))
-    check_count("--array", rows, 1, MAX_UNITS)
-    check_count("--array", cols, 1, MAX_UNITS)
+    for count in (rows, cols):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ParamError("--array", f"{text!r}: rows and columns are whole numbers from 1, "
+                             f"with 2 to {MAX_UNITS} units in all")
     if not 2 <= rows * cols <= MAX_UNITS:
-        raise ParamError("--array", f"{rows}x{cols} holds {rows * cols} units; give 2 to {MAX_UNITS}")
+        raise ParamError("--array", f"{rows}x{cols}: give 2 to {MAX_UNITS} units in all, not {rows * cols}")
     return rows, cols
 
 
@@ -77,7 +81,7 @@ def cut_array(layout, cell, layer, b, size, space, enc):
 
 
 def tv1(layout, cell, b):
-    return cut_array(layout, cell, tech.TOPVIA1, b, tech.TV1_W, tech.TV1_S, tech.TV1_ENC_TM1)
+    return cut_array(layout, cell, tech.TOPVIA1, b, tech.TV1_W, tech.TV1_S, max(tech.TV1_ENC_TM1, tech.TV1_ENC_M5))
 
 
 def tv2(layout, cell, b):
@@ -109,11 +113,11 @@ class Cap:
         self.unit = Cmim(w, l)
         fp = self.unit.footprint
         strip = fp.height() + 2 * SHIELD_ENC
-        if shield != "none" and strip >= tech.SLIT_FREE_W:
-            most = tech.um(tech.snap(l * 1000 - (strip - tech.SLIT_FREE_W) - tech.GRID))
-            raise ParamError("--l", f"{l:g} um makes each row's shield strip {tech.um(strip):g} um wide, and metal "
-                             f"wider than {tech.um(tech.SLIT_FREE_W):g} um needs slits (Slt.c), which may not lie "
-                             f"under MIM; give at most {most:g} um or --shield none")
+        if shield != "none" and strip > tech.SLIT_FREE_W:
+            most = tech.um(self.unit.l_nm - (strip - tech.SLIT_FREE_W))
+            raise ParamError("--l", f"{l:g} um makes each row's shield strip {tech.um(strip):g} um wide, over the "
+                             f"{tech.um(tech.SLIT_FREE_W):g} um that metal may span without slits (Slt.c), and no "
+                             f"slit may lie under MIM; give at most {most:g} um or --shield none")
         self.devices = DEVICE_LETTERS[:len(self.counts)]
         rows = ["D" * dummies + row + "D" * dummies for row in self.declared.split("/")]
         rows = ["D" * len(rows[0])] * dummies + rows + ["D" * len(rows[0])] * dummies

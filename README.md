@@ -30,10 +30,11 @@ build/venv, checks the tools, and calls `make ci`.
     clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap
     clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
     clump mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
+    clump cap --dev cap_cmim --array 2x2 --shield metal1
 
 Each writes a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds,
-build/res_rppd_ABBAAB_s6_d2.gds and build/mirror_sg13_lv_nmos_1x4_cc_d1.gds; `-o FILE.gds` writes
-elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even when case is ignored.
+build/res_rppd_ABBAAB_s6_d2.gds, build/mirror_sg13_lv_nmos_1x4_cc_d1.gds and
+build/cap_cap_cmim_2x2_1x1_metal1_d0.gds; `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even when case is ignored.
 `python -m clump` runs the same command. These commands are cells of `signoff run` too (DRC, LVS against
 the subcircuit they write, PEX), and every primitive added later joins them in the form this section shows.
 
@@ -52,6 +53,10 @@ its range below, or one that is not a number (nan and inf included), is bad inpu
 | `--w` | mirror | fingers (`--w` / `--ng`) from 0.15 um (hv 0.3 um) to 100 um, on the 5 nm grid |
 | `--l` | mirror | from 0.13 um (sg13_hv_nmos 0.45 um, sg13_hv_pmos 0.4 um) to 100 um, on the 5 nm grid |
 | `--ng` | mirror | 1 to 100 |
+| `--array` | cap | rows `x` columns, 2 to 256 units in all |
+| `--ratio` | cap | two or more positive whole numbers whose sum divides the array's unit count |
+| `--w`, `--l` | cap | as the cap_cmim unit takes them (below), and with a shield `--l` at most 24.8 um |
+| `--dummies` | cap | 0 to 16 rings of dummy units around the array |
 
 The least rppd width and length are the layout rules' Rppd.a and Rppd.e. The rules set no greatest, so we
 use the kit's own limit for its rppd PCell (1 mm). The MOS limits are the kit's PCell minimums and ten times
@@ -124,6 +129,59 @@ above and below, the array holds 25 slots, 20 of them dummies, in a cell of 744.
     placed = Mirror(dev="sg13_lv_nmos", ratio="1:4", centroid=True).place(layout, at=(0, 0))
     placed.pins      # {"G": ("metal3", Box), "S": ..., "DA": ..., "DB": ..., "VSS": ("metal1", Box)}
 
+### Capacitor arrays
+
+`clump cap` draws two or more MIM capacitors from equal cap_cmim units in a grid of `--array ROWSxCOLUMNS`.
+`--ratio` gives the capacitors A, B, C, E, ... in units, and the grid holds a whole multiple of it:
+`--array 2x4 --ratio 1:3` makes A of two units and B of six, and `--array 2x2 --ratio 1:2` is refused. By
+default there are two capacitors of equal size. `--w` and `--l` give each unit's MIM plate, 5 um x 5 um
+unless set.
+
+The units form a common centroid. Pairs of slots that mirror each other through the grid's centre go to
+one capacitor each, from the centre outward, so every capacitor has its centroid at the centre. A
+capacitor with an odd count takes the centre slot, so at most one count may be odd and the grid must have a
+centre slot (`--array 2x2 --ratio 1:3` is refused). For example, `--array 3x3 --ratio 1:8` gives
+BBB/BAB/BBB.
+
+Every unit's top plate runs on a TopMetal1 stub to a TopMetal2 track through one TopVia2, and its bottom
+plate on a Metal5 stub to a TopMetal1 track through four TopVia1, whatever the unit's size. So every unit
+of every capacitor has the same metals and cuts. The rows alternate in direction, so the channel between
+two rows carries either top-plate tracks or bottom-plate tracks, never both: one track per capacitor for
+each of its two rows. The track nearest a row turns from capacitor to capacitor from one row to the next,
+so that over the rows each capacitor's track lies next to the units about as often as the others'. Metal5 columns at the left
+join the bottom-plate tracks and TopMetal1 columns at the right join the top-plate tracks, and the pins sit
+at their lower ends. Every track runs over all the columns of its kind, so each capacitor's wiring crosses
+the others' alike.
+
+`--shield metal1` (up to metal4) draws a plate on that metal under the array, on the net `--shield-net`
+(VSS by default). It is one strip under each row of units, 2 um wider than the units' Metal5 on every side,
+and a spine at the left joins the strips. The channels between the strips stay open. The layout rules ask
+for slits in any metal wider than 30 um (Slt.c, "SG13G2 Layout Rules" section 7.3) and allow none under
+MIM, so with a shield a unit's plate may be at most 24.8 um long. Metal5 and the metals above it carry
+the plates and their wiring, so they can't be the shield.
+
+`--dummies N` places N rings of dummy units around the array. Each dummy has its top plate tied to its
+bottom plate through TopVia1 and a via stack from its Metal5 down to the shield, so dummies need a
+shield. Nothing but the shield and these stacks is drawn below Metal5.
+
+| net | what it joins |
+| --- | --- |
+| `AT`, `BT`, `CT`, `ET`, ... | the top plates of capacitor A, B, C, E, ... (pin on TopMetal1) |
+| `AB`, `BB`, `CB`, `EB`, ... | the bottom plates of the same capacitors (pin on Metal5) |
+| `VSS` or the `--shield-net` | the shield and both plates of every dummy (pin on the shield's metal) |
+
+The subcircuit lists the top plate first on every unit, as the kit's cap_cmim does. The `clump cap`
+command above draws A and B of two 5 um x 5 um units each as BA/AB, with no dummies and a Metal1 shield on
+VSS, in a cell of 36.3 um x 47.2 um. In signoff's extraction each capacitor's wiring adds 1.49 fF between
+its own plates, the same for A and B. In Python:
+
+    import klayout.db as db
+    from clump.primitives.cap import Cap
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    placed = Cap(dev="cap_cmim", array="2x2", shield="metal1").place(layout, at=(0, 0))
+    placed.pins      # {"AT": ("topmetal1", Box), "AB": ("metal5", Box), ..., "VSS": ("metal1", Box)}
+
 ## The TIS and its benches
 
 The whole TIS exists as a schematic: one xschem cell per part (`xschem/cells/`) and the block
@@ -175,7 +233,7 @@ as is `make proof`.
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd, MOS and cap_cmim), pattern.py,
-                  ring.py, route.py, primitives/ (Pair, Res, Mirror), cli.py and __main__.py (`clump`,
+                  ring.py, route.py, primitives/ (Pair, Res, Mirror, Cap), cli.py and __main__.py (`clump`,
                   `python -m clump`), proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
