@@ -163,8 +163,8 @@ class Cap:
 
         # Channel k lies under row k. Even rows send their top plates up and their bottom plates down, odd
         # rows the other way, so channels of even k carry bottom plates and those of odd k top plates. The
-        # track nearest a row turns from capacitor to capacitor row by row, so that each capacitor's plates
-        # lie as often as the others' beside the units of the next row.
+        # track nearest a row turns from capacitor to capacitor row by row, so that over the rows each
+        # capacitor's track lies next to the units about as often as the others'.
         def track(k, low, position):
             if low:
                 y0 = (k - 1) * pitch_y + fp.height() + CLEAR + position * TRACK_PITCH
