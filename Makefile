@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump
 SIGNOFF ?= signoff
-CELLS  := tis_q0 tis_rf tis_m1 tis_cf
+CELLS  := tis_q0 tis_rf tis_m1 tis_cf tis_cd1
 # Every cell of the TIS has a schematic (TIS_CELLS, listed in xschem/netlists.mk); CELLS above are those
 # with a layout generator.
 NETLIST_CELLS = $(TIS_CELLS)
@@ -65,6 +65,11 @@ build/gds/tis_m1.gds: layout/tis_m1.py $(SRC) Makefile
 # TIS design", section "C_F and CD1 drawn")
 build/gds/tis_cf.gds: layout/tis_cf.py $(SRC) Makefile
 	$(PYTHON) layout/tis_cf.py $@
+
+# CD1: two cap_cmim units of 25.455 um a side, BA/AB, bottom plates on VDD ("clump: TIS design", section
+# "C_F and CD1 drawn")
+build/gds/tis_cd1.gds: layout/tis_cd1.py $(SRC) Makefile
+	$(PYTHON) layout/tis_cd1.py $@
 
 include xschem/netlists.mk
 

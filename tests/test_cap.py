@@ -236,3 +236,17 @@ def test_place_and_spice():
     assert sum(1 for s in lines if s.startswith("XCD")) == 16
     assert f"XCA1 REF AB cap_cmim {cap.unit.spice_params()} m=1" in lines
     assert f"XCD1 GND GND cap_cmim {cap.unit.spice_params()} m=1" in lines
+
+
+@pytest.mark.parametrize("w, shield, dummies", [(25.455, "none", 0), (1.145, "metal2", 1)])
+def test_every_shape_is_on_the_grid_for_a_plate_of_odd_grid_steps(w, shield, dummies):
+    layout = db.Layout()
+    layout.create_cell("top")
+    placed = Cap(array="2x2", ratio="1:1", w=w, l=w, shield=shield, dummies=dummies).place(layout)
+    off = []
+    for index in layout.layer_indexes():
+        for shape in placed.cell.begin_shapes_rec(index).each():
+            if shape.shape().is_box() or shape.shape().is_polygon():
+                poly = shape.shape().polygon.transformed(shape.trans())
+                off += [p for p in poly.each_point_hull() if p.x % tech.GRID or p.y % tech.GRID]
+    assert off == []

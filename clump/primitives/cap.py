@@ -186,8 +186,9 @@ class Cap:
                                             ("B", bottom_plate, tech.METAL5, tv1)):
                 up = (y % 2 == 0) == (side == "T")
                 lo, hi = track(y + 1 if up else y, up, position)
-                cx = ox + plate.center().x
-                cy = oy + plate.center().y
+                # a plate of an odd number of grid steps has its centre off the grid
+                cx = tech.snap(ox + plate.center().x)
+                cy = tech.snap(oy + plate.center().y)
                 stub = db.Box(cx - STUB_W // 2, cy if up else lo, cx + STUB_W // 2, hi if up else cy)
                 route.box(layout, cell, metal, stub)
                 cuts.append(cut(layout, cell, db.Box(stub.left, lo, stub.right, hi)))
@@ -236,16 +237,16 @@ class Cap:
         TopVia1, and a via stack from the Metal5 tab down to the shield strip under it."""
         fp = self.unit.footprint
         up = row % 2 == 0
-        cx = ox + top_plate.center().x
+        cx = tech.snap(ox + top_plate.center().x)
         left, right = cx - STUB_W // 2, cx + STUB_W // 2
         if up:
-            edge, mim_edge, plate = oy + fp.top, oy + mim_box.top, oy + top_plate.center().y
+            edge, mim_edge, plate = oy + fp.top, oy + mim_box.top, tech.snap(oy + top_plate.center().y)
             tab = db.Box(left, edge - 2 * tech.MIM_ENC_M5, right, edge + TIE_OUT)
             lead = db.Box(left, plate, right, edge + TIE_OUT)
             cuts = db.Box(left, mim_edge + TV1_MIM_S - tech.TV1_ENC_TM1, right, edge + TIE_OUT)
             stack = db.Box(left, mim_edge + VIA4_MIM_S - tech.VIA_ENC_END, right, edge + TIE_OUT)
         else:
-            edge, mim_edge, plate = oy + fp.bottom, oy + mim_box.bottom, oy + top_plate.center().y
+            edge, mim_edge, plate = oy + fp.bottom, oy + mim_box.bottom, tech.snap(oy + top_plate.center().y)
             tab = db.Box(left, edge - TIE_OUT, right, edge + 2 * tech.MIM_ENC_M5)
             lead = db.Box(left, edge - TIE_OUT, right, plate)
             cuts = db.Box(left, edge - TIE_OUT, right, mim_edge - TV1_MIM_S + tech.TV1_ENC_TM1)

@@ -14,9 +14,9 @@ N 0 30 0 70 {lab=VDD}
 C {lab_pin.sym} 0 70 3 0 {name=l2 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP
 model=cap_cmim
-w=36u
-l=36u
-m=1
+w=25.455u
+l=25.455u
+m=2
 spiceprefix=X
 }
 N 260 -30 260 -70 {lab=GN}
@@ -25,9 +25,10 @@ N 260 30 260 70 {lab=VDD}
 C {lab_pin.sym} 260 70 3 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CN
 model=cap_cmim
-w=36u
-l=36u
-m=1
+w=25.455u
+l=25.455u
+m=2
 spiceprefix=X
 }
-T {CD1 of the TIS: CP from GP to VDD, CN from GN to VDD (cap_cmim).} -340 280 0 0 0.3 0.3 {}
+T {CD1 of the TIS: CP from GP to VDD, CN from GN to VDD (cap_cmim), each two units of 25.455 um square
+(1296 um2 of plate, as one 36 um square), drawn as a 2 x 2 common-centroid array.} -340 280 0 0 0.3 0.3 {}
