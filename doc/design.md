@@ -383,11 +383,11 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | tis_rc1 | rppd w = 8 um, l = 2.9 um, 102.9 Ohm | |
 | tis_q2 | followers npn13G2 Nx = 2, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | Nx = 2 since this issue |
 | tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), AAAADBBBB, 326 Ohm with wiring | l = 0.96 um (R_F 10 % longer) since this issue; the sides apart since issue 17 (ABBABAAB before) |
-| tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from OUTP to INP and from OUTN to INN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
+| tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from INP (top plate) to OUTP and from INN to OUTN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
 | tis_rf_trim | five sg13_hv_nmos a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal and leaves R_F at its 300 Ohm | drawn into tis_rf with the own MOS (issue of the own MOS devices) |
 | tis_m1 | IDCC sinks sg13_hv_nmos W 24 um, L 0.45 um, ng 4 | VGS 0.82 V (dark, fast_cold) to 1.67 V (2.25 mA, slow_hot); W 40 um before this issue |
 | tis_rd1 | rhigh w = 0.5 um, l = 11 um, 30 kOhm | |
-| tis_cd1 | cap_cmim 36 um x 36 um each, from GP and GN to VDD | about 2 pF; 26 um before this issue |
+| tis_cd1 | cap_cmim 36 um x 36 um each, from GP and GN to VDD; drawn as two 25.455 um units a side (section "C_F and CD1 drawn") | about 2 pF; 26 um before this issue |
 | tis_idcc_amp | folded OTA: PMOS pair (W 8 um, L 10 um, 1.1 uA a side) into lv NMOS diodes, each output sinking a copy of the far side's diode current and a CMFB share through a cascode and a 20 um rhigh drop, fed by lv PMOS sources (W 19.2 um, L 16 um) through own-well PMOS cascodes; wide-swing cascode biases, npn diode level shifts in the bias branches; CMFB pair on VCM and VREF (section "Winning back the noise margin") | GP and GN from 0.7 V to 1.8 V within every card's limits |
 
 Choices that the plan did not name, each from a measured need:
@@ -845,6 +845,62 @@ devices was not run apart. Blank cells were not printed by the run. The first ru
 I_D,M1 near 0 uA because the dc bench read the sign of a reversed finger's current from its terminal
 names; the bench now takes it from the terminal voltages ("clump: design review table", R1), and the
 figures above are from the run after that change.
+
+### C_F and CD1 drawn
+
+Both are own cap_cmim units (MIM over a Metal5 bottom plate, TopMetal1 top plate on Vmim), proved against
+the kit's PCell by `make proof`. The kit's cap_cmim is 1.5 fF/um^2 of plate and 40 aF/um of its edge at tt,
+and its top plate is the PLUS terminal.
+
+tis_cf (`layout/tis_cf.py`, 23.5 um^2) holds one 1.2 um x 1.2 um unit a side, 5 um apart. The top plate is
+the input (INP, INN) and the bottom plate the output (OUTP, OUTN), so the bottom plate's larger capacitance
+to the substrate hangs on the low-impedance output. The schematic was turned to match (its CFP was from
+OUTP on PLUS to INP).
+
+tis_cd1 (`layout/tis_cd1.py`, 6803 um^2) is a clump cap array: two units of 25.455 um x 25.455 um a side
+(1295.9 um^2 of plate, as one 36 um square) in BA/AB, top plates on GP and GN, bottom plates joined on
+VDD. It has no shield, since the VDD bottom plates already stand between GP (GN) and the substrate. The
+schematic now holds two units a side (m = 2) in place of one 36 um unit. The 26 um plates that the issue
+names were CD1's size before the noise issue moved it to 36 um, and the schematic governs.
+
+The capacitors against their drawn plates (`benches/cap_value.py` on the extraction of `signoff run`;
+`tests/test_caps_after_signoff.py` holds each within 10%):
+
+| capacitor | plate area | plate edge | wiring between its plates | by hand | extracted |
+|---|---|---|---|---|---|
+| C_F, INP to OUTP (INN to OUTN alike) | 2.160 fF | 0.192 fF | 0.140 fF | 2.352 fF | 2.492 fF (+5.9%) |
+| CD1, GP to VDD (GN alike) | 1943.9 fF | 8.1 fF | 6.65 fF | 1952.0 fF | 1958.7 fF (+0.34%) |
+
+The wiring is 6% of C_F, where the fringe of the small plates counts, and a third of a percent of CD1.
+tis_cf's lines of the allocation: INP (INN) to the substrate 0.199 fF, OUTP (OUTN) to the substrate 0.265
+fF, INP to INN 0.044 fF (the input node is then at 0.98 fF of its 1 fF share with tis_q0 and tis_m1), OUTP
+to OUTN 0.025 fF, no coupling from an output to the other side's input.
+
+`make drawn` with all five drawn cells (tis_q0, tis_rf, tis_m1, tis_cf, tis_cd1) extracted and Q0's wiring
+by hand runs ac, noise, dc and loop at every corner (8 cores, 228 s):
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| zt_1g (dBOhm) | >= 45 | 48.99 | 49.44 | 48.49 | 49.56 | 48.34 |
+| bw (GHz) | >= 25 | 39.26 | 30.05 | 55.23 | 32.05 | 47.48 |
+| noise (uArms) | <= 4.0 | 3.013 | 3.706 | 2.538 | 2.817 | 3.354 |
+| peaking (dB), stretch | <= 2 | 0.99 | 0.94 | 1.14 | 0.59 | 1.42 |
+| hpf (MHz), stretch | <= 2 | 0.42 | 0.28 | 0.57 | 0.35 | 0.46 |
+| offset_mc, offset_mc_corners (mV) | +-15 | -8.95 | -8.87 | -9.21 | -9.10 | -8.72 |
+| idd (mA) | <= 14 | 9.27 | 10.43 | 8.44 | 6.45 | 13.60 |
+| idm1_min, idm1_max (uA, dark), own | 50 to 500 | 278.9 | 241.4 | 305.1 | 197.8 | 388.6 |
+| mos_margin (mV), own | >= 0 | 250.6 | 149.8 | 72.6 | 326.5 | 106.9 |
+| pm_tis (deg), own | >= 45 | 66.00 | 66.24 | 66.42 | 68.12 | 64.44 |
+| pm_idcc (deg), own | >= 45 | 63.26 | 70.77 | 56.90 | 61.64 | 66.90 |
+
+Every binding row and own row of these benches is met at every corner (offset 1.34 mV, vce 1.29 V,
+idm1_min_mc 131.7 uA at slow_cold). A run with tis_cf but not yet tis_cd1 gave 3.705 uArms, 30.05 GHz and
+1.42 dB (ac and noise at slow_hot and fast_hot as the issue asks, in a run of all four benches at every
+corner), so C_F as drawn costs 0.005 uArms and 0.10 GHz at slow_hot against the run of section "M1 drawn
+for the input node" and lowers the peaking at fast_hot by 0.05 dB. offset_mc has moved with each of these
+runs (6.82, 8.15, 8.15 and 8.95 mV at tt): every run that adds or removes devices draws its 40 samples
+anew, and CD1's capacitors do not set a DC offset, so we read the moves as the draw. They were not run
+apart, and the row holds with 6 mV to spare.
 
 ### Loop stability (design review R2; second review, case 1)
 
