@@ -186,8 +186,10 @@ its own plates, the same for A and B. In Python:
 
 The whole TIS exists as a schematic: one xschem cell per part (`xschem/cells/`) and the block
 `xschem/tis/tis.sch` with its symbol `tis.sym` (pins VDD, VSS, INP, INN, OUTP, OUTN, RFT0..RFT4). `make
-netlists` writes `build/netlists/tis.spice` and every cell's netlist. Only tis_q0, tis_rf and tis_m1 are
-drawn so far (tis_m1 by `layout/tis_m1.py`, the others by `clump` commands in the Makefile); `signoff run` holds the schematic to every row of the specification as the items ROW/schematic.
+netlists` writes `build/netlists/tis.spice` and every cell's netlist. Five cells are drawn so far: tis_q0
+and tis_rf by `clump` commands in the Makefile, tis_m1, tis_cf and tis_cd1 by the scripts in `layout/`.
+The block is not drawn yet, so `signoff run` holds its schematic to every row of the specification as the
+items ROW/schematic.
 
 The benches are commands that `signoff run` starts at every corner, PD point and mismatch sample
 (`benches/dc.py`, `ac.py`, `noise.py`, `loop.py`, `tran_settle.py`, `startup.py`, on `benches/tisrun.py`
@@ -200,8 +202,8 @@ designing, one bench at one corner:
 
 Two design runs stand beside `signoff run`; neither is a sign-off or part of `make ci`. `make alloc` runs
 a copy of the block's netlist with every parasitic that the layout may add (`benches/alloc.py`), and `make
-drawn` one with the extraction of the drawn cells (tis_q0, tis_rf, tis_m1) in place of their schematics and Q0's
-wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ... ac noise dc loop
+drawn` one with the extraction of the drawn cells (the Makefile's CELLS) in place of their schematics and
+Q0's wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ... ac noise dc loop
 --schematic` in its own copy of the project (build/alloc, build/drawn).
 
 ## The proof of the own devices
@@ -237,9 +239,11 @@ as is `make proof`.
                   `python -m clump`), proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
-    layout/       tis_m1.py: cells drawn from clump devices by a script of their own
+    layout/       tis_m1.py, tis_cf.py, tis_cd1.py: TIS cells drawn by a script of their own from clump
+                  devices and primitives
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
-                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, rf_cap.py, alloc.py, drawn.py; char/:
+                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, rf_cap.py, cap_value.py, alloc.py, drawn.py;
+                  char/:
                   characterisation decks behind doc/design.md
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
     doc/          design.md (hand calculations, sizing, the schematic's figures), design_review.rst (the
