@@ -15,7 +15,9 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from clump import gds, tech  # noqa: E402
+import cell_script  # noqa: E402
+
+from clump import tech  # noqa: E402
 from clump.devices.cmim import Cmim  # noqa: E402
 
 W = L = 1.2
@@ -49,15 +51,5 @@ def draw(layout):
     return top
 
 
-def main(argv):
-    if len(argv) != 2 or not argv[1].endswith(".gds"):
-        sys.stderr.write("usage: tis_cf.py OUT.gds\n")
-        return 2
-    layout = db.Layout()
-    draw(layout)
-    gds.write_gds(layout, argv[1])
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(cell_script.run(draw, sys.argv))

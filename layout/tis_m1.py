@@ -16,7 +16,9 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from clump import gds, route, tech  # noqa: E402
+import cell_script  # noqa: E402
+
+from clump import route, tech  # noqa: E402
 from clump.devices.mos import Mos  # noqa: E402
 from clump.ring import Ring  # noqa: E402
 
@@ -88,15 +90,5 @@ def draw(layout):
     return top
 
 
-def main(argv):
-    if len(argv) != 2 or not argv[1].endswith(".gds"):
-        sys.stderr.write("usage: tis_m1.py OUT.gds\n")
-        return 2
-    layout = db.Layout()
-    draw(layout)
-    gds.write_gds(layout, argv[1])
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(cell_script.run(draw, sys.argv))

@@ -1,19 +1,16 @@
 """clump cap: refused input, the shield, the units' routing and centroids, dummies and the subcircuit."""
 
 import os
-import subprocess
-import sys
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
+from layout_cases import clump, region, units
 
 from clump import tech
 from clump.pattern import ParamError, Pattern
-from clump.primitives.base import PROP_GROUP
 from clump.primitives.cap import SHIELD_ENC, Cap
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 README = ["cap", "--dev", "cap_cmim", "--array", "2x2", "--shield", "metal1"]
 
 SIZES = [
@@ -27,25 +24,11 @@ SIZES = [
 IDS = [f"{s['array']} {s.get('ratio', '1:1')} {s['shield']} d{s.get('dummies', 0)}" for s in SIZES]
 
 
-def clump(args, cwd):
-    return subprocess.run([sys.executable, "-m", "clump", *args], cwd=cwd, capture_output=True, text=True,
-                          env=dict(os.environ, PYTHONPATH=ROOT))
-
-
 def placed(**kwargs):
     layout = db.Layout()
     layout.create_cell("top")
     cap = Cap(**kwargs)
     return layout, cap, cap.place(layout, at=(0, 0))
-
-
-def region(layout, cell, pair):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
-
-
-def units(cell):
-    """(letter, instance) of every unit, from the instances' PROP_GROUP."""
-    return [(inst.property(PROP_GROUP), inst) for inst in cell.each_inst()]
 
 
 def plate(layout, inst):

@@ -1,19 +1,16 @@
 """clump mirror: refused input, the drawn W ratio and centroids, dummies on the ring's net, and the pins."""
 
 import os
-import subprocess
-import sys
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
+from layout_cases import clump, region, units
 
 from clump import tech
 from clump.pattern import ParamError, Pattern, ratio_pattern
-from clump.primitives.base import PROP_GROUP
 from clump.primitives.mirror import MAX_UNITS, Mirror
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SIZES = [
     dict(dev="sg13_lv_nmos", ratio="1:4", centroid=True),
@@ -27,25 +24,11 @@ SIZES = [
 IDS = [f"{s['dev']} {s['ratio']}{' cc' if s.get('centroid') else ''}" for s in SIZES]
 
 
-def clump(args, cwd):
-    return subprocess.run([sys.executable, "-m", "clump", *args], cwd=cwd, capture_output=True, text=True,
-                          env=dict(os.environ, PYTHONPATH=ROOT))
-
-
 def placed(**kwargs):
     layout = db.Layout()
     layout.create_cell("top")
     mirror = Mirror(**kwargs)
     return layout, mirror, mirror.place(layout, at=(0, 0))
-
-
-def region(layout, cell, pair):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
-
-
-def units(cell):
-    """(letter, instance) of every unit, from the instances' PROP_GROUP."""
-    return [(inst.property(PROP_GROUP), inst) for inst in cell.each_inst()]
 
 
 # refused input

@@ -242,9 +242,8 @@ as is `make proof`.
     layout/       tis_m1.py, tis_cf.py, tis_cd1.py: TIS cells drawn by a script of their own from clump
                   devices and primitives
     benches/      dc.py, ac.py, noise.py, loop.py, tran_settle.py, startup.py (signoff's command benches),
-                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, rf_cap.py, cap_value.py, alloc.py, drawn.py;
-                  char/:
-                  characterisation decks behind doc/design.md
+                  tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, rf_cap.py, cap_value.py, alloc.py,
+                  drawn.py; char/: characterisation decks behind doc/design.md
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
     doc/          design.md (hand calculations, sizing, the schematic's figures), design_review.rst (the
                   design review's table)
