@@ -2,6 +2,7 @@
 #   make tis   every layout and netlist, then signoff run
 #   make ci    unit tests, builds, the proof of the own devices, signoff run, the tests that read its
 #              report, then the pending list
+#   make analysis   the paper's equations against ngspice, on the last signoff run
 
 PYTHON ?= python3
 CLUMP  ?= $(PYTHON) -m clump
@@ -21,7 +22,7 @@ README_CAP  := cap --dev cap_cmim --array 2x2 --shield metal1
 README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds build/cap_cap_cmim_2x2_1x1_metal1_d0.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
-.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof
+.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof analysis
 all: tis
 
 cells: $(GDS) $(README_GDS)
@@ -114,6 +115,13 @@ drawn: cells netlists
 	    $(CELLS:%=build/drawn/extracted/%.spice)
 	cd build/drawn && $(SIGNOFF) sim signoff/tis.toml $(DRAWN_BENCHES) --schematic
 
+# The paper's equations (1) and (7) to (12) against ngspice ("clump: TIS design", section "The paper's
+# equations against ngspice"): reads the last `signoff run` (ANALYSIS_RUN) and runs its own decks in
+# build/analysis. Not part of `signoff run` or `make ci`; the tests of analysis/ are.
+ANALYSIS_RUN ?= build/signoff/tis
+analysis:
+	$(PYTHON) analysis/study.py --run $(ANALYSIS_RUN) --out build/analysis
+
 # The proof of the own devices: each kind's sizes (tests/cases/proof_sizes.csv) drawn beside the kit's
 # PCells and extracted in one run of the kit's KLayout LVS deck; results in build/proof/KIND/pairs.txt.
 PROOF_KINDS := rppd sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos cap_cmim
@@ -136,4 +144,4 @@ ci:
 	$(MAKE) pending
 
 clean:
-	rm -rf build/gds build/netlists build/signoff build/alloc build/drawn build/proof $(README_GDS) $(README_GDS:.gds=.spice)
+	rm -rf build/gds build/netlists build/signoff build/alloc build/drawn build/proof build/analysis $(README_GDS) $(README_GDS:.gds=.spice)

@@ -105,7 +105,13 @@ is closed only when that test or run has passed, and "open" means that the part 
        s Rs (Cpd - Ceq) + s^2 Lbw (Cpd - Ceq) gives, about 1 dB, which still catches a factor of 2 and Lbw
        swapped with Cpd.
      - The analysis tests, with a planted factor of 2 and a swap that must fail.
-     - Open (todo:analysis/equations).
+     - Closed. analysis/tis_equations.py holds (1) and (3) to (12) in sympy, and tests/test_analysis.py
+       shows that the exact loop differs from (10) by that term and no other. Against the ideal circuit of
+       analysis/ideal_tis.sp, (7) agrees within 1.4e-14 dB and (8)-(12) within 0.418 dB of a bound of
+       0.634 dB in the review's case (and within 0.031 of 0.075 dB and 0.016 of 0.042 dB with the tt and
+       slow_hot operating points). The planted cases miss: A doubled by 5.36 dB (of 0.1) and 5.19 dB (of
+       0.634), C_pd in place of C_eq in (12) by 4.38 dB, and Lbw swapped with Cpd in Q_0 by 61.7 dB ("clump:
+       TIS design", section "The paper's equations against ngspice").
    * - R8
      - PAM-4 at 80 GBd on the pulses needs 1 ps steps over 4 us, which is 4 million points a corner, hours
        each and tens of GB of vectors. Each run is stopped by signoff at 30 minutes.

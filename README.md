@@ -14,7 +14,7 @@ On a machine with the tools below, two commands do all the set-up and work:
     make ci       # what CI runs: unit tests, builds, `signoff run`, the tests that read its
                   # results, then the pending list (signoff/pending)
 
-`bash .ci/run` installs the Python packages (klayout in the kit's 0.30 series, pytest, clump itself) into
+`bash .ci/run` installs the Python packages (klayout in the kit's 0.30 series, sympy, pytest, clump itself) into
 build/venv, checks the tools, and calls `make ci`.
 
 ## Tools the project needs
@@ -206,6 +206,12 @@ drawn` one with the extraction of the drawn cells (the Makefile's CELLS) in plac
 Q0's wiring resistance summed by hand (`benches/drawn.py`). Each runs `signoff sim ... ac noise dc loop
 --schematic` in its own copy of the project (build/alloc, build/drawn).
 
+`make analysis` holds the paper's equations (1) and (7) to (12), written in sympy in
+`analysis/tis_equations.py`, to ngspice: to an ideal circuit of the paper's Fig. 3, and to the block at its
+operating point on the last `signoff run` (build/signoff/tis, or `ANALYSIS_RUN=...`). It writes
+build/analysis/analysis.md and takes about 16 s ("clump: TIS design", section "The paper's equations against
+ngspice").
+
 ## The proof of the own devices
 
 clump draws some devices itself instead of placing the kit's PCells: rppd, the four MOS kinds
@@ -245,6 +251,8 @@ as is `make proof`.
                   tisrun.py, tisnet.py, netcut.py, fixture.sp, rf_dc.py, rf_cap.py, cap_value.py, alloc.py, drawn.py;
                   char/:
                   characterisation decks behind doc/design.md
+    analysis/     the paper's equations in sympy (tis_equations.py), the ideal circuit of its Fig. 3
+                  (ideal_tis.sp), and `make analysis` (study.py) that holds them to ngspice
     signoff/      tis.toml (the configuration), tis.limits.toml (the locked specification), pending
     doc/          design.md (hand calculations, sizing, the schematic's figures), design_review.rst (the
                   design review's table)
