@@ -1,7 +1,7 @@
 # clump: builds the TIS cells from source and signs them off.
 #   make tis   every layout and netlist, then signoff run
-#   make ci    unit tests, builds, the proof of the own devices, signoff run, the tests that read its
-#              report, then the pending list
+#   make ci    unit tests, builds, clump check on the built cells, the proof of the own devices, signoff
+#              run, the tests that read its report, then the pending list
 #   make analysis   the paper's equations against ngspice, on the last signoff run
 
 PYTHON ?= python3
@@ -22,7 +22,7 @@ README_CAP  := cap --dev cap_cmim --array 2x2 --shield metal1
 README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds build/cap_cap_cmim_2x2_1x1_metal1_d0.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
-.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof analysis
+.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof analysis check
 all: tis
 
 cells: $(GDS) $(README_GDS)
@@ -73,6 +73,15 @@ build/gds/tis_cd1.gds: layout/tis_cd1.py $(SRC) Makefile
 	$(PYTHON) layout/tis_cd1.py $@
 
 include xschem/netlists.mk
+
+# `clump check` on every built cell that a primitive declares: its ring, shield, centroids and dummies.
+# tis_m1 and tis_cf are left out. Their scripts place devices from clump/devices without a primitive, so
+# they declare no group for the audit to hold them to, and `clump check` would stop on them with exit 2.
+# tis_cf holds one capacitor a side and nothing to match. tis_m1's ring and dummies go unaudited until it
+# is drawn with a declaration (todo:audit/tis_m1 on the pending list).
+CHECKED := build/gds/tis_q0.gds build/gds/tis_rf.gds build/gds/tis_cd1.gds $(README_GDS)
+check: $(CHECKED)
+	@status=0; for gds in $(CHECKED); do $(CLUMP) check $$gds || status=1; done; exit $$status
 
 tis: cells netlists signoff
 
@@ -137,6 +146,7 @@ pending:
 ci:
 	$(MAKE) test
 	$(MAKE) cells netlists
+	$(MAKE) check
 	$(MAKE) proof
 	$(MAKE) test-deck
 	$(MAKE) signoff

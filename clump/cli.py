@@ -102,6 +102,9 @@ def build_parser():
     c.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (AT AB BT BB ...)")
     c.add_argument("--cell", default=None, help="name of the cell drawn")
     c.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
+
+    k = sub.add_parser("check", help="audit the groups a GDS declares: rings, shields, centroids and dummies")
+    k.add_argument("gds", help="GDS to read")
     return p
 
 
@@ -126,6 +129,9 @@ def _make(args):
 def main(argv=None):
     args = build_parser().parse_args(argv)
     prog = f"clump {args.command}"
+    if args.command == "check":
+        from . import audit
+        return audit.main(args.gds)
     from . import gds
     try:
         prim = _make(args)

@@ -1,17 +1,29 @@
 """What every primitive shares: the placed result with its pins, net renaming, and the properties that
-name each matched group for the audit."""
+declare each matched group to the audit (`clump check`)."""
 
 import klayout.db as db
 
 from .. import route
 from ..pattern import ParamError
 
-# GDS property keys (integers, as GDS stores them) written on each unit instance and on the primitive cell
+# GDS property keys (integers, as GDS stores them) written on every unit instance. GDS keeps properties on
+# elements only, so a property set on the cell itself would be lost in the file: each unit carries the whole
+# declaration of its group instead.
 PROP_GROUP = 1        # "A", "B", ... or "D" for a dummy
-PROP_PATTERN = 2      # the declared pattern, on the primitive cell's ring or first shape
+PROP_PATTERN = 2      # the whole pattern as placed, dummies included, rows top first ("DABBAD")
+PROP_RING = 3         # "ptap", "ntap" or "none"
+PROP_SHIELD = 4       # "none", or the metal and the shield's form: "metal3 track", "metal1 plate"
 
 # The most dummies at each end of a row that a primitive draws (the TIS's arrays hold 1 or 2)
 MAX_DUMMIES = 16
+
+
+def declare(inst, letter, pattern, ring="none", shield="none"):
+    """Write the group's declaration on one unit instance."""
+    inst.set_property(PROP_GROUP, letter)
+    inst.set_property(PROP_PATTERN, "/".join(pattern.rows))
+    inst.set_property(PROP_RING, ring)
+    inst.set_property(PROP_SHIELD, shield)
 
 
 class Placed:

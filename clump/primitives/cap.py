@@ -15,7 +15,7 @@ import klayout.db as db
 from .. import route, tech
 from ..devices.cmim import Cmim
 from ..pattern import DEVICE_LETTERS, ParamError, Pattern, check_count, grid_pattern, parse_ratio
-from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, parse_nets
+from .base import MAX_DUMMIES, declare, finish, parse_nets
 
 DEVICES = ("cap_cmim",)
 SHIELDS = ("metal1", "metal2", "metal3", "metal4", "none")
@@ -156,10 +156,11 @@ class Cap:
         self.pitch_nm = (pitch_x, pitch_y)
         origin = lambda x, y: (x * pitch_x - fp.left, y * pitch_y - fp.bottom)
 
+        shield = f"{self.shield} plate" if self.shield != "none" else "none"
         for x, y, letter in slots:
             ox, oy = origin(x, y)
             inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(ox, oy)))
-            inst.set_property(PROP_GROUP, letter)
+            declare(inst, letter, self.pattern, shield=shield)
 
         # Channel k lies under row k. Even rows send their top plates up and their bottom plates down, odd
         # rows the other way, so channels of even k carry bottom plates and those of odd k top plates. The
@@ -228,7 +229,6 @@ class Cap:
 
         if self.shield != "none":
             pins[self.shield_net] = self._draw_shield(layout, cell, n_rows, pitch_y, fp, array_right)
-        cell.set_property(PROP_PATTERN, self.declared)
         return finish(layout, cell, pins, self.nets, at, parent)
 
     def _tie_dummy(self, layout, cell, ox, oy, row, top_plate, mim_box):

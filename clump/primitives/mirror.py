@@ -14,7 +14,7 @@ from ..devices.mos import KINDS, Mos
 from ..pattern import DEVICE_LETTERS, ParamError, Pattern, check_count, parse_ratio, ratio_pattern
 from ..ring import ACT_W as RING_ACT_W
 from ..ring import CNT_PITCH, Ring
-from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, parse_nets
+from .base import MAX_DUMMIES, declare, finish, parse_nets
 
 DEVICES = tuple(KINDS)
 RINGS = ("ptap", "ntap")
@@ -87,7 +87,7 @@ class Mirror:
 
         for x, y, letter in slots:
             inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(x * pitch_x, y * band_h + unit_y)))
-            inst.set_property(PROP_GROUP, letter)
+            declare(inst, letter, self.pattern, self.ring)
 
         # units to their row tracks
         strips = mos.strips
@@ -150,8 +150,6 @@ class Mirror:
             # The tie strips run into the ring, so the marker covers the ring too and no Activ crosses its edge.
             grow = tech.NW_ENC_NTAP_HV if mos.pmos else tech.TGO_ENC_ACT
             route.box(layout, cell, tech.THICKGATEOX, outer.enlarged(grow, grow))
-
-        cell.set_property(PROP_PATTERN, self.declared)
         return finish(layout, cell, pins, self.nets, at, parent)
 
     def _tie_dummy(self, layout, cell, strips, gate, band_y):

@@ -15,7 +15,7 @@ from ..devices.npn import Npn
 from ..pattern import ParamError, Pattern
 from ..ring import M1_W as RING_M1_W
 from ..ring import Ring
-from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
+from .base import MAX_DUMMIES, declare, finish, inner_nets, parse_nets
 
 DEVICES = ("npn13G2",)
 RINGS = ("ptap", "none")
@@ -83,9 +83,10 @@ class Pair:
         xs = {x: x * pitch for x, _, _ in slots}
         term = self.unit.terminals
 
+        shield = "metal3 track" if self.shield != "none" else "none"
         for x, _, letter in slots:
             inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(xs[x], 0)))
-            inst.set_property(PROP_GROUP, letter)
+            declare(inst, letter, self.pattern, self.ring, shield)
 
         implant_top = fp.top + 200
         implant_bot = fp.bottom - 200
@@ -165,7 +166,6 @@ class Pair:
             self._tie_dummies(layout, cell, slots, xs, term, strap)
             if self.shield != "none":
                 self._draw_shield(layout, cell, strap, shield_y)
-        cell.set_property(PROP_PATTERN, self.pattern.text)
         self.pitch_nm = pitch
         return finish(layout, cell, pins, self.nets, at, parent)
 

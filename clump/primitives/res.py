@@ -18,7 +18,7 @@ from .. import route, tech
 from ..devices.rppd import Rppd
 from ..pattern import ParamError, Pattern
 from ..ring import Ring
-from .base import MAX_DUMMIES, PROP_GROUP, PROP_PATTERN, finish, inner_nets, parse_nets
+from .base import MAX_DUMMIES, declare, finish, inner_nets, parse_nets
 
 DEVICES = ("rppd",)
 RINGS = ("ptap", "none")
@@ -100,7 +100,7 @@ class Res:
         xs = {x: x * pitch for x, _, _ in slots}
         for x, _, letter in slots:
             inst = cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(xs[x], 0)))
-            inst.set_property(PROP_GROUP, letter)
+            declare(inst, letter, self.pattern, self.ring)
         P, M = seg.terminals["P"], seg.terminals["M"]
         top_edge = max(P.top, M.top)
         bot_edge = min(P.bottom, M.bottom)
@@ -158,7 +158,6 @@ class Res:
             r = Ring(self.ring, inner)
             pins.update(r.draw(layout, cell))
             self._tie_dummies(layout, cell, slots, xs, head, r.strap_box())
-        cell.set_property(PROP_PATTERN, self.pattern.text)
         self.pitch_nm = pitch
         return finish(layout, cell, pins, self.nets, at, parent)
 
