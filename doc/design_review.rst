@@ -57,8 +57,16 @@ is closed only when that test or run has passed, and "open" means that the part 
        whose half is centred too.
      - tests/test_pattern.py holds ABBA at 0 and ABBAAB at a third of a pitch, each against a hand
        calculation, and ABBABAAB and its half ABBA centred. The audit cases of ``clump check`` are ABBA
-       (offset 0), ABBAAB (a third of a pitch, passes as declared) and ABBA with one unit mis-wired (fails).
-     - Partly closed. The pattern half is built and its tests pass. The audit is open (todo:audit).
+       (offset 0), ABBAAB (a third of a pitch, passes as declared) and ABBA with one unit mis-wired (fails),
+       in tests/test_audit.py. The faults abba_miswired and q0_ring_opened in ``signoff run``.
+     - Closed. ``clump check`` (clump/audit.py) finds each device by its nets and holds its drawn centroid to
+       the one that its declared slots give on the grid fitted through all the units, within one grid step
+       on each axis. tests/test_audit.py passes ABBA, ABBAAB of 6 and of 12 segments as declared, and
+       fails ABBA with one unit's collector on the other net and 12 segments of ABBAAB declared as ABBA
+       repeated (A and B each 0.363 um off). Both A units moved by 5 nm pass and by 10 nm fail. Every cell
+       that ``make check`` audits passes, tis_rf's AAAADBBBB (its sides apart by design) among them. In
+       ``signoff run --only faults``, LVS of tis_q0 catches abba_miswired, and ``clump check`` catches
+       abba_miswired_centroid (A's centroid 18.090 um off) and q0_ring_opened.
    * - R4
      - Kit VBIC figures give Vbe,Q0 + Vbe,Q2 of 1.90 V at slow_cold and 1.58 V at fast_hot. With a plain
        divider, equation (1) gives about 0.2 mA a side at slow_cold and 2.4 mA at fast_hot, which puts about

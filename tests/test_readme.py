@@ -16,11 +16,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def readme_commands(text):
-    """The indented `clump ...` lines of the README's section "Using the library", as argument lists."""
+    """The indented `clump ...` lines of the README's section "Using the library" that draw a primitive, as
+    argument lists (`clump check` draws nothing)."""
     m = re.search(r"^## Using the library\n(.*?)(?=^## )", text, re.S | re.M)
     if not m:
         raise ValueError("the README has no section 'Using the library'")
-    out = [shlex.split(line.strip())[1:] for line in m.group(1).splitlines() if line.startswith("    clump ")]
+    out = [shlex.split(line.strip())[1:] for line in m.group(1).splitlines()
+           if line.startswith("    clump ") and not line.startswith("    clump check ")]
     if not out:
         raise ValueError("the section 'Using the library' shows no clump command")
     return out

@@ -11,8 +11,8 @@ III-A, drawn whole from clump cells. Its specification is `signoff/tis.limits.to
 On a machine with the tools below, two commands do all the set-up and work:
 
     make tis      # every layout and netlist from source, then `signoff run signoff/tis.toml`
-    make ci       # what CI runs: unit tests, builds, `signoff run`, the tests that read its
-                  # results, then the pending list (signoff/pending)
+    make ci       # what CI runs: unit tests, builds, `clump check` on the built cells, `signoff run`,
+                  # the tests that read its results, then the pending list (signoff/pending)
 
 `bash .ci/run` installs the Python packages (klayout in the kit's 0.30 series, sympy, pytest, clump itself) into
 build/venv, checks the tools, and calls `make ci`.
@@ -31,8 +31,9 @@ build/venv, checks the tools, and calls `make ci`.
     clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
     clump mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
     clump cap --dev cap_cmim --array 2x2 --shield metal1
+    clump check build/pair_npn13G2_ABBA_u4_d1.gds
 
-Each writes a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds,
+The first four each write a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds,
 build/res_rppd_ABBAAB_s6_d2.gds, build/mirror_sg13_lv_nmos_1x4_cc_d1.gds and
 build/cap_cap_cmim_2x2_1x1_metal1_d0.gds; `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even when case is ignored.
 `python -m clump` runs the same command. These commands are cells of `signoff run` too (DRC, LVS against
@@ -182,6 +183,49 @@ its own plates, the same for A and B. In Python:
     placed = Cap(dev="cap_cmim", array="2x2", shield="metal1").place(layout, at=(0, 0))
     placed.pins      # {"AT": ("topmetal1", Box), "AB": ("metal5", Box), ..., "VSS": ("metal1", Box)}
 
+### Checking a layout
+
+Extraction and LVS can't see a ring with a gap or a pattern that is wired right but placed off-centre, so
+`clump check FILE.gds` audits what each primitive declares. Every unit instance that a primitive places
+carries its group's declaration as GDS properties, because GDS keeps properties on elements and drops
+those of a cell:
+
+| key | value | example |
+| --- | --- | --- |
+| 1 | the unit's letter, D for a dummy | `A` |
+| 2 | the whole pattern as placed, dummies included, rows from the top with `/` between them | `DABBAD` |
+| 3 | the ring | `ptap`, `ntap` or `none` |
+| 4 | the shield: its metal and its form | `metal3 track`, `metal1 plate` or `none` |
+
+The audit takes none of this on trust. It recognises the units by their layers (the npn13G2 emitter
+window, a MOS gate over Activ, an rppd body under PolyRes, a MIM plate) and finds their terminal nets with
+its own connectivity of the SG13G2 stack (klayout.db's LayoutToNetlist, diffusion split by pSD, the
+npn13G2 terminals as the kit's LVS deck derives them, poly outside rppd bodies, the metals and vias up to
+TopMetal2, MIM to TopMetal1 through Vmim). A device is the set of units that share its nets (for rppd, the
+segments chained through nets other than the ring's). Then each group is held to:
+
+- ring: the Activ outside the units is one closed rectangular annulus with its implant (pSD for ptap,
+  NWell and no pSD for ntap) around every unit, the Metal1 strap covers its middle third all the way
+  round, and no stretch of it lies more than 0.5 um from a contact;
+- shield: a plate is one piece of its metal under every unit, and a track is one piece on the ring's net
+  that runs past every unit;
+- centroids: each device's drawn centroid lies within one grid step (5 nm) on each axis of the centroid
+  that its declared slots give on the grid fitted through all the units. ABBAAB passes as declared, with
+  A and B a third of a pitch apart, and so does tis_rf's AAAADBBBB;
+- dummies: every D of the pattern holds a unit, and every terminal of it is on the ring's net (or, with no
+  ring, the shield's).
+
+A clean file exits 0 with one line. Faults exit 1 with one line each, naming the cell and the place in um,
+and a last line with the count and the worst centroid error, for example:
+
+    tis_q0: ptap ring Activ open at (32.925, 9.710) um, a gap of 1.000 um
+    tis_q0: centroid of A at (14.835, 0.000) um, where DABBAD puts it at (32.925, 0.000) um: off by -18.090 um in x and 0.000 um in y, 1 unit on its nets where 2 are declared
+
+A file that is not a GDS, is cut short, holds no clump group or carries a declaration that does not parse
+exits 2 with one line on stderr. `make check` runs the audit on tis_q0, tis_rf, tis_cd1 and the four
+README cells. tis_m1 and tis_cf are drawn by scripts without a primitive and declare nothing, so they are
+not audited.
+
 ## The TIS and its benches
 
 The whole TIS exists as a schematic: one xschem cell per part (`xschem/cells/`) and the block
@@ -241,8 +285,8 @@ as is `make proof`.
 ## Layout of the repository
 
     clump/        tech.py (layers, rules), devices/ (npn13G2 from the kit, own rppd, MOS and cap_cmim), pattern.py,
-                  ring.py, route.py, primitives/ (Pair, Res, Mirror, Cap), cli.py and __main__.py (`clump`,
-                  `python -m clump`), proof.py (own devices against the kit's PCells)
+                  ring.py, route.py, primitives/ (Pair, Res, Mirror, Cap), audit.py (`clump check`), cli.py
+                  and __main__.py (`clump`, `python -m clump`), proof.py (own devices against the kit's PCells)
     xschem/cells/ one schematic per TIS cell; build/netlists/CELL.spice is netlisted from it by xschem
     xschem/tis/   the block's schematic and symbol; build/netlists/tis.spice holds it and every cell
     layout/       tis_m1.py, tis_cf.py, tis_cd1.py: TIS cells drawn by a script of their own from clump
