@@ -53,8 +53,9 @@ is closed only when that test or run has passed, and "open" means that the part 
        so the audit faults catch nothing.
      - high: the audit fails clean layouts and catches no fault
      - The audit holds drawn centroids to those that the declared pattern implies, and pattern.py reports each
-       pattern's own offset. Matched groups of the TIS use exactly centred patterns, and R_F a segment count
-       whose half is centred too.
+       pattern's own offset. Matched groups of the TIS use exactly centred patterns. R_F no longer
+       interleaves its sides since issue 17 (AAAADBBBB, decision 4 of "clump: architecture"), and the
+       audit holds it to that declared pattern.
      - tests/test_pattern.py holds ABBA at 0 and ABBAAB at a third of a pitch, each against a hand
        calculation, and ABBABAAB and its half ABBA centred. The audit cases of ``clump check`` are ABBA
        (offset 0), ABBAAB (a third of a pitch, passes as declared) and ABBA with one unit mis-wired (fails),
