@@ -37,3 +37,14 @@ def test_renamed_nets_must_be_known():
     assert e.value.param == "--nets"
     with pytest.raises(ParamError):
         Pair(nets="CA=Q,CB=Q")
+
+
+def test_pairs_of_different_nx_in_one_layout():
+    # our own pins make 8/2 and 10/2 without a name, and the kit's PCell then makes its named layers beside
+    # them: the second pair must still find its unit's terminals
+    layout = db.Layout()
+    layout.create_cell("top")
+    first = Pair(units=4, pattern="ABBA", dummies=1, nx=4, cell_name="q_a").place(layout, at=(0, 0))
+    second = Pair(units=4, pattern="ABBA", dummies=1, nx=2, cell_name="q_b").place(layout, at=(0, 100))
+    third = Pair(units=4, pattern="ABBA", dummies=1, nx=4, cell_name="q_c").place(layout, at=(0, 200))
+    assert set(first.pins) == set(second.pins) == set(third.pins)

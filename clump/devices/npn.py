@@ -55,6 +55,18 @@ def load_library():
     return lib
 
 
+def _shapes(layout, cell, number, datatype):
+    """Every shape of the cell on layer number/datatype, whatever the layer's name. The kit's PCell makes
+    its layers with names (Metal1.pin), and a layout in which our own code already made 8/2 without a name
+    holds two layers of that number, so layout.layer(8, 2) alone can miss the PCell's shapes."""
+    region = db.Region()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer == number and info.datatype == datatype:
+            region.insert(cell.begin_shapes_rec(index))
+    return region
+
+
 class Npn:
     """One npn13G2 unit with `nx` emitters."""
 
@@ -74,14 +86,14 @@ class Npn:
             raise KitError(f"the kit's PCell {self.dev} could not be made")
         self.cell = cell
         self.terminals = self._terminals(layout, cell)
-        act = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))).bbox()
+        act = _shapes(layout, cell, 1, 0).bbox()
         self.footprint = act                 # the substrate tie's outer edge (Activ)
         return cell
 
     @staticmethod
     def _terminals(layout, cell):
-        m1 = db.Region(cell.begin_shapes_rec(layout.layer(8, 2)))
-        m2 = db.Region(cell.begin_shapes_rec(layout.layer(10, 2)))
+        m1 = _shapes(layout, cell, 8, 2)
+        m2 = _shapes(layout, cell, 10, 2)
         pads = sorted((p.bbox() for p in m1.each()), key=lambda b: b.center().y)
         if len(pads) != 2 or m2.count() != 1:
             raise KitError("the kit's npn13G2 PCell no longer has two Metal1 pins and one Metal2 pin")
