@@ -1,5 +1,9 @@
 """The Python API: a primitive placed in a top cell at a place in um, returned with its pins."""
 
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 
 from clump.primitives.pair import Pair
@@ -48,3 +52,27 @@ def test_pairs_of_different_nx_in_one_layout():
     second = Pair(units=4, pattern="ABBA", dummies=1, nx=2, cell_name="q_b").place(layout, at=(0, 100))
     third = Pair(units=4, pattern="ABBA", dummies=1, nx=4, cell_name="q_c").place(layout, at=(0, 200))
     assert set(first.pins) == set(second.pins) == set(third.pins)
+
+
+def test_the_kit_library_loads_in_a_temp_folder_of_its_own(tmp_path):
+    # the kit's loader writes its preprocessed modules to tempfile.gettempdir() under fixed names; a
+    # finder placed ahead of the import records that folder while the kit loads
+    record = tmp_path / "seen.txt"
+    code = f"""
+import importlib.abc, sys, tempfile
+class Spy(importlib.abc.MetaPathFinder):
+    def find_spec(self, name, path, target=None):
+        if name == "sg13g2_pycell_lib":
+            open({str(record)!r}, "w").write(tempfile.gettempdir())
+        return None
+sys.meta_path.insert(0, Spy())
+from clump.devices.npn import load_library
+load_library()
+print(tempfile.gettempdir())
+"""
+    r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    seen = record.read_text()
+    after = r.stdout.strip().splitlines()[-1]
+    assert seen != after and "clump-kit-" in seen
+    assert not os.path.exists(seen)

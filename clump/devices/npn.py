@@ -6,7 +6,9 @@ its middle; its own Activ ring in pSD is the npn substrate tie that the kit's ru
 """
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -44,10 +46,18 @@ def load_library():
         for p in (py, os.path.join(py, "pycell4klayout-api", "source", "python")):
             if p not in sys.path:
                 sys.path.append(p)
+        # The kit writes each preprocessed PCell module to the temp folder under a fixed name and deletes it
+        # after loading, so two processes loading at once (signoff's fault builds) race on those files.
+        # Each load gets a temp folder of its own.
+        private = tempfile.mkdtemp(prefix="clump-kit-")
+        saved, tempfile.tempdir = tempfile.tempdir, private
         try:
             import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
         except Exception as err:  # the kit's import failing is fatal here
             raise KitError(f"the kit's PCell library did not load: {err}") from err
+        finally:
+            tempfile.tempdir = saved
+            shutil.rmtree(private, ignore_errors=True)
         _loaded = True
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
