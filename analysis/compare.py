@@ -14,6 +14,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 
 import tis_equations as eq  # noqa: E402
+import ac  # noqa: E402
 import tisrun  # noqa: E402
 
 DECK = os.path.join(HERE, "ideal_tis.sp")
@@ -131,31 +132,20 @@ def db(values):
 
 
 def at_1ghz(freqs, level_db):
-    """|Zt| at 1 GHz, interpolated linearly in log frequency and dB."""
-    if not freqs[0] <= 1e9 <= freqs[-1]:
-        raise CompareError("the sweep does not span 1 GHz")
-    k = next(k for k in range(len(freqs)) if freqs[k] >= 1e9)
-    if freqs[k] == 1e9:
-        return level_db[k]
-    t = (9.0 - math.log10(freqs[k - 1])) / (math.log10(freqs[k]) - math.log10(freqs[k - 1]))
-    return level_db[k - 1] + t * (level_db[k] - level_db[k - 1])
+    """|Zt| at 1 GHz as the ac bench takes it."""
+    try:
+        return ac.zt_at_1ghz(list(zip(freqs, level_db)))
+    except ac.FigureError as err:
+        raise CompareError(str(err)) from err
 
 
 def bandwidth(freqs, level_db):
-    """The highest frequency above 1 GHz at which |Zt| is still within 3 dB of |Zt(1 GHz)| (the ac bench's
-    bw_ghz), in Hz: the last downward crossing, interpolated in log frequency and dB."""
-    level = at_1ghz(freqs, level_db) - 3.0
-    found = None
-    for k in range(len(freqs) - 1):
-        if freqs[k] <= 1e9:
-            continue
-        d1, d2 = level_db[k], level_db[k + 1]
-        if d1 >= level > d2:
-            t = (level - d1) / (d2 - d1)
-            found = 10 ** (math.log10(freqs[k]) + t * (math.log10(freqs[k + 1]) - math.log10(freqs[k])))
-    if found is None:
-        raise CompareError("|Zt| does not fall 3 dB under its 1 GHz value above 1 GHz")
-    return found
+    """The ac bench's bw_ghz, in Hz: the last downward crossing above 1 GHz of |Zt(1 GHz)| - 3 dB."""
+    curve = list(zip(freqs, level_db))
+    try:
+        return ac.bandwidth_hz(curve, ac.zt_at_1ghz(curve))
+    except ac.FigureError as err:
+        raise CompareError(str(err)) from err
 
 
 def evaluate(expression, params, freqs, derived=True):

@@ -56,28 +56,39 @@ def _cross(a, b, level):
     return 10 ** (math.log10(f1) + t * (math.log10(f2) - math.log10(f1)))
 
 
-def figures(curve):
-    """zt_1g_dbohm, bw_ghz, peaking_db, hpf_mhz of a sorted [(f, dB)] curve."""
+def zt_at_1ghz(curve):
+    """|Zt| at 1 GHz of a sorted [(f, dB)] curve, interpolated linearly in log frequency and dB."""
     if any(curve[k + 1][0] <= curve[k][0] for k in range(len(curve) - 1)):
         raise FigureError("frequencies do not rise")
     if not curve[0][0] < 1e9 < curve[-1][0]:
         raise FigureError("the sweep does not span 1 GHz")
     k = next(k for k in range(len(curve)) if curve[k][0] >= 1e9)
     if curve[k][0] == 1e9:
-        z1 = curve[k][1]
-    else:
-        (f1, d1), (f2, d2) = curve[k - 1], curve[k]
-        t = (math.log10(1e9) - math.log10(f1)) / (math.log10(f2) - math.log10(f1))
-        z1 = d1 + t * (d2 - d1)
+        return curve[k][1]
+    (f1, d1), (f2, d2) = curve[k - 1], curve[k]
+    t = (math.log10(1e9) - math.log10(f1)) / (math.log10(f2) - math.log10(f1))
+    return d1 + t * (d2 - d1)
+
+
+def bandwidth_hz(curve, z1):
+    """The last downward crossing above 1 GHz of z1 - 3 dB."""
     level = z1 - 3.0
     above = [p for p in curve if p[0] > 1e9]
-    # bandwidth: the last downward crossing of the level above 1 GHz
     bw = None
     for a, b in zip(above, above[1:]):
         if a[1] >= level > b[1]:
             bw = _cross(a, b, level)
     if bw is None:
         raise FigureError("|Zt| does not fall 3 dB under its 1 GHz value above 1 GHz")
+    return bw
+
+
+def figures(curve):
+    """zt_1g_dbohm, bw_ghz, peaking_db, hpf_mhz of a sorted [(f, dB)] curve."""
+    z1 = zt_at_1ghz(curve)
+    level = z1 - 3.0
+    bw = bandwidth_hz(curve, z1)
+    above = [p for p in curve if p[0] > 1e9]
     peaking = max(0.0, max(p[1] for p in above) - z1)
     below = [p for p in curve if p[0] < 1e9]
     hpf = None

@@ -10,9 +10,10 @@ count as one net. Prints area, edge, wiring and both totals in fF; exit 0 when t
 TOLERANCE, 1 when they do not, 2 for input that can't be read.
 """
 
-import os
 import re
 import sys
+
+import tisnet
 
 CAREA = 1.5e-15          # F/um^2, cap_carea at tt
 CPERIM = 40e-18          # F/um, the model's CJSW
@@ -31,13 +32,12 @@ def hand(w_um, l_um):
 def drawn_plates(gds_path, cell_name):
     """[(w um, l um)] of every MIM shape in the cell and below it."""
     import klayout.db as db
-    if not os.path.isfile(gds_path):
-        raise CapError(f"no layout {gds_path}")
-    layout = db.Layout()
+
+    from clump import gds
     try:
-        layout.read(gds_path)
-    except RuntimeError as err:
-        raise CapError(f"{gds_path}: {err}") from err
+        layout = gds.read_gds(gds_path)
+    except gds.ReadError as err:
+        raise CapError(str(err)) from err
     cell = layout.cell(cell_name)
     if cell is None:
         raise CapError(f"{gds_path} has no cell {cell_name}")
@@ -86,17 +86,11 @@ def parse(text):
 def extracted(text, plus, minus):
     """(area and edge F, wiring F, [(w, l)]) of the capacitor between nets plus and minus."""
     devices, caps, joins = parse(text)
-    parent = {}
+    nets = tisnet.Nets((a.lower(), b.lower()) for a, b in joins)
 
     def find(n):
-        n = n.lower()
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            n = parent[n]
-        return n
+        return nets.find(n.lower())
 
-    for a, b in joins:
-        parent[find(a)] = find(b)
     ends = {find(plus), find(minus)}
     if len(ends) != 2:
         raise CapError(f"{plus} and {minus} are one net in the netlist")

@@ -6,18 +6,16 @@ LayoutToNetlist), and hold each group to what it declares: a closed ring around 
 piece, each device's centroid where the declared pattern puts it, and every dummy present and tied off.
 """
 
-import os
 import sys
 from fractions import Fraction
 
 import klayout.db as db
 
-from . import tech
+from . import gds, tech
 from .pattern import ParamError, Pattern
 from .primitives.base import PROP_GROUP, PROP_PATTERN, PROP_RING, PROP_SHIELD
 
 EXIT_CLEAN, EXIT_FAULTS, EXIT_UNREADABLE = 0, 1, 2
-GDS_HEADER = b"\x00\x06\x00\x02"
 RINGS = ("ptap", "ntap", "none")
 SHIELD_FORMS = ("plate", "track")
 # A ring's contacts stand about 0.34 um apart; a stretch of the ring with no contact within 0.5 um of it is
@@ -174,18 +172,10 @@ def read_declaration(cell, instances):
 
 
 def read(path):
-    if not os.path.isfile(path):
-        raise Unreadable(f"{path}: no such file")
-    with open(path, "rb") as f:
-        head = f.read(4)
-    if head != GDS_HEADER:
-        raise Unreadable(f"{path}: not a GDS file (no GDS header record)")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as err:
-        raise Unreadable(f"{path}: cannot read it: {str(err).splitlines()[0]}") from err
-    return layout
+        return gds.read_gds(path)
+    except gds.ReadError as err:
+        raise Unreadable(str(err)) from err
 
 
 def unit_instances(cell):

@@ -55,3 +55,26 @@ def check_writable(path, param="-o"):
     """Fail before any work when the output can't be written: a file is made and removed in its folder."""
     _atomic(path + ".probe", param, lambda tmp: None)
     os.unlink(path + ".probe")
+
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class ReadError(ValueError):
+    """A file that is not a readable GDS."""
+
+
+def read_gds(path):
+    """A new layout with the GDS at path; ReadError for a missing file, another format or a cut-short one."""
+    if not os.path.isfile(path):
+        raise ReadError(f"{path}: no such file")
+    with open(path, "rb") as f:
+        head = f.read(4)
+    if head != GDS_HEADER:
+        raise ReadError(f"{path}: not a GDS file (no GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as err:
+        raise ReadError(f"{path}: cannot read it: {str(err).splitlines()[0]}") from err
+    return layout

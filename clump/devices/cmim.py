@@ -6,6 +6,7 @@ import numbers
 import klayout.db as db
 
 from clump import tech
+from clump.devices import unit_cell
 from clump.pattern import ParamError
 
 # The kit stops w and l at 1 mm (cmim_maxLW). MIM.g limits the area long before a square gets there.
@@ -105,16 +106,6 @@ class Cmim:
 
     def draw(self, layout):
         """Make (or reuse) this size's cell in layout and return it."""
-        if layout.dbu != tech.DBU:
-            raise ValueError(f"layout.dbu = {layout.dbu}; clump draws in {tech.DBU} um database units")
-        cell = layout.cell(self.name)
-        if cell is None:
-            cell = layout.create_cell(self.name)
-            cell.shapes(layout.layer(*tech.MIM)).insert(self.plate)
-            cell.shapes(layout.layer(*tech.METAL5)).insert(self.footprint)
-            cell.shapes(layout.layer(*tech.TOPMETAL1)).insert(self._top)
-            vias = cell.shapes(layout.layer(*tech.VMIM))
-            for box in self._vias:
-                vias.insert(box)
-        self.cell = cell
-        return cell
+        self.cell = unit_cell(layout, self.name, {tech.MIM: [self.plate], tech.METAL5: [self.footprint],
+                                                  tech.TOPMETAL1: [self._top], tech.VMIM: self._vias})
+        return self.cell

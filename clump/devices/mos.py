@@ -19,6 +19,7 @@ import numbers
 import klayout.db as db
 
 from clump import tech
+from clump.devices import unit_cell
 from clump.pattern import ParamError, check_count
 
 # Kind: (hv, pmos, least L, least finger width). The least widths are the kit's PCell parameters
@@ -208,14 +209,5 @@ class Mos:
 
     def draw(self, layout):
         """Make (or reuse) this size's cell in layout and return it."""
-        if layout.dbu != tech.DBU:
-            raise ValueError(f"layout.dbu = {layout.dbu}; clump draws in {tech.DBU} um database units")
-        cell = layout.cell(self.name)
-        if cell is None:
-            cell = layout.create_cell(self.name)
-            for key, boxes in self._shapes.items():
-                shapes = cell.shapes(layout.layer(*key))
-                for b in boxes:
-                    shapes.insert(b)
-        self.cell = cell
-        return cell
+        self.cell = unit_cell(layout, self.name, self._shapes)
+        return self.cell

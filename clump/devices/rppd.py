@@ -21,6 +21,7 @@ import numbers
 import klayout.db as db
 
 from clump import tech
+from clump.devices import unit_cell
 from clump.pattern import ParamError
 
 # The layout rules give rppd no greatest w or l, so we take the kit's own: its PCell parameters stop both at
@@ -119,23 +120,7 @@ class Rppd:
 
     def draw(self, layout):
         """Make (or reuse) this size's cell in layout and return it."""
-        if layout.dbu != tech.DBU:
-            raise ValueError(f"layout.dbu = {layout.dbu}; clump draws in {tech.DBU} um database units")
-        cell = layout.cell(self.name)
-        if cell is not None:
-            return cell
-        cell = layout.create_cell(self.name)
-
-        def put(layer, *boxes):
-            shapes = cell.shapes(layout.layer(*layer))
-            for box in boxes:
-                shapes.insert(box)
-
-        put(tech.GATPOLY, self._poly)
-        put(tech.CONT, *self._bars)
-        put(tech.METAL1, self._pads["P"], self._pads["M"])
-        put(tech.PSD, self._footprint)
-        put(tech.EXTBLOCK, self._footprint)
-        put(tech.SALBLOCK, self._salblock)
-        put(tech.POLYRES, self._body)
-        return cell
+        return unit_cell(layout, self.name, {
+            tech.GATPOLY: [self._poly], tech.CONT: self._bars, tech.METAL1: [self._pads["P"], self._pads["M"]],
+            tech.PSD: [self._footprint], tech.EXTBLOCK: [self._footprint], tech.SALBLOCK: [self._salblock],
+            tech.POLYRES: [self._body]})
