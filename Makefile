@@ -40,10 +40,12 @@ build/cap_cap_cmim_2x2_1x1_metal1_d0.gds: $(SRC) Makefile
 	$(CLUMP) $(README_CAP)
 
 # Q0: ABBA with one dummy a side, a ptap ring and the VSS shield between the base tracks; two npn13G2 units
-# of Nx=4 a side ("clump: TIS design", sections "Q0 pair", "Winning back the noise margin" and "Q0 and R_F
-# drawn for the input node")
+# of Nx=4 a side, each side's pins at its own end of the row and VCM in the middle, the collector wiring
+# and emitter strap sized for 5.5 mA a side (4.87 mA at fast_hot with 2 mA on each input) ("clump: TIS
+# design", sections "Q0 pair", "Winning back the noise margin" and "Q0 redrawn to its currents")
+Q0_IC ?= 5.5
 build/gds/tis_q0.gds: $(SRC) Makefile
-	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 \
+	$(CLUMP) pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 --ic $(Q0_IC) \
 	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
 
 # R_F of both sides: four rppd segments a side, the sides apart with a dummy on VSS between them, two

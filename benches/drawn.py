@@ -14,10 +14,11 @@ import sys
 
 import alloc
 
-# tis_q0 as drawn, by hand: each side's bases from the pin at the track's left end (P, N), and each side's
-# emitters to the point of the emitter strap that the differential current does not cross
+# tis_q0 as drawn, by hand: each side's bases from its pin (INP at the row's left end, INN at its right
+# end), and each side's emitters to the point of the emitter strap that the differential current does not
+# cross
 Q0_BASE_OHM = (1.856, 1.931)
-Q0_EMITTER_OHM = 0.309
+Q0_EMITTER_OHM = 0.185
 
 
 class DrawnError(ValueError):

@@ -56,6 +56,11 @@ def build_parser():
     a.add_argument("--nx", type=_whole("--nx"), default=1, help="emitters per unit")
     a.add_argument("--shield", default=None,
                    help="Metal3 track on the ring's net between the base tracks: vss (default with a ring) or none")
+    a.add_argument("--pins", default="ends",
+                   help="ends: A's pins at the row's left end, B's at its right end, E in the middle (default); "
+                        "left: every pin at the left end")
+    a.add_argument("--ic", type=_um, default=1.0,
+                   help="collector current of one device, mA: the collector wiring and emitter strap are sized for it")
     a.add_argument("--nets", default="", help="renamed nets, OLD=NEW,... (CA CB BA BB E VSS)")
     a.add_argument("--cell", default=None, help="name of the cell drawn")
     a.add_argument("-o", "--output", default=None, help="GDS to write (default under build/)")
@@ -112,7 +117,7 @@ def _make(args):
     if args.command == "pair":
         from .primitives.pair import Pair
         return Pair(dev=args.dev, units=args.units, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
-                    nx=args.nx, nets=args.nets, cell_name=args.cell, shield=args.shield)
+                    nx=args.nx, nets=args.nets, cell_name=args.cell, shield=args.shield, pins=args.pins, ic=args.ic)
     if args.command == "cap":
         from .primitives.cap import Cap
         return Cap(dev=args.dev, array=args.array, ratio=args.ratio, w=args.w, l=args.l, dummies=args.dummies,

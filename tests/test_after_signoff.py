@@ -32,3 +32,11 @@ def test_rf_of_the_extracted_cell():
     netlist = os.path.join(RUN, "netlists", "tis_rf.spice")
     values = rf_dc.measure(netlist)
     assert rf_dc.judge(values, RF_TARGET_OHM, RF_TOL_PCT, RF_MATCH_PCT) == []
+
+
+def test_every_unmet_row_is_on_the_pending_list():
+    require_run()
+    import unmet
+    rows = unmet.read_report(os.path.join(RUN, "report.json"))
+    pending = unmet.read_pending(os.path.join(ROOT, "signoff", "pending"))
+    assert unmet.judge(rows, pending) == []

@@ -66,7 +66,7 @@ def redeclare(cell, pattern, letters=None):
 
 # clean cells
 
-TIS_Q0 = ("pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 --cell tis_q0 "
+TIS_Q0 = ("pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 --ic 5.5 --cell tis_q0 "
           "--nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM")
 TIS_RF = ("res --dev rppd --segments 8 --pattern AAAADBBBB --dummies 2 --ring ptap --w 4.0 --l 0.96 --room 6 "
           "--cell tis_rf --nets A1=INP,A2=OUTP,B1=OUTN,B2=INN")

@@ -77,7 +77,7 @@ VIA_OHM, M1_OHM, MN_OHM = 9.0, 0.110, 0.088
 def q0_drawn():
     from clump.primitives.pair import Pair
     pair = Pair(units=4, pattern="ABBA", dummies=1, ring="ptap", nx=4, cell_name="tis_q0",
-                nets="CA=CP,CB=CN,BA=INP,BB=INN,E=VCM")
+                nets="CA=CP,CB=CN,BA=INP,BB=INN,E=VCM", ic=5.5)
     layout = db.Layout()
     layout.create_cell("top")
     placed = pair.place(layout)
@@ -111,11 +111,11 @@ def test_q0_wiring_resistance_against_the_drawing():
             pad = pair.unit.terminals["B"][1]
             m1 = (land.center().y - pad.center().y) / pad_w
             per_unit[stub.center().x] = VIA_OHM / n1 + VIA_OHM / n2 + MN_OHM * squares + M1_OHM * abs(m1)
-        near, far = sorted(per_unit)
+        near, far = sorted(per_unit, key=lambda x: abs(x - pin.center().x))
         track_ohm = MN_OHM / track.height()
         r_near, r_far = per_unit[near], per_unit[far]
-        r_link = track_ohm * (far - near)
-        side_ohm[net] = track_ohm * (near - pin.center().x) + r_near * (r_link + r_far) / (r_near + r_link + r_far)
+        r_link = track_ohm * abs(far - near)
+        side_ohm[net] = track_ohm * abs(near - pin.center().x) + r_near * (r_link + r_far) / (r_near + r_link + r_far)
     assert side_ohm["INP"] == pytest.approx(drawn.Q0_BASE_OHM[0], rel=0.03)
     assert side_ohm["INN"] == pytest.approx(drawn.Q0_BASE_OHM[1], rel=0.03)
 

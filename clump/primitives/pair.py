@@ -3,6 +3,10 @@
 Each unit's collector and base go up and down on Metal2 stubs of one width and one via count to Metal3
 tracks, one track per net, all tracks and the emitter strap of one length (past every stub and emitter);
 the emitters of both devices join on a Metal3 strap through the units' middle, as a differential pair's do.
+By default A's base and collector pins sit at the row's left end, B's at its right end and the emitter pin
+in the middle, so that a block drawn as a mirror image about the pair's centre reaches each device from its
+own side (`pins="left"` puts every pin at the left end). The collector wiring and the emitter strap are
+sized for `ic`, the collector current of one device in mA, to the kit's maximum current densities.
 Dummies have C, B and E tied to the ring's net. Unless the pair has no ring or the shield is turned off, a
 Metal3 track on the ring's net runs between the two base tracks and is tied to the ring at both ends, so
 that the bases of a differential pair do not couple along the row.
@@ -20,6 +24,7 @@ from .base import MAX_DUMMIES, declare, finish, inner_nets, parse_nets
 DEVICES = ("npn13G2",)
 RINGS = ("ptap", "none")
 SHIELDS = ("vss", "none")
+PINS = ("ends", "left")
 GAP = tech.ACT_S          # Activ space between neighbouring units' substrate ties (Act.b, 5.5)
 STUB_W = 1000             # Metal2 stub width, nm: 2.25 mA a unit at ordinary metal current density
 TRACK_W = 2000            # Metal3 track width, nm: a device's whole collector or base current
@@ -31,6 +36,13 @@ VIA_ROW = 810            # height of those Via1 rows' Metal2 landing, nm: two ro
 CLEAR = 600               # from the units' implant edge to the first track, nm
 SHIELD_W = 1000           # the base shield's Metal3 width, nm
 SHIELD_GAP = 1500         # from each base track to the shield, nm
+# Maximum current densities ("SG13G2 Process Specification", section "Maximum Current Densities"), mA per
+# um of width and mA per cut
+J_METAL1 = 1.0
+J_METALN = 2.0
+I_VIA = 0.4
+MIN_IC_MA = 0.01
+MAX_IC_MA = 50.0
 # The most units and dummies a side that Pair draws: one row of MAX_UNITS units with MAX_DUMMIES a side is
 # 1.88 mm long at Nx=1 and 6.67 mm at Nx=10 (pattern AB, drawn by `clump pair`). The TIS's Q0 holds 4 units
 # and 1 dummy a side.
@@ -38,9 +50,15 @@ MIN_UNITS = 2             # one of A and one of B
 MAX_UNITS = 256
 
 
+def _up(nm):
+    """Round a width in nm up to twice the kit's grid, so that a box centred on the grid has both edges on it."""
+    step = 2 * tech.GRID
+    return -(-int(round(nm)) // step) * step
+
+
 class Pair:
     def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1,
-                 nets="", cell_name=None, shield=None):
+                 nets="", cell_name=None, shield=None, pins="ends", ic=1.0):
         if dev not in DEVICES:
             raise ParamError("--dev", f"{dev!r} is not a device Pair draws ({', '.join(DEVICES)})")
         self.pattern = Pattern(pattern, units=units, dummies=dummies, min_units=MIN_UNITS, max_units=MAX_UNITS,
@@ -64,7 +82,12 @@ class Pair:
             raise ParamError("--shield", f"{shield!r} is not one of {', '.join(SHIELDS)}")
         if shield != "none" and ring == "none":
             raise ParamError("--shield", "the base shield is tied to the ring's net; give a ring or --shield none")
+        if pins not in PINS:
+            raise ParamError("--pins", f"{pins!r} is not one of {', '.join(PINS)}")
+        if isinstance(ic, bool) or not isinstance(ic, (int, float)) or not MIN_IC_MA <= ic <= MAX_IC_MA:
+            raise ParamError("--ic", f"{ic!r} is outside {MIN_IC_MA} to {MAX_IC_MA} mA")
         self.unit = Npn(dev, nx)
+        self.pins, self.ic = pins, float(ic)
         self.dev, self.units, self.dummies, self.ring, self.shield = dev, units, dummies, ring, shield
         self.nets = parse_nets(nets, self.net_names())
         self.cell_name = cell_name or f"pair_{dev}_{pattern}_u{units}_d{dummies}"
@@ -72,16 +95,32 @@ class Pair:
     def net_names(self):
         return ["CA", "CB", "BA", "BB", "E"] + (["VSS"] if self.ring != "none" else [])
 
+    def sizes(self):
+        """Widths in nm of the collector wiring and the emitter strap for `ic`: each at least the drawn
+        minimum, and wide enough for the current it carries at the kit's maximum current densities. A unit
+        carries ic over the device's unit count; the emitter strap, fed at its middle, carries one device's
+        ic each way (both devices' with every pin at the left end)."""
+        def width(ma, density, least):
+            return max(least, _up(ma / density * 1000))
+        unit_ma = self.ic / self.pattern.count("A")
+        strap_ma = self.ic if self.pins == "ends" else 2 * self.ic
+        return {"track": width(self.ic, J_METALN, TRACK_W),
+                "stub": width(unit_ma, J_METALN, STUB_W),
+                "pad": width(unit_ma, J_METAL1, PAD_VIA_W),
+                "emitter": width(strap_ma, J_METALN, EMITTER_W),
+                "pad_cuts": int(-(-unit_ma // I_VIA))}
+
     def place(self, layout, at=(0, 0), parent=None):
         layout.dbu = tech.DBU
         unit = self.unit.draw(layout)
         fp = self.unit.footprint
         pitch = tech.snap(fp.width() + GAP)
         cell = layout.create_cell(self.cell_name)
-        L = lambda ld: layout.layer(*ld)
         slots = self.pattern.slots()
         xs = {x: x * pitch for x, _, _ in slots}
         term = self.unit.terminals
+        size = self.sizes()
+        self.size = size
 
         shield = "metal3 track" if self.shield != "none" else "none"
         for x, _, letter in slots:
@@ -90,10 +129,11 @@ class Pair:
 
         implant_top = fp.top + 200
         implant_bot = fp.bottom - 200
-        top_tracks = {"CA": implant_top + CLEAR + TRACK_W // 2,
-                      "CB": implant_top + CLEAR + TRACK_W // 2 + TRACK_PITCH}
-        # B's base track is the inner one: in a pattern that starts with A, A's units stand nearer the pins,
-        # and B's shorter stubs make up for its longer run along the track
+        width = {"CA": size["track"], "CB": size["track"], "BA": TRACK_W, "BB": TRACK_W}
+        ca = implant_top + CLEAR + width["CA"] // 2
+        top_tracks = {"CA": ca, "CB": ca + width["CA"] // 2 + tech.MN_WIDE_S + width["CB"] // 2}
+        # B's base track is the inner one: its units stand in the middle of an ABBA row, and its shorter
+        # stubs make up for the longer run along the track to its pin
         bb = implant_bot - CLEAR - TRACK_W // 2
         if self.shield == "none":
             bot_tracks = {"BB": bb, "BA": bb - TRACK_PITCH}
@@ -104,15 +144,15 @@ class Pair:
         vias = {}
         ends = []             # x of everything a track or the emitter strap must reach
 
-        def pad_vias(x0, pad, outward):
+        def pad_vias(x0, pad, outward, pad_w):
             """Metal1 from the pad outward by PAD_EXT, Via1 there: the Metal2 above keeps its space
             from the emitter's Metal2 (M2.e, 5.17)."""
             cx = tech.snap(x0 + pad.center().x)
             if outward > 0:
-                m1 = db.Box(cx - PAD_VIA_W // 2, pad.bottom, cx + PAD_VIA_W // 2, pad.top + PAD_EXT)
+                m1 = db.Box(cx - pad_w // 2, pad.bottom, cx + pad_w // 2, pad.top + PAD_EXT)
                 vb = db.Box(m1.left, pad.top + PAD_EXT - VIA_ROW, m1.right, m1.top)
             else:
-                m1 = db.Box(cx - PAD_VIA_W // 2, pad.bottom - PAD_EXT, cx + PAD_VIA_W // 2, pad.top)
+                m1 = db.Box(cx - pad_w // 2, pad.bottom - PAD_EXT, cx + pad_w // 2, pad.top)
                 vb = db.Box(m1.left, m1.bottom, m1.right, m1.bottom + VIA_ROW)
             route.box(layout, cell, tech.METAL1, m1)
             route.box(layout, cell, tech.METAL2, vb)
@@ -124,16 +164,21 @@ class Pair:
             x0 = xs[x]
             for term_name, tracks, outward in (("C", top_tracks, 1), ("B", bot_tracks, -1)):
                 net = term_name + letter
+                stub_w = size["stub"] if term_name == "C" else STUB_W
+                pad_w = size["pad"] if term_name == "C" else PAD_VIA_W
                 _, pad = term[term_name]
-                n1, cx, vb = pad_vias(x0, pad, outward)
-                ty = tracks[net]
+                n1, cx, vb = pad_vias(x0, pad, outward, pad_w)
+                if term_name == "C" and n1 < size["pad_cuts"]:
+                    raise ParamError("--ic", f"{self.ic:g} mA needs {size['pad_cuts']} Via1 cuts on each "
+                                     f"collector pad and {n1} fit; give at most {n1 * I_VIA * self.pattern.count('A'):g} mA")
+                ty, tw = tracks[net], width[net]
                 y_pad = vb.center().y
-                ends += [cx - STUB_W // 2, cx + STUB_W // 2]
+                ends += [cx - stub_w // 2, cx + stub_w // 2]
                 route.box(layout, cell, tech.METAL2,
-                          db.Box(cx - STUB_W // 2, min(y_pad, ty - TRACK_W // 2),
-                                 cx + STUB_W // 2, max(y_pad, ty + TRACK_W // 2)))
+                          db.Box(cx - stub_w // 2, min(y_pad, ty - tw // 2),
+                                 cx + stub_w // 2, max(y_pad, ty + tw // 2)))
                 n2 = route.via_array(layout, cell, tech.VIA2,
-                                     db.Box(cx - STUB_W // 2, ty - TRACK_W // 2, cx + STUB_W // 2, ty + TRACK_W // 2))
+                                     db.Box(cx - stub_w // 2, ty - tw // 2, cx + stub_w // 2, ty + tw // 2))
                 vias.setdefault(net, []).append((n1, n2))
             # emitter: Via2 over the unit's Metal2 emitter (one emitter or several side by side)
             em = term["E"][1].moved(x0, 0)
@@ -145,13 +190,21 @@ class Pair:
         # tracks and the emitter strap, all of one length: past every stub and emitter by a via endcap
         x_lo, x_hi = min(ends) - tech.VIA_ENC_END, max(ends) + tech.VIA_ENC_END
         for net, ty in list(top_tracks.items()) + list(bot_tracks.items()):
-            b = db.Box(x_lo, ty - TRACK_W // 2, x_hi, ty + TRACK_W // 2)
+            b = db.Box(x_lo, ty - width[net] // 2, x_hi, ty + width[net] // 2)
             route.box(layout, cell, tech.METAL3, b)
-            pins[net] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
+            if self.pins == "ends" and net.endswith("B"):
+                pins[net] = ("metal3", db.Box(x_hi - TRACK_W, b.bottom, x_hi, b.top))
+            else:
+                pins[net] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
         ey = tech.snap(term["E"][1].center().y)
-        b = db.Box(x_lo, ey - EMITTER_W // 2, x_hi, ey + EMITTER_W // 2)
+        half = size["emitter"] // 2
+        b = db.Box(x_lo, ey - half, x_hi, ey + half)
         route.box(layout, cell, tech.METAL3, b)
-        pins["E"] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
+        if self.pins == "ends":
+            mid = tech.snap((x_lo + x_hi) // 2)
+            pins["E"] = ("metal3", db.Box(mid - TRACK_W // 2, b.bottom, mid + TRACK_W // 2, b.top))
+        else:
+            pins["E"] = ("metal3", db.Box(x_lo, b.bottom, x_lo + TRACK_W, b.top))
         self.vias = vias
 
         # the ring around the units and all their routing; with a shield, the outer base track keeps the

@@ -46,6 +46,7 @@ its range below, or one that is not a number (nan and inf included), is bad inpu
 | --- | --- | --- |
 | `--units` | pair | 2 to 256 |
 | `--nx` | pair | 1 to 10, as the kit's npn13G2 takes it |
+| `--ic` | pair | 0.01 to 50 mA |
 | `--segments` | res | 1 to 256 |
 | `--dummies` | pair, res, mirror | 0 to 16 at each end of a row |
 | `--w`, `--l` | res | 0.5 to 1000 um, on the 5 nm grid |
@@ -78,7 +79,18 @@ each end of every row. A pair's dummies stand only at the row's ends; a D inside
 a dummy whose heads are tied straight up and down to the ring, so it also screens the resistors on either
 side of it (the TIS's R_F is `AAAADBBBB`). A pair with a ring draws a Metal3 track on the ring's net between
 its two base tracks (`--shield none` leaves it out), and `clump res --room H` leaves an empty band H um
-high inside the ring above the top pins for parts drawn later. `clump.pattern.Pattern(...).offset()` gives
+high inside the ring above the top pins for parts drawn later.
+
+A pair brings each device's base and collector out at its own end of the row: A's pins sit at the left
+end, B's at the right end, and the emitter pin in the middle of the emitter strap. A block drawn as a
+mirror image about the pair's centre then reaches each device from its own side (`--pins left` puts every
+pin at the left end instead). `--ic` is the collector current of one device in mA. The collector tracks,
+stubs, pad metal and Via1 cuts and the emitter strap are drawn wide enough for it at the kit's maximum
+current densities, and never narrower than the defaults (2 um tracks, 1 um stubs, a 1.2 um strap). The
+TIS's Q0 is drawn for 5.5 mA a side:
+
+    clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 --ic 5.5 \
+        --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM `clump.pattern.Pattern(...).offset()` gives
 a pattern's own centroid offset in pitches: 0 for ABBA, a third of a pitch for ABBAAB.
 
 ### Current mirrors
