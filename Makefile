@@ -1,7 +1,8 @@
 # clump: builds the TIS cells from source and signs them off.
 #   make tis   every layout and netlist, then signoff run
 #   make ci    unit tests, builds, clump check on the built cells, the proof of the own devices, signoff
-#              run, the tests that read its report, then the pending list
+#              run, the electromigration check (make em), the tests that read its report, then the pending
+#              list
 #   make analysis   the paper's equations against ngspice, on the last signoff run
 
 PYTHON ?= python3
@@ -22,7 +23,7 @@ README_CAP  := cap --dev cap_cmim --array 2x2 --shield metal1
 README_GDS  := build/pair_npn13G2_ABBA_u4_d1.gds build/res_rppd_ABBAAB_s6_d2.gds build/mirror_sg13_lv_nmos_1x4_cc_d1.gds build/cap_cap_cmim_2x2_1x1_metal1_d0.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
-.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof analysis check
+.PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof analysis check em
 all: tis
 
 cells: $(GDS) $(README_GDS)
@@ -139,6 +140,15 @@ proof: $(PROOF_KINDS:%=proof-%)
 proof-%:
 	$(PYTHON) -m clump.proof $* --table tests/cases/proof_sizes.csv --run-dir build/proof/$*
 
+# The electromigration check (clump: architecture, decision 5; clump/em.py): every drawn cell's wires, vias,
+# resistor bodies and npn13G2 units against the kit's current limits, at the greatest current of each branch
+# over the five corners of the last signoff run's dc folders (EM_RUN) at ipdp = ipdn = 2 mA. Each cell's nets
+# are declared in signoff/em.toml. A failing cell fails this target unless signoff/pending holds a row
+# em:CELL, and such a row for a cell that passes fails it too.
+EM_RUN ?= build/signoff/tis
+em: $(GDS)
+	$(PYTHON) -m clump.em --decl signoff/em.toml --run $(EM_RUN) --pending signoff/pending $(GDS)
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -150,6 +160,7 @@ ci:
 	$(MAKE) proof
 	$(MAKE) test-deck
 	$(MAKE) signoff
+	$(MAKE) em
 	$(MAKE) test-after-signoff
 	$(MAKE) pending
 

@@ -14,6 +14,19 @@ Prints, as `name = number`:
     tail_sat_mv      VDS - VDSAT of the Q0 pair's tail, mV: positive while the tail is saturated
 and, as comments, the device behind each worst figure.
 
+It also writes currents.json in the run folder (SIGNOFF_DIR): the branch currents of the operating point by
+role, as magnitudes in mA, for the electromigration check (clump.em; clump: architecture, decision 5):
+    q0p.ic q0p.ib q0p.ie q0n.ic q0n.ib q0n.ie   Q0 on INP's side and on INN's (npn13G2 with base on INP, INN)
+    tail                                          the tail (NMOS from Q0's emitters to VSS)
+    m1p m1n                                       M1 on INP and on INN (drain current)
+    rfp rfn                                       R_F: the current through the rppd chain from INP to OUTP
+                                                  (INN to OUTN), read where it meets INP (INN)
+    trimp trimn                                   the R_F trim switches (NMOS between INP and OUTP, INN and
+                                                  OUTN), summed
+and, where the netlist has them, q1p.*, q1n.* (npn13G2 with emitter on Q0's collector), q2p.*, q2n.* (npn13G2
+with emitter on OUTP, OUTN) and rc1p, rc1n (rppd from VDD to Q2's base). A netlist without one of the first
+fourteen roles fails.
+
 Devices are found by their nets, never by name (design review R1): M1 is every NMOS with its drain on INP
 (or INN) and its source on VSS, or the other way round (a MOS is symmetric, and an extractor may name its
 ends either way), summed over the pieces that extraction splits it into; the PTAT core's unit
@@ -23,6 +36,8 @@ bases are on INP and INN, and its source on VSS. A netlist without M1 on either 
 without that tail fails.
 """
 
+import json
+import os
 import sys
 
 import tisnet
@@ -187,11 +202,156 @@ def figures(setup, last):
     return f, notes
 
 
+# --- branch currents by role, for the electromigration check (clump.em) --------------------------------------
+
+SIDES = (("p", "inp", "outp"), ("n", "inn", "outn"))
+NPN_CURRENTS = ("ic", "ib", "ie")
+REQUIRED = tuple(f"q0{s}.{k}" for s, _, _ in SIDES for k in NPN_CURRENTS) + (
+    "tail", "m1p", "m1n", "rfp", "rfn", "trimp", "trimn")
+
+
+def npn_vector(d, which):
+    return f"@q.{d.path}.q{d.model}[{which}]"
+
+
+def body_vector(d):
+    """The kit's rppd (and rhigh, rsil) subcircuit holds one r3_cmc element NR1, whose ibody is the current
+    from terminal 2 to terminal 1 (negative where it flows from 1 to 2)."""
+    return f"@n.{d.path}.nr1[ibody]"
+
+
+def _vector(v, name):
+    key = f"i({name.lower()})"
+    if key not in v:
+        raise FigureError(f"no current {key}")
+    return v[key]
+
+
+def rf_chain(devices, nets, start, end, stops):
+    """The resistors of the chain from net `start` to net `end` that touch `start`: the rppd, rhigh or rsil
+    devices on `start` whose other end is `end` or reaches it through resistors without passing a net of
+    `stops` (the block's other ports)."""
+    res = [d for d in devices if d.kind == "res" and not nets.same(d.terms["1"], d.terms["2"])]
+    reach = {nets.find(end)}
+    blocked = {nets.find(n) for n in stops} | {nets.find(start)}
+    frontier = [nets.find(end)]
+    while frontier:
+        net = frontier.pop()
+        for d in res:
+            ends = [nets.find(d.terms["1"]), nets.find(d.terms["2"])]
+            if net in ends:
+                other = ends[1] if ends[0] == net else ends[0]
+                if other not in reach and other not in blocked:
+                    reach.add(other)
+                    frontier.append(other)
+    s = nets.find(start)
+    return [d for d in res if s in (nets.find(d.terms["1"]), nets.find(d.terms["2"]))
+            and ({nets.find(d.terms["1"]), nets.find(d.terms["2"])} - {s}) <= reach]
+
+
+def into_chain(d, nets, start, v):
+    """The current of resistor d that flows into it from net `start`, A."""
+    i = _vector(v, body_vector(d))
+    return -i if nets.same(d.terms["1"], start) else i
+
+
+def mos_between(devices, nets, a, b):
+    return [d for d in devices if d.kind == "nmos"
+            and {nets.find(d.terms["d"]), nets.find(d.terms["s"])} == {nets.find(a), nets.find(b)}]
+
+
+def branches(devices, nets, vdd="vdd_dut"):
+    """{role: [devices]} of every role that the netlist has: Q0, tail, M1, R_F and trims (each side must have
+    them, else FigureError), and Q1, Q2 and RC1 where found."""
+    q0 = q0_pieces(devices, nets)
+    m1 = m1_pieces(devices, nets)
+    out = {"tail": tail_pieces(devices, nets)}
+    stops = ("inp", "inn", "outp", "outn", vdd, "0")
+    for s, inp, outp in SIDES:
+        out[f"q0{s}"] = q0[inp]
+        out[f"m1{s}"] = m1[inp]
+        chain = rf_chain(devices, nets, inp, outp, [n for n in stops if n not in (inp, outp)])
+        if not chain:
+            raise FigureError(f"no resistor chain from {inp.upper()} to {outp.upper()} (R_F)")
+        out[f"rf{s}"] = chain
+        trims = mos_between(devices, nets, inp, outp)
+        if not trims:
+            raise FigureError(f"no NMOS between {inp.upper()} and {outp.upper()} (the R_F trim switches)")
+        out[f"trim{s}"] = trims
+        collectors = {nets.find(d.terms["c"]) for d in q0[inp]}
+        q1 = [d for d in devices if d.kind == "npn" and nets.find(d.terms["e"]) in collectors]
+        if q1:
+            out[f"q1{s}"] = q1
+        q2 = [d for d in devices if d.kind == "npn" and nets.same(d.terms["e"], outp)]
+        if q2:
+            out[f"q2{s}"] = q2
+            bases = {nets.find(d.terms["b"]) for d in q2}
+            rc1 = [d for d in devices if d.kind == "res" and any(
+                nets.same(d.terms[a], vdd) and nets.find(d.terms[b]) in bases for a, b in (("1", "2"), ("2", "1")))]
+            if rc1:
+                out[f"rc1{s}"] = rc1
+    return out
+
+
+def currents(setup, last):
+    """{role: current magnitude in mA} of stage 1's last point."""
+    nets = setup.nets
+    vdd = setup.pins["vdd"]
+    found = branches(setup.devices, nets, vdd)
+    out = {}
+    for role, pieces in found.items():
+        if role.startswith("q"):
+            for which in NPN_CURRENTS:
+                out[f"{role}.{which}"] = abs(sum(_vector(last, npn_vector(d, which)) for d in pieces))
+        elif role == "tail":
+            vcm = pieces[0].terms["d"] if not nets.same(pieces[0].terms["d"], "0") else pieces[0].terms["s"]
+            out[role] = abs(amps(last, pieces, lambda d: drain_sign(d, nets, vcm, last)))
+        elif role.startswith("m1") or role.startswith("trim"):
+            side = "inp" if role.endswith("p") else "inn"
+            out[role] = abs(amps(last, pieces, lambda d: drain_sign(d, nets, side, last)))
+        elif role.startswith("rf"):
+            side = "inp" if role.endswith("p") else "inn"
+            out[role] = abs(sum(into_chain(d, nets, side, last) for d in pieces))
+        elif role.startswith("rc1"):
+            out[role] = abs(sum(into_chain(d, nets, vdd, last) for d in pieces))
+    missing = [r for r in REQUIRED if r not in out]
+    if missing:
+        raise FigureError(f"no current for the roles {', '.join(missing)}")
+    return {k: 1e3 * v for k, v in sorted(out.items())}, {k: [d.path for d in v] for k, v in sorted(found.items())}
+
+
+def current_saves(setup):
+    out = []
+    for role, pieces in branches(setup.devices, setup.nets, setup.pins["vdd"]).items():
+        for d in pieces:
+            if d.kind == "npn":
+                out += [npn_vector(d, w) for w in NPN_CURRENTS]
+            elif d.kind == "res":
+                out.append(body_vector(d))
+            else:
+                out.append(current_vector(d))
+    return out
+
+
+def write_currents(setup, last, path):
+    """currents.json: the roles' currents (mA) with the PD currents of the point and the devices behind each
+    role; written whole or not at all."""
+    values, devices = currents(setup, last)
+    text = json.dumps({"unit": "mA", "ipdp_a": setup.ipdp, "ipdn_a": setup.ipdn, "currents": values,
+                       "devices": devices}, indent=1, sort_keys=True) + "\n"
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+    return values
+
+
 def saves(setup):
     m1 = m1_pieces(setup.devices, setup.nets)
     core = ptat_unit(setup.devices, setup.nets)
     tail = tail_pieces(setup.devices, setup.nets)
-    return [current_vector(d) for d in m1["inp"] + m1["inn"] + core] + [f"@n.{d.path}.n{d.model}[vdss]" for d in tail]
+    own = [current_vector(d) for d in m1["inp"] + m1["inn"] + core] + [f"@n.{d.path}.n{d.model}[vdss]" for d in tail]
+    return list(dict.fromkeys(own + current_saves(setup)))
 
 
 ORDER = ("offset_mv", "offset_abs_mv", "idd_ma", "vce_max_v", "idm1_min_ua", "idm1_max_ua", "mos_margin_mv",
@@ -203,6 +363,7 @@ def main():
         setup = tisrun.Setup.from_env()
         last = setup.stage1(saves(setup))
         f, notes = figures(setup, last)
+        write_currents(setup, last, os.path.join(setup.workdir, "currents.json"))
     except (tisrun.RunError, FigureError) as err:
         sys.stderr.write(f"dc: {err}\n")
         return 1
