@@ -226,6 +226,38 @@ exits 2 with one line on stderr. `make check` runs the audit on tis_q0, tis_rf, 
 README cells. tis_m1 and tis_cf are drawn by scripts without a primitive and declare nothing, so they are
 not audited.
 
+### Currents: the electromigration check
+
+RC extraction and LVS can't see a wire too narrow for its current either, so `make em` (clump/em.py) holds
+every wire and via on a current path of each drawn cell to the maximum current densities of the kit's
+process specification (section 2.15, 11 years at 105 C: Metal1 1 mA/um with 0.36 mA up to 0.36 um, Metal2
+to Metal5 2 mA/um with 0.6 mA up to 0.3 um, TopMetal1 15 and TopMetal2 16 mA/um; a contact 0.3 mA, Via1 to
+Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a cut), rppd and rhigh bodies to 1.2 and 0.6 mA per um of width
+and each npn13G2 unit to 3.5 mA an emitter:
+
+    python -m clump.em --decl signoff/em.toml --run build/signoff/tis [--pending signoff/pending] build/gds/tis_q0.gds ...
+
+The currents are the dc bench's: benches/dc.py writes currents.json in each of its run folders, the
+branch currents of the operating point by role (Q0's ic, ib and ie a side, the tail, M1, R_F and the trim
+switches a side, and Q1, Q2 and RC1 where the netlist has them), found by nets. The check takes each role's
+greatest value over the five corners at ipdp = ipdn = 2 mA and prints the corner. signoff/em.toml gives each
+pin-labelled net of a cell its current (roles summed, times a factor) and the terminal kind it leaves
+through (npn_c, npn_b, npn_e: the npn13G2 PCell's pads, whose own shapes are not judged; mos: contact
+clusters onto source and drain; rppd: contacts onto resistor heads). The current enters at the pin and
+splits equally over those terminals (a MOS strip by the gates it serves); a via cluster carries the sum of
+the terminals beyond it, a piece of one rectangle the largest current along its long axis between its taps
+(each cut its share of its cluster), any other piece the current that enters it, at its least width, and
+anything in a loop the net's whole current. Nets between the segments of a resistor chain are followed from
+head to head. A contact bar counts as the contacts that fit in it at the minimum pitch.
+
+It prints one line per net and layer with its tightest piece, one per via kind with its tightest cluster,
+the tightest wire and via of each cell, and a `FAIL` line with cell, net, layer and place for each
+violation. Exit 0 when everything holds, 1 on a violation, 2 when it can't run (a missing GDS, a missing,
+garbled or incomplete currents file or corner, a declared net not drawn, a labelled net or a cell without a
+declaration). With `--pending`, a failing cell listed as `em:CELL` on signoff/pending leaves the run open
+(`EM OPEN`), and a listed cell that passes fails it. The hot corners (125 C) stand above the figures' 105 C:
+the project claims no lifetime there.
+
 ## The TIS and its benches
 
 The whole TIS exists as a schematic: one xschem cell per part (`xschem/cells/`) and the block
