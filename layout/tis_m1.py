@@ -25,7 +25,7 @@ from clump.ring import Ring  # noqa: E402
 DEV, W, L, NG = "sg13_hv_nmos", 24.0, 0.45, 4
 DUMMY_W = W / NG                # a dummy is one finger of the same width
 GAP = 600                       # footprint to footprint, nm
-DRAIN_W = 1000                  # Metal2 over each drain strip, nm: 1.2 mA a strip at 1.2 mA/um
+DRAIN_W = 1300                  # Metal2 over each drain strip, nm: a side's whole 2.4 mA at 2 mA/um
 BAR_H = 2400                    # the drain bar, nm: a side's whole 2.4 mA
 BAR_GAP = 600                   # Activ bottom to the drain bar, nm
 RING_GAP = 600                  # drain bar to the ring's inner edge, nm

@@ -58,6 +58,7 @@ def test_widths_carry_their_current(ic, pins):
     assert size["track"] / 1000 * pair_module.J_METALN >= ic
     assert size["stub"] / 1000 * pair_module.J_METALN >= unit_ma
     assert size["pad"] / 1000 * pair_module.J_METAL1 >= unit_ma
+    assert size["landing"] / 1000 * pair_module.J_METALN >= unit_ma
     strap_ma = ic if pins == "ends" else 2 * ic
     assert size["emitter"] / 1000 * pair_module.J_METALN >= strap_ma
     n1, n2 = prim.vias["CA"][0]
@@ -69,6 +70,7 @@ def test_small_current_keeps_the_least_widths():
     prim, _, _ = placed(ic=0.5)
     assert prim.size["track"] == pair_module.TRACK_W and prim.size["stub"] == pair_module.STUB_W
     assert prim.size["pad"] == pair_module.PAD_VIA_W and prim.size["emitter"] == pair_module.EMITTER_W
+    assert prim.size["landing"] == pair_module.VIA_ROW
 
 
 def test_one_grid_step_over_the_least_track():

@@ -108,6 +108,7 @@ class Pair:
                 "stub": width(unit_ma, J_METALN, STUB_W),
                 "pad": width(unit_ma, J_METAL1, PAD_VIA_W),
                 "emitter": width(strap_ma, J_METALN, EMITTER_W),
+                "landing": width(unit_ma, J_METALN, VIA_ROW),
                 "pad_cuts": int(-(-unit_ma // I_VIA))}
 
     def place(self, layout, at=(0, 0), parent=None):
@@ -144,16 +145,17 @@ class Pair:
         vias = {}
         ends = []             # x of everything a track or the emitter strap must reach
 
-        def pad_vias(x0, pad, outward, pad_w):
+        def pad_vias(x0, pad, outward, pad_w, land_h):
             """Metal1 from the pad outward by PAD_EXT, Via1 there: the Metal2 above keeps its space
-            from the emitter's Metal2 (M2.e, 5.17)."""
+            from the emitter's Metal2 (M2.e, 5.17). A landing taller than VIA_ROW grows outward."""
             cx = tech.snap(x0 + pad.center().x)
+            ext = PAD_EXT + land_h - VIA_ROW
             if outward > 0:
-                m1 = db.Box(cx - pad_w // 2, pad.bottom, cx + pad_w // 2, pad.top + PAD_EXT)
-                vb = db.Box(m1.left, pad.top + PAD_EXT - VIA_ROW, m1.right, m1.top)
+                m1 = db.Box(cx - pad_w // 2, pad.bottom, cx + pad_w // 2, pad.top + ext)
+                vb = db.Box(m1.left, m1.top - land_h, m1.right, m1.top)
             else:
-                m1 = db.Box(cx - pad_w // 2, pad.bottom - PAD_EXT, cx + pad_w // 2, pad.top)
-                vb = db.Box(m1.left, m1.bottom, m1.right, m1.bottom + VIA_ROW)
+                m1 = db.Box(cx - pad_w // 2, pad.bottom - ext, cx + pad_w // 2, pad.top)
+                vb = db.Box(m1.left, m1.bottom, m1.right, m1.bottom + land_h)
             route.box(layout, cell, tech.METAL1, m1)
             route.box(layout, cell, tech.METAL2, vb)
             return route.via_array(layout, cell, tech.VIA1, vb), cx, vb
@@ -166,8 +168,9 @@ class Pair:
                 net = term_name + letter
                 stub_w = size["stub"] if term_name == "C" else STUB_W
                 pad_w = size["pad"] if term_name == "C" else PAD_VIA_W
+                land_h = size["landing"] if term_name == "C" else VIA_ROW
                 _, pad = term[term_name]
-                n1, cx, vb = pad_vias(x0, pad, outward, pad_w)
+                n1, cx, vb = pad_vias(x0, pad, outward, pad_w, land_h)
                 if term_name == "C" and n1 < size["pad_cuts"]:
                     raise ParamError("--ic", f"{self.ic:g} mA needs {size['pad_cuts']} Via1 cuts on each "
                                      f"collector pad and {n1} fit; give at most {n1 * I_VIA * self.pattern.count('A'):g} mA")
