@@ -87,10 +87,7 @@ mirror image about the pair's centre then reaches each device from its own side 
 pin at the left end instead). `--ic` is the collector current of one device in mA. The collector tracks,
 stubs, pad metal and Via1 cuts and the emitter strap are drawn wide enough for it at the kit's maximum
 current densities, and never narrower than the defaults (2 um tracks, 1 um stubs, a 1.2 um strap). The
-TIS's Q0 is drawn for 5.5 mA a side:
-
-    clump pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring ptap --nx 4 --ic 5.5 \
-        --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM `clump.pattern.Pattern(...).offset()` gives
+TIS's Q0 is drawn for 5.5 mA a side with `--nx 4 --ic 5.5` (the Makefile's tis_q0). `clump.pattern.Pattern(...).offset()` gives
 a pattern's own centroid offset in pitches: 0 for ABBA, a third of a pitch for ABBAAB.
 
 ### Current mirrors
