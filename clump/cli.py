@@ -105,6 +105,7 @@ def build_parser():
 
     k = sub.add_parser("check", help="audit the groups a GDS declares: rings, shields, centroids and dummies")
     k.add_argument("gds", help="GDS to read")
+    p.commands = sub.choices          # {command: its parser}
     return p
 
 
@@ -126,8 +127,19 @@ def _make(args):
                w=args.w, l=args.l, nets=args.nets, cell_name=args.cell, room=args.room)
 
 
+def parse(argv=None):
+    """The command's arguments. An option that no command knows is reported under the command's own name
+    ("clump pair: unrecognized arguments: --bogus 1"): argparse's own parse_args reports it under the top
+    parser's ("clump: ..."), since the subcommand's parser hands unknown options up to it."""
+    parser = build_parser()
+    args, extra = parser.parse_known_args(argv)
+    if extra:
+        parser.commands[args.command].error(f"unrecognized arguments: {' '.join(extra)}")
+    return args
+
+
 def main(argv=None):
-    args = build_parser().parse_args(argv)
+    args = parse(argv)
     prog = f"clump {args.command}"
     if args.command == "check":
         from . import audit

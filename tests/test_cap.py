@@ -79,8 +79,8 @@ def test_refused_with_one_line_and_no_file(tmp_path, change, param):
 def test_readme_command_writes_gds_and_spice(tmp_path):
     r = clump(README, tmp_path)
     assert r.returncode == 0, r.stderr
-    assert sorted(os.listdir(tmp_path / "build")) == ["cap_cap_cmim_2x2_1x1_metal1_d0.gds",
-                                                      "cap_cap_cmim_2x2_1x1_metal1_d0.spice"]
+    assert sorted(os.listdir(tmp_path / "build")) == ["cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_VSS.gds",
+                                                      "cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_VSS.spice"]
 
 
 def test_a_long_unit_is_refused_only_with_a_shield():

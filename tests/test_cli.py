@@ -91,3 +91,36 @@ def test_dummies_without_a_ring(tmp_path):
     r = clump(["pair", "--dummies", "1", "--ring", "none", "-o", str(tmp_path / "q.gds")], tmp_path)
     assert r.returncode == 2 and "--ring" in r.stderr and len(r.stderr.strip().splitlines()) == 1
     assert files_under(tmp_path) == []
+
+
+@pytest.mark.parametrize("args, prog", [
+    (PAIR + ["--bogus", "1"], "clump pair"),
+    (RES + ["--bogus"], "clump res"),
+    (["check", "x.gds", "--bogus"], "clump check"),
+])
+def test_unknown_option_is_named_under_the_command(tmp_path, args, prog):
+    bogus = " ".join(args[args.index("--bogus"):])
+    r = subprocess.run([sys.executable, "-m", "clump", *args], cwd=tmp_path, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+    assert r.returncode == 2
+    assert r.stderr == f"{prog}: unrecognized arguments: {bogus}\n"
+    assert r.stdout == ""
+    assert files_under(tmp_path) == []
+
+
+def test_stdout_carries_only_clump_s_line(tmp_path):
+    """The kit's PCell library prints "Python package 'psutil' not found!" when it loads without psutil; that
+    line may go to stderr, never to stdout. A psutil that fails to import stands in for a machine without it."""
+    hide = tmp_path / "nopsutil"
+    hide.mkdir()
+    (hide / "psutil.py").write_text('raise ImportError("psutil hidden by the test")\n')
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    work = tmp_path / "work"
+    work.mkdir()
+    r = subprocess.run([sys.executable, "-m", "clump", *PAIR], cwd=work, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=os.pathsep.join([str(hide), root])))
+    assert r.returncode == 0, r.stderr
+    cell = "pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss"
+    assert r.stdout == f"clump pair: wrote build/{cell}.gds and build/{cell}.spice\n"
+    # the kit did print its line, on stderr (if a later kit stops printing it, the test still holds stdout)
+    assert "psutil" not in r.stdout

@@ -62,8 +62,8 @@ def test_unit_count_limit_is_checked_before_the_pattern():
 def test_readme_command_writes_gds_and_spice(tmp_path):
     r = clump(["mirror", "--dev", "sg13_lv_nmos", "--ratio", "1:4", "--centroid"], tmp_path)
     assert r.returncode == 0, r.stderr
-    assert sorted(os.listdir(tmp_path / "build")) == ["mirror_sg13_lv_nmos_1x4_cc_d1.gds",
-                                                      "mirror_sg13_lv_nmos_1x4_cc_d1.spice"]
+    assert sorted(os.listdir(tmp_path / "build")) == ["mirror_sg13_lv_nmos_1x4_cc_w2_l0p5_ng2_d1_ptap.gds",
+                                                      "mirror_sg13_lv_nmos_1x4_cc_w2_l0p5_ng2_d1_ptap.spice"]
 
 
 # the drawing

@@ -56,6 +56,19 @@ def test_readme_commands_are_built_and_signed_off():
         assert cells[name]["schematic"].replace("{cell}", name) == f"build/{name}.spice"
 
 
+def test_readme_shows_the_default_names():
+    """Every file the section "Using the library" names under build/ is the default file of one of its
+    commands, and every command's default file is named there (issue: names that hold every parameter)."""
+    text = open(os.path.join(ROOT, "README.md")).read()
+    section = re.search(r"^## Using the library\n(.*?)(?=^## )", text, re.S | re.M).group(1)
+    shown = set(re.findall(r"build/([A-Za-z0-9_]+)\.gds", section))
+    made = {cell_of(args) for args in readme_commands(text)}
+    assert shown == made
+    makefile = open(os.path.join(ROOT, "Makefile")).read()
+    gds = re.search(r"^README_GDS\s*:=\s*(.*)$", makefile, re.M).group(1).split()
+    assert sorted(gds) == sorted(f"build/{name}.gds" for name in made)
+
+
 def test_reading_fails_on_missing_sections():
     with pytest.raises(ValueError):
         readme_commands("# clump\n## Set-up\n    clump pair\n## Other\n")

@@ -5,6 +5,7 @@ drawing its own. The PCell's terminals: C on Metal1 at its top, B on Metal1 at i
 its middle; its own Activ ring in pSD is the npn substrate tie that the kit's rule npnG2.b asks for.
 """
 
+import contextlib
 import os
 import shutil
 import sys
@@ -52,7 +53,8 @@ def load_library():
         private = tempfile.mkdtemp(prefix="clump-kit-")
         saved, tempfile.tempdir = tempfile.tempdir, private
         try:
-            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+            with _stdout_to_stderr():
+                import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
         except Exception as err:  # the kit's import failing is fatal here
             raise KitError(f"the kit's PCell library did not load: {err}") from err
         finally:
@@ -63,6 +65,26 @@ def load_library():
     if lib is None:
         raise KitError("the kit's PCell library SG13_dev is not registered")
     return lib
+
+
+@contextlib.contextmanager
+def _stdout_to_stderr():
+    """Standard output, Python's and the process's own (file descriptor 1), goes to standard error for the
+    time: the kit's PCell library prints its own lines while it loads ("Warning: Python package 'psutil' not
+    found!" through KLayout's logger, which writes to descriptor 1), and clump's standard output carries only
+    clump's lines."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = os.dup(1)
+    try:
+        os.dup2(2, 1)
+        with contextlib.redirect_stdout(sys.stderr):
+            yield
+    finally:
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os.dup2(saved, 1)
+        os.close(saved)
 
 
 def _shapes(layout, cell, number, datatype):

@@ -1,6 +1,9 @@
 """What every primitive shares: the placed result with its pins, net renaming, and the properties that
 declare each matched group to the audit (`clump check`)."""
 
+import hashlib
+import re
+
 import klayout.db as db
 
 from .. import route
@@ -24,6 +27,59 @@ def declare(inst, letter, pattern, ring="none", shield="none"):
     inst.set_property(PROP_PATTERN, "/".join(pattern.rows))
     inst.set_property(PROP_RING, ring)
     inst.set_property(PROP_SHIELD, shield)
+
+
+# A default name is made of these characters only: a valid GDS cell name, SPICE subcircuit name and file name
+_NAME_CHARS = re.compile(r"^[A-Za-z0-9_]+$")
+
+
+def name_value(value):
+    """One parameter as it is written in a default name: a whole number as it is, a length in um to the
+    nanometre with '.' written 'p' (1.5 -> 1p5, 2.0 -> 2), a list or tuple of numbers joined by 'x'
+    ((1, 4) -> 1x4), a string as it is (it must already be a plain name, as every validated parameter is)."""
+    if isinstance(value, bool):
+        return "1" if value else "0"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        text = f"{value:.6f}".rstrip("0").rstrip(".")
+        return text.replace("-", "m").replace(".", "p")
+    if isinstance(value, (list, tuple)):
+        return "x".join(name_value(v) for v in value)
+    text = str(value)
+    if not _NAME_CHARS.match(text):
+        raise ValueError(f"{value!r} can't enter a cell name (letters, digits and _ only)")
+    return text
+
+
+def nets_digest(renamed):
+    """A short digest of a renaming of the drawn labels ({default name: label}), or '' when none differs from
+    its default. The digest is of the exact text, so labels that differ in case only give different digests."""
+    pairs = sorted((k, v) for k, v in renamed.items() if k != v)
+    if not pairs:
+        return ""
+    text = ",".join(f"{k}={v}" for k, v in pairs)
+    return hashlib.sha1(text.encode()).hexdigest()[:8]
+
+
+def default_name(kind, prim, fields, renamed=None):
+    """The default name of a primitive's cell, of the GDS file that the command line writes and of its SPICE
+    subcircuit: kind, then every parameter that changes what the primitive draws, joined by '_'. `fields` is
+    the primitive's own list of (tag, attribute) pairs, one for each such parameter, written tag + value
+    (name_value); an attribute may name an attribute's attribute ("unit.nx"). Renamed nets change the pins'
+    labels, so a renaming adds 'n' and its digest (nets_digest) at the end: res_rppd_AB_s2_..._n3f2a9c10.
+
+    A parameter added to a primitive later is added to its list, and so to its name, in one line."""
+    parts = [kind]
+    for tag, attr in fields:
+        value = prim
+        for step in attr.split("."):
+            value = getattr(value, step)
+        parts.append(tag + name_value(value))
+    digest = nets_digest(renamed or {})
+    if digest:
+        parts.append("n" + digest)
+    return "_".join(parts)
 
 
 class Placed:

@@ -15,7 +15,7 @@ import klayout.db as db
 from .. import route, tech
 from ..devices.cmim import Cmim
 from ..pattern import DEVICE_LETTERS, ParamError, Pattern, check_count, grid_pattern, parse_ratio
-from .base import MAX_DUMMIES, declare, finish, parse_nets
+from .base import MAX_DUMMIES, declare, default_name, finish, parse_nets
 
 DEVICES = ("cap_cmim",)
 SHIELDS = ("metal1", "metal2", "metal3", "metal4", "none")
@@ -90,6 +90,19 @@ def tv2(layout, cell, b):
 
 
 class Cap:
+    # Every parameter that changes what Cap draws, in the order it enters the default name (tag, attribute;
+    # base.default_name), one a line. The shield net stays last: it is the one free name among them.
+    NAME = (
+        ("", "dev"),
+        ("", "array"),
+        ("", "ratio"),
+        ("w", "w"),
+        ("l", "l"),
+        ("d", "dummies"),
+        ("", "shield"),
+        ("", "shield_net"),
+    )
+
     def __init__(self, dev="cap_cmim", array="2x2", ratio="1:1", w=5.0, l=5.0, dummies=0, shield="none",
                  shield_net="VSS", nets="", cell_name=None):
         if dev not in DEVICES:
@@ -128,8 +141,11 @@ class Cap:
         final = [self.nets.get(k, k).casefold() for k in self.plate_nets()]
         if shield != "none" and shield_net.casefold() in final:
             raise ParamError("--shield-net", f"{shield_net!r} is a plate's net too (names are compared without case)")
-        tag = "x".join(map(str, ratio_parts))
-        self.cell_name = cell_name or f"cap_{dev}_{self.rows}x{self.cols}_{tag}_{shield}_d{dummies}"
+        self.array = (self.rows, self.cols)
+        # the shield's label is renamed too where its net is not VSS, so that names differing only in the
+        # shield net's case (SPICE reads names without case) still differ
+        labels = dict(self.nets, **({"VSS": shield_net} if shield_net != "VSS" else {}))
+        self.cell_name = cell_name or default_name("cap", self, self.NAME, labels)
 
     def plate_nets(self):
         return [d + side for d in self.devices for side in ("T", "B")]

@@ -14,7 +14,7 @@ from ..devices.mos import KINDS, Mos
 from ..pattern import DEVICE_LETTERS, ParamError, Pattern, check_count, parse_ratio, ratio_pattern
 from ..ring import ACT_W as RING_ACT_W
 from ..ring import CNT_PITCH, Ring
-from .base import MAX_DUMMIES, declare, finish, parse_nets
+from .base import MAX_DUMMIES, declare, default_name, finish, parse_nets
 
 DEVICES = tuple(KINDS)
 RINGS = ("ptap", "ntap")
@@ -35,6 +35,19 @@ RING_NETS = {"ptap": "VSS", "ntap": "VDD"}
 
 
 class Mirror:
+    # Every parameter that changes what Mirror draws, in the order it enters the default name (tag, attribute;
+    # base.default_name), one a line
+    NAME = (
+        ("", "dev"),
+        ("", "counts"),
+        ("", "form"),
+        ("w", "w"),
+        ("l", "l"),
+        ("ng", "ng"),
+        ("d", "dummies"),
+        ("", "ring"),
+    )
+
     def __init__(self, dev="sg13_lv_nmos", ratio="1:1", centroid=False, w=2.0, l=0.5, ng=2, dummies=1,
                  ring=None, nets="", cell_name=None):
         if dev not in DEVICES:
@@ -60,8 +73,9 @@ class Mirror:
         self.devices = DEVICE_LETTERS[:len(counts)]
         self.bulk = RING_NETS[ring]
         self.nets = parse_nets(nets, self.net_names())
-        tag = "x".join(map(str, counts))
-        self.cell_name = cell_name or f"mirror_{dev}_{tag}_{'cc' if centroid else 'row'}_d{dummies}"
+        self.form = "cc" if centroid else "row"
+        self.w, self.l, self.ng = tech.um(self.unit.w_nm), tech.um(self.unit.l_nm), self.unit.ng
+        self.cell_name = cell_name or default_name("mirror", self, self.NAME, self.nets)
 
     def net_names(self):
         return ["G", "S"] + ["D" + d for d in self.devices] + [self.bulk]

@@ -15,7 +15,7 @@ from ..devices.npn import Npn
 from ..pattern import ParamError, Pattern
 from ..ring import M1_W as RING_M1_W
 from ..ring import Ring
-from .base import MAX_DUMMIES, declare, finish, inner_nets, parse_nets
+from .base import MAX_DUMMIES, declare, default_name, finish, inner_nets, parse_nets
 
 DEVICES = ("npn13G2",)
 RINGS = ("ptap", "none")
@@ -39,6 +39,18 @@ MAX_UNITS = 256
 
 
 class Pair:
+    # Every parameter that changes what Pair draws, in the order it enters the default name (tag, attribute;
+    # base.default_name), one a line
+    NAME = (
+        ("", "dev"),
+        ("", "pattern.text"),
+        ("u", "units"),
+        ("d", "dummies"),
+        ("", "ring"),
+        ("nx", "unit.nx"),
+        ("sh", "shield"),
+    )
+
     def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1,
                  nets="", cell_name=None, shield=None):
         if dev not in DEVICES:
@@ -67,7 +79,7 @@ class Pair:
         self.unit = Npn(dev, nx)
         self.dev, self.units, self.dummies, self.ring, self.shield = dev, units, dummies, ring, shield
         self.nets = parse_nets(nets, self.net_names())
-        self.cell_name = cell_name or f"pair_{dev}_{pattern}_u{units}_d{dummies}"
+        self.cell_name = cell_name or default_name("pair", self, self.NAME, self.nets)
 
     def net_names(self):
         return ["CA", "CB", "BA", "BB", "E"] + (["VSS"] if self.ring != "none" else [])

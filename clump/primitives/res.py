@@ -18,7 +18,7 @@ from .. import route, tech
 from ..devices.rppd import Rppd
 from ..pattern import ParamError, Pattern
 from ..ring import Ring
-from .base import MAX_DUMMIES, declare, finish, inner_nets, parse_nets
+from .base import MAX_DUMMIES, declare, default_name, finish, inner_nets, parse_nets
 
 DEVICES = ("rppd",)
 RINGS = ("ptap", "none")
@@ -50,6 +50,19 @@ def assign_tracks(links):
 
 
 class Res:
+    # Every parameter that changes what Res draws, in the order it enters the default name (tag, attribute;
+    # base.default_name), one a line
+    NAME = (
+        ("", "dev"),
+        ("", "pattern.text"),
+        ("s", "segments"),
+        ("d", "dummies"),
+        ("", "ring"),
+        ("w", "w"),
+        ("l", "l"),
+        ("room", "room"),
+    )
+
     def __init__(self, dev="rppd", segments=6, pattern="ABBAAB", dummies=2, ring="ptap", w=2.0, l=1.0,
                  nets="", cell_name=None, room=0.0):
         if dev not in DEVICES:
@@ -73,8 +86,9 @@ class Res:
             raise ParamError("--room", f"{room:.12g} um is off the {tech.GRID} nm grid; give 0 to {MAX_ROOM_UM} um "
                              f"in {tech.GRID} nm steps")
         self.room_nm = tech.snap(room * 1000)
+        self.room = tech.um(self.room_nm)
         self.nets = parse_nets(nets, self.net_names())
-        self.cell_name = cell_name or f"res_{dev}_{pattern}_s{segments}_d{dummies}"
+        self.cell_name = cell_name or default_name("res", self, self.NAME, self.nets)
 
     def net_names(self):
         names = []

@@ -31,11 +31,20 @@ build/venv, checks the tools, and calls `make ci`.
     clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
     clump mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
     clump cap --dev cap_cmim --array 2x2 --shield metal1
-    clump check build/pair_npn13G2_ABBA_u4_d1.gds
+    clump check build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss.gds
 
-The first four each write a GDS under build/ named after its cell (here build/pair_npn13G2_ABBA_u4_d1.gds,
-build/res_rppd_ABBAAB_s6_d2.gds, build/mirror_sg13_lv_nmos_1x4_cc_d1.gds and
-build/cap_cap_cmim_2x2_1x1_metal1_d0.gds; `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even when case is ignored.
+The first four each write a GDS under build/ named after its cell (here
+build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss.gds, build/res_rppd_ABBAAB_s6_d2_ptap_w2_l1_room0.gds,
+build/mirror_sg13_lv_nmos_1x4_cc_w2_l0p5_ng2_d1_ptap.gds and build/cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_VSS.gds;
+`-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even
+when case is ignored. The default name of the cell, the file and the subcircuit holds every parameter that
+changes the drawing, so two different drawings never share a name (cells of one name read from two files
+would merge into one): for a pair dev, pattern, `u` units, `d` dummies, ring, `nx` and `sh` shield; for
+res dev, pattern, `s` segments, `d` dummies, ring, `w`, `l` and `room`; for a mirror dev, ratio, `cc` or
+`row`, `w`, `l`, `ng`, `d` dummies and ring; for a cap dev, array, ratio, `w`, `l`, `d` dummies, shield and
+shield net. Lengths are in um with `p` for the point (`--l 0.96` is `l0p96`). `--nets` renames the pins,
+so it adds `_n` and a digest of the renaming (eight hex digits) at the end. `--cell NAME` names the cell
+(and the default file) as given instead.
 `python -m clump` runs the same command. These commands are cells of `signoff run` too (DRC, LVS against
 the subcircuit they write, PEX), and every primitive added later joins them in the form this section shows.
 
