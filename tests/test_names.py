@@ -137,9 +137,11 @@ def test_values_as_written():
     assert name_value(0.96) == "0p96"
     assert name_value(0.30000000000000004) == "0p3"
     assert name_value(123.455) == "123p455"
+    assert name_value(960 * 0.001) == "0p96"
+    assert name_value(2.25e-3) == "0p00225" and name_value(2.5e-7) == "2p5em07" and name_value(1e15) == "1e15"
     assert name_value((1, 160, 8)) == "1x160x8"
     assert name_value("sg13_lv_nmos") == "sg13_lv_nmos"
-    for bad in ("a.b", "a-b", "a=b", "a/b", ""):
+    for bad in ("a.b", "a-b", "a=b", "a/b", "", -1.5, -1, float("nan"), float("inf")):
         with pytest.raises(ValueError):
             name_value(bad)
 

@@ -2,6 +2,7 @@
 declare each matched group to the audit (`clump check`)."""
 
 import hashlib
+import math
 import re
 
 import klayout.db as db
@@ -34,19 +35,23 @@ _NAME_CHARS = re.compile(r"^[A-Za-z0-9_]+$")
 
 
 def name_value(value):
-    """One parameter as it is written in a default name: a whole number as it is, a length in um to the
-    nanometre with '.' written 'p' (1.5 -> 1p5, 2.0 -> 2), a list or tuple of numbers joined by 'x'
-    ((1, 4) -> 1x4), a string as it is (it must already be a plain name, as every validated parameter is)."""
-    if isinstance(value, bool):
-        return "1" if value else "0"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        text = f"{value:.6f}".rstrip("0").rstrip(".")
-        return text.replace("-", "m").replace(".", "p")
+    """One parameter as it is written in a default name: a whole number as it is, any other number to 12
+    significant digits (which drops float noise such as 0.30000000000000004) with '.' written 'p' and an
+    exponent's '-' written 'm' (1.5 -> 1p5, 2.0 -> 2, 2.5e-07 -> 2p5em07), a list or tuple joined by 'x'
+    ((1, 4) -> 1x4), a string as it is (it must already be a plain name, as every validated parameter is).
+    ValueError for anything else, a negative number included."""
     if isinstance(value, (list, tuple)):
-        return "x".join(name_value(v) for v in value)
-    text = str(value)
+        text = "x".join(name_value(v) for v in value)
+    elif isinstance(value, bool):
+        text = "1" if value else "0"
+    elif isinstance(value, int):
+        text = str(value)
+    elif isinstance(value, float):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{value!r} can't enter a cell name (a finite number of 0 or more)")
+        text = f"{value:.12g}".replace("e+", "e").replace("e-", "em").replace(".", "p")
+    else:
+        text = str(value)
     if not _NAME_CHARS.match(text):
         raise ValueError(f"{value!r} can't enter a cell name (letters, digits and _ only)")
     return text
