@@ -197,3 +197,27 @@ def test_the_cli_names_a_renaming(tmp_path):
     assert r.returncode == 0, r.stderr
     cell = "res_rppd_ABBA_s4_d1_ptap_w2_l1_room0_n" + nets_digest({"A1": "INP", "B1": "INN"})
     assert sorted(os.listdir(tmp_path / "build")) == [f"{cell}.gds", f"{cell}.spice"]
+
+
+def test_two_files_read_into_one_layout_keep_their_cells(tmp_path):
+    """The review's case end to end: the files of two pairs that differ only in Nx, and of two resistors that
+    differ only in w, read into one layout, hold cells of different names all the way down, so nothing merges:
+    each top cell keeps the bounding box it had in its own file."""
+    import klayout.db as db
+    runs = [["pair", "--units", "4", "--pattern", "ABBA", "--dummies", "1", "--nx", nx] for nx in ("1", "2")]
+    runs += [["res", "--segments", "4", "--pattern", "ABBA", "--dummies", "1", "--w", w] for w in ("1", "2")]
+    alone = {}
+    for args in runs:
+        r = clump(args, tmp_path)
+        assert r.returncode == 0, r.stderr
+    files = sorted((tmp_path / "build").glob("*.gds"))
+    assert len(files) == 4
+    for f in files:
+        layout = db.Layout()
+        layout.read(str(f))
+        alone.update({c.name: c.bbox() for c in layout.each_cell()})
+    together = db.Layout()
+    for f in files:
+        together.read(str(f))
+    assert {c.name: c.bbox() for c in together.each_cell()} == alone
+    assert len([c for c in together.each_cell() if c.name.startswith("npn13G2")]) == 2

@@ -116,6 +116,10 @@ class Npn:
         cell = layout.create_cell(self.dev, "SG13_dev", {"Nx": self.nx})
         if cell is None:
             raise KitError(f"the kit's PCell {self.dev} could not be made")
+        # The variant is written to GDS under the PCell's name whatever its Nx, so the units of two pairs of
+        # other Nx, read from two files into one layout, would merge into one cell: each Nx gets a name of its
+        # own, as our own devices' cells have (rppd_w2p0_l1p0).
+        layout.rename_cell(cell.cell_index(), f"{self.dev}_nx{self.nx}")
         self.cell = cell
         self.terminals = self._terminals(layout, cell)
         act = _shapes(layout, cell, 1, 0).bbox()

@@ -44,7 +44,9 @@ res dev, pattern, `s` segments, `d` dummies, ring, `w`, `l` and `room`; for a mi
 `row`, `w`, `l`, `ng`, `d` dummies and ring; for a cap dev, array, ratio, `w`, `l`, `d` dummies, shield and
 shield net. Lengths are in um with `p` for the point (`--l 0.96` is `l0p96`). `--nets` renames the pins,
 so it adds `_n` and a digest of the renaming (eight hex digits) at the end. `--cell NAME` names the cell
-(and the default file) as given instead.
+(and the default file) as given instead. The unit cells inside are named by their own parameters too
+(npn13G2_nx4, rppd_w2p0_l1p0), so files of different primitives read into one layout share no cell that
+differs.
 `python -m clump` runs the same command. These commands are cells of `signoff run` too (DRC, LVS against
 the subcircuit they write, PEX), and every primitive added later joins them in the form this section shows.
 
