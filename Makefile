@@ -20,7 +20,7 @@ README_PAIR := pair --dev npn13G2 --units 4 --pattern ABBA --dummies 1 --ring pt
 README_RES  := res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
 README_MIRROR := mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
 README_CAP  := cap --dev cap_cmim --array 2x2 --shield metal1
-README_GDS  := build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss.gds build/res_rppd_ABBAAB_s6_d2_ptap_w2_l1_room0.gds build/mirror_sg13_lv_nmos_1x4_cc_w2_l0p5_ng2_d1_ptap.gds build/cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_VSS.gds
+README_GDS  := build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss_ends_ic1.gds build/res_rppd_ABBAAB_s6_d2_ptap_w2_l1_room0.gds build/mirror_sg13_lv_nmos_1x4_cc_w2_l0p5_ng2_d1_ptap.gds build/cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_VSS.gds
 SRC    := $(wildcard clump/*.py clump/*/*.py)
 
 .PHONY: all cells netlists tis test test-deck test-after-signoff signoff pending ci clean alloc drawn proof analysis check em
@@ -28,7 +28,7 @@ all: tis
 
 cells: $(GDS) $(README_GDS)
 
-build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss.gds: $(SRC) Makefile
+build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss_ends_ic1.gds: $(SRC) Makefile
 	$(CLUMP) $(README_PAIR)
 
 build/res_rppd_ABBAAB_s6_d2_ptap_w2_l1_room0.gds: $(SRC) Makefile

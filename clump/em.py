@@ -31,6 +31,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -62,7 +63,9 @@ VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("me
 # resistor bodies, mA per um of width (process specification, rppd and rhigh sections)
 BODY_LIMITS = {"rppd": 1.2, "rhigh": 0.6}
 NPN_ICMAX = 3.5          # mA an emitter, NPN13G2_ICMAX
-NPN_CELL = "npn13g2"     # the kit's PCell, by the name of its cell (lower case, before any $ suffix)
+# the kit's PCell, by the name of its cell: npn13G2, or npn13G2_nx4 as clump names each Nx (before any $
+# suffix, in any case)
+NPN_CELL = re.compile(r"^npn13g2(_nx\d+)?$")
 KINDS = ("npn_c", "npn_b", "npn_e", "mos", "rppd")
 EPS = 1e-9
 
@@ -247,7 +250,7 @@ class Drawing:
         self.stack = Stack(self.layout, self.top)
         self.circuit = next(iter(self.stack.l2n.netlist().each_circuit_top_down()), None)
         self.npn_cells = {c.cell_index() for c in self.layout.each_cell()
-                          if c.name.lower().split("$")[0] == NPN_CELL}
+                          if NPN_CELL.match(c.name.lower().split("$")[0])}
         self._own = {}
         self.npns = self._npns()
         self.bodies = self._bodies()

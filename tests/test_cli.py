@@ -120,7 +120,7 @@ def test_stdout_carries_only_clump_s_line(tmp_path):
     r = subprocess.run([sys.executable, "-m", "clump", *PAIR], cwd=work, capture_output=True, text=True,
                        env=dict(os.environ, PYTHONPATH=os.pathsep.join([str(hide), root])))
     assert r.returncode == 0, r.stderr
-    cell = "pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss"
+    cell = "pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss_ends_ic1"
     assert r.stdout == f"clump pair: wrote build/{cell}.gds and build/{cell}.spice\n"
     # the kit did print its line, on stderr (if a later kit stops printing it, the test still holds stdout)
     assert "psutil" not in r.stdout

@@ -30,6 +30,8 @@ PAIR_CASES = {
     "ring": (dict(PAIR, dummies=0, shield="none"), dict(PAIR, dummies=0, shield="none", ring="none")),
     "nx": (dict(PAIR), dict(PAIR, nx=2)),
     "shield": (dict(PAIR), dict(PAIR, shield="none")),
+    "pins": (dict(PAIR), dict(PAIR, pins="left")),
+    "ic": (dict(PAIR), dict(PAIR, ic=5.5)),
     "nets": (dict(PAIR), dict(PAIR, nets="CA=CP")),
 }
 RES = dict(segments=4, pattern="ABBA", dummies=1, ring="ptap", w=1.0, l=1.0, room=0.0)
@@ -122,8 +124,8 @@ def test_the_issue_s_two_resistors_and_two_pairs():
     assert name(Res, dict(r, w=1)) == "res_rppd_ABBA_s4_d1_ptap_w1_l1_room0"
     assert name(Res, dict(r, w=2)) == "res_rppd_ABBA_s4_d1_ptap_w2_l1_room0"
     p = dict(units=4, pattern="ABBA", dummies=1)
-    assert name(Pair, dict(p, nx=1)) == "pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss"
-    assert name(Pair, dict(p, nx=2)) == "pair_npn13G2_ABBA_u4_d1_ptap_nx2_shvss"
+    assert name(Pair, dict(p, nx=1)) == "pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss_ends_ic1"
+    assert name(Pair, dict(p, nx=2)) == "pair_npn13G2_ABBA_u4_d1_ptap_nx2_shvss_ends_ic1"
 
 
 def test_a_given_cell_name_is_kept():
@@ -174,7 +176,7 @@ def clump(args, cwd):
     (["res", "--dev", "rppd", "--segments", "4", "--pattern", "ABBA", "--dummies", "1", "--w", "1.5"],
      "res_rppd_ABBA_s4_d1_ptap_w1p5_l1_room0"),
     (["pair", "--units", "4", "--pattern", "ABBA", "--dummies", "1", "--nx", "2"],
-     "pair_npn13G2_ABBA_u4_d1_ptap_nx2_shvss"),
+     "pair_npn13G2_ABBA_u4_d1_ptap_nx2_shvss_ends_ic1"),
     (["mirror", "--ratio", "1:4", "--l", "0.96"], "mirror_sg13_lv_nmos_1x4_row_w2_l0p96_ng2_d1_ptap"),
     (["cap", "--array", "2x2", "--shield", "metal1", "--shield-net", "GND"],
      "cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_GND_n" + nets_digest({"VSS": "GND"})),

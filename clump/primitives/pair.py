@@ -67,6 +67,8 @@ class Pair:
         ("", "ring"),
         ("nx", "unit.nx"),
         ("sh", "shield"),
+        ("", "pins"),
+        ("ic", "ic"),
     )
 
     def __init__(self, dev="npn13G2", units=4, pattern="ABBA", dummies=1, ring="ptap", nx=1,

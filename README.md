@@ -31,10 +31,10 @@ build/venv, checks the tools, and calls `make ci`.
     clump res --dev rppd --segments 6 --pattern ABBAAB --dummies 2
     clump mirror --dev sg13_lv_nmos --ratio 1:4 --centroid
     clump cap --dev cap_cmim --array 2x2 --shield metal1
-    clump check build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss.gds
+    clump check build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss_ends_ic1.gds
 
 The first four each write a GDS under build/ named after its cell (here
-build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss.gds, build/res_rppd_ABBAAB_s6_d2_ptap_w2_l1_room0.gds,
+build/pair_npn13G2_ABBA_u4_d1_ptap_nx1_shvss_ends_ic1.gds, build/res_rppd_ABBAAB_s6_d2_ptap_w2_l1_room0.gds,
 build/mirror_sg13_lv_nmos_1x4_cc_w2_l0p5_ng2_d1_ptap.gds and build/cap_cap_cmim_2x2_1x1_w5_l5_d0_metal1_VSS.gds;
 `-o FILE.gds` writes elsewhere) and, beside it, the SPICE subcircuit as drawn, whose net names differ even
 when case is ignored. The default name of the cell, the file and the subcircuit holds every parameter that
