@@ -902,6 +902,86 @@ runs (6.82, 8.15, 8.15 and 8.95 mV at tt): every run that adds or removes device
 anew, and CD1's capacitors do not set a DC offset, so we read the moves as the draw. They were not run
 apart, and the row holds with 6 mV to spare.
 
+### Electromigration
+
+RC extraction and LVS don't see a wire that is too narrow for its current, so `make em` (`clump/em.py`)
+holds every drawn cell to the kit's maximum current densities ("SG13G2 Process Specification", section
+"Maximum Current Densities", 11 years at 105 C): Metal1 1 mA/um (0.36 mA up to 0.36 um), Metal2 to Metal5
+2 mA/um, TopMetal1 15 and TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1
+cut, the rppd body 1.2 mA/um of width and each npn13G2 unit NPN13G2_ICMAX, 3.5 mA an emitter. The hot
+corners run at 125 C, above the figures' 105 C, and we claim no lifetime there.
+
+The currents come from the dc bench, which writes each branch found by its nets (Q0's collector, base and
+emitter a side, the tail, M1, R_F and the trim switches) to currents.json at every corner and PD point.
+The check takes each branch at its greatest over the five corners with 2 mA on each input, which is
+fast_hot for every branch of the drawn cells. signoff/em.toml gives each pin of a cell its branch and the
+terminals the current leaves through (matched units share it equally). The check follows the current from
+the pin through each piece of metal and each via cluster, along the long axis of a rectangular strap, and
+holds every other piece at its largest current over its narrowest width. A contact bar counts as the
+0.16 um contacts that fit in it at their pitch. A cell that fails must have an `em:CELL` row on
+signoff/pending.
+
+| cell | tightest wire | tightest via or contact cluster | state |
+|---|---|---|---|
+| tis_q0 | VCM strap, Metal3 2.75 um: 4.868 of 5.5 mA | a collector's Via2, 21 cuts: 2.431 of 8.4 mA | passes |
+| tis_rf | an R_F link, Metal2 1.0 um: 0.403 of 2 mA | a link's contact bar (11 cuts): 0.403 of 3.3 mA | passes |
+| tis_m1 | the sources, Metal1 0.21 um: 4.794 of 0.36 mA | INN's contacts, 17 cuts: 1.199 of 5.1 mA | fails (em:tis_m1) |
+| tis_cf, tis_cd1 | no DC current | | pass |
+
+The VCM strap by hand: the tail is 9.735 mA at fast_hot (q0p.ie + q0n.ie). The pin sits in the middle of
+the strap, so each half carries one side's emitters, 4.868 mA, and 2.75 um of Metal3 allows 5.5 mA. The
+check prints 4.868 mA on 2.750 um against 5.5 mA. Before the redraw the same strap (1.2 um, pin at the left
+end) carried 9.449 mA next to its pin against 2.4 mA, and the check printed exactly that.
+
+tis_m1 fails for real. Each source strip of MP and MN is 0.21 um of Metal1 and carries up to 1.2 mA (a
+middle strip serves two fingers of 0.6 mA) down to the ring. The check also holds the sources and the ring,
+which are one Metal1 polygon, at the whole 4.794 mA. The sources need Metal2 straps and a VSS exit of
+their own. The drain straps were widened from 1.0 to 1.3 um and now pass (2.397 mA a side).
+
+### Q0 redrawn to its currents
+
+With 2 mA on each input, each Q0 unit carries 2.431 mA at fast_hot, 4.861 mA a side, and the tail
+9.735 mA. `clump pair` now sizes the collector wiring and the emitter strap for `--ic`, one device's
+collector current, and tis_q0 is drawn for 5.5 mA a side, 13% above fast_hot:
+
+| piece | width | carries at fast_hot | allowed |
+|---|---|---|---|
+| collector track (Metal3) | 2.75 um | 4.861 mA | 5.5 mA |
+| collector stub and Via1 landing (Metal2) | 1.38 um | 2.431 mA | 2.76 mA |
+| collector pad metal (Metal1) | 2.75 um, 21 Via1 | 2.431 mA | 2.75 mA, 8.4 mA |
+| emitter strap (Metal3), fed in its middle | 2.75 um | 4.868 mA each way | 5.5 mA |
+| base tracks and stubs | 2 um, 1 um (unchanged) | 0.015 mA | 4 mA |
+
+Each device now brings its base and collector out at its own end of the row. CP and INP have their pins at
+the left end, CN and INN at the right end, and VCM at the middle of the emitter strap, so the core can be
+drawn as a mirror image about Q0's centre. The ABBA row, its dummies, the ring and the VSS track between
+the base tracks stay as they were. DRC, LVS and PEX pass (`signoff run --only drc,lvs,pex`), and
+`clump check` finds the group clean. The cell grew from 1816.8 to 1910.8 um^2.
+
+The wiring resistance, summed by hand as in section "Q0's wiring resistance by hand" and again from the
+drawn shapes by `tests/test_drawn.py`:
+
+| path | before | redrawn |
+|---|---|---|
+| INP pin to the A bases | 1.856 Ohm | 1.857 Ohm (unchanged, pin at the left end) |
+| INN pin to the B bases | 1.931 Ohm | 1.931 Ohm (pin at the right end, the mirror of before) |
+| a side's emitters to VCM | 0.309 Ohm | 0.185 Ohm |
+
+The emitter figure is the loop through one A and one B unit, two Via2 clusters of 51 cuts (0.353 Ohm) and
+one 12.06 um pitch of the 2.75 um strap (0.386 Ohm), a quarter of it on each side.
+
+Magic's extraction of the redrawn tis_q0 (`signoff extract`), summed net by net:
+
+| budgeted net, each side | share | before | redrawn |
+|---|---|---|---|
+| INP, INN to VSS | 10 fF | 7.33 fF, 4.78 fF | 7.33 fF, 4.71 fF |
+| INP to INN | 1 fF | 0.76 fF | 0.75 fF |
+| INP, INN to VCM | | 1.46 fF, 2.02 fF | 1.67 fF, 2.38 fF |
+| CP to CN | | | 9.36 fF (the collector tracks side by side, on Q1's low-impedance emitters) |
+
+The wider emitter strap adds 0.2 to 0.4 fF from each base to VCM. Everything else on the input node is
+unchanged.
+
 ### Loop stability (design review R2; second review, case 1)
 
 The loop bench (`benches/loop.py`, `benches/netcut.py`) cuts a copy of the netlist at the Q0 bases and at
