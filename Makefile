@@ -47,14 +47,11 @@ build/gds/tis_q0.gds: $(SRC) Makefile
 	    --cell tis_q0 --nets CA=CP,CB=CN,BA=INP,BB=INN,E=VCM -o $@
 
 # R_F of both sides: four rppd segments a side, the sides apart with a dummy on VSS between them, two
-# dummies at each end, a ptap ring, and 6 um of room above each side for its trim switches. The inputs sit
-# at the row's ends and the outputs either side of the middle dummy ("clump: TIS design", sections "R_F
-# array" and "Q0 and R_F drawn for the input node").
-RF_W ?= 4.0
-RF_L ?= 0.96
-build/gds/tis_rf.gds: $(SRC) Makefile
-	$(CLUMP) res --dev rppd --segments 8 --pattern AAAADBBBB --dummies 2 --ring ptap --w $(RF_W) --l $(RF_L) \
-	    --room 6 --cell tis_rf --nets A1=INP,A2=OUTP,B1=OUTN,B2=INN -o $@
+# dummies at each end and a ptap ring; the inputs sit at the row's ends and the outputs either side of the
+# middle dummy. The five trim switches a side stand in the band above each side's pins ("clump: TIS
+# design", sections "R_F array" and "Q0 and R_F drawn for the input node").
+build/gds/tis_rf.gds: layout/tis_rf.py $(SRC) Makefile
+	$(PYTHON) layout/tis_rf.py $@
 
 # M1: the two IDCC sinks, sg13_hv_nmos W 24 um, L 0.45 um, 4 fingers each, with one-finger dummies and a
 # ptap ring, each side's drain strips joined on Metal2 just below the Activ ("clump: TIS design", section

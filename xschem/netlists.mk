@@ -16,7 +16,7 @@
 NETLISTS_MK := $(lastword $(MAKEFILE_LIST))
 
 # The cells of the TIS, each with a schematic and a symbol in xschem/cells.
-TIS_CELLS := tis_ptat tis_bias tis_tail tis_vref tis_q0 tis_q1 tis_rc1 tis_q2 tis_rf tis_rf_trim tis_m1 tis_rd1 \
+TIS_CELLS := tis_ptat tis_bias tis_tail tis_vref tis_q0 tis_q1 tis_rc1 tis_q2 tis_rf tis_m1 tis_rd1 \
 	tis_cd1 tis_idcc_amp tis_cf
 # NETLIST_CELLS: the cells netlisted; CELLS when set (as on this file's command line), else TIS_CELLS.
 # The top Makefile sets NETLIST_CELLS to TIS_CELLS, since its CELLS are the cells with a layout.

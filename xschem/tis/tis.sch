@@ -108,27 +108,6 @@ C {lab_pin.sym} 1940 500 2 0 {name=l41 sig_type=std_logic lab=VSS}
 N 1900 540 1940 540 {lab=vn2}
 C {lab_pin.sym} 1940 540 2 0 {name=l42 sig_type=std_logic lab=vn2}
 C {cells/tis_q2.sym} 1800 500 0 0 {name=XQ2}
-N -100 980 -140 980 {lab=OUTP}
-C {lab_pin.sym} -140 980 0 0 {name=l43 sig_type=std_logic lab=OUTP}
-N 100 980 140 980 {lab=INP}
-C {lab_pin.sym} 140 980 2 0 {name=l44 sig_type=std_logic lab=INP}
-N -100 1020 -140 1020 {lab=OUTN}
-C {lab_pin.sym} -140 1020 0 0 {name=l45 sig_type=std_logic lab=OUTN}
-N 100 1020 140 1020 {lab=INN}
-C {lab_pin.sym} 140 1020 2 0 {name=l46 sig_type=std_logic lab=INN}
-N 0 1080 0 1120 {lab=VSS}
-C {lab_pin.sym} 0 1120 3 0 {name=l47 sig_type=std_logic lab=VSS}
-N -60 920 -60 880 {lab=RFT0}
-C {lab_pin.sym} -60 880 1 0 {name=l48 sig_type=std_logic lab=RFT0}
-N -30 920 -30 880 {lab=RFT1}
-C {lab_pin.sym} -30 880 1 0 {name=l49 sig_type=std_logic lab=RFT1}
-N 0 920 0 880 {lab=RFT2}
-C {lab_pin.sym} 0 880 1 0 {name=l50 sig_type=std_logic lab=RFT2}
-N 30 920 30 880 {lab=RFT3}
-C {lab_pin.sym} 30 880 1 0 {name=l51 sig_type=std_logic lab=RFT3}
-N 60 920 60 880 {lab=RFT4}
-C {lab_pin.sym} 60 880 1 0 {name=l52 sig_type=std_logic lab=RFT4}
-C {cells/tis_rf_trim.sym} 0 1000 0 0 {name=XRFT}
 N 500 960 460 960 {lab=INP}
 C {lab_pin.sym} 460 960 0 0 {name=l53 sig_type=std_logic lab=INP}
 N 500 1000 460 1000 {lab=INN}
@@ -191,6 +170,16 @@ N 3100 1420 3140 1420 {lab=INN}
 C {lab_pin.sym} 3140 1420 2 0 {name=l79 sig_type=std_logic lab=INN}
 N 3000 1480 3000 1520 {lab=VSS}
 C {lab_pin.sym} 3000 1520 3 0 {name=l80 sig_type=std_logic lab=VSS}
+N 2940 1320 2940 1280 {lab=RFT0}
+C {lab_pin.sym} 2940 1280 1 0 {name=l48 sig_type=std_logic lab=RFT0}
+N 2970 1320 2970 1280 {lab=RFT1}
+C {lab_pin.sym} 2970 1280 1 0 {name=l49 sig_type=std_logic lab=RFT1}
+N 3000 1320 3000 1280 {lab=RFT2}
+C {lab_pin.sym} 3000 1280 1 0 {name=l50 sig_type=std_logic lab=RFT2}
+N 3030 1320 3030 1280 {lab=RFT3}
+C {lab_pin.sym} 3030 1280 1 0 {name=l51 sig_type=std_logic lab=RFT3}
+N 3060 1320 3060 1280 {lab=RFT4}
+C {lab_pin.sym} 3060 1280 1 0 {name=l52 sig_type=std_logic lab=RFT4}
 C {cells/tis_rf.sym} 3000 1400 0 0 {name=XRF}
 N 2900 1680 2860 1680 {lab=OUTP}
 C {lab_pin.sym} 2860 1680 0 0 {name=l81 sig_type=std_logic lab=OUTP}
