@@ -25,11 +25,18 @@ Two figures a side:
 The ac run is one point at 10 GHz. Im(Y)/omega differs from C by terms of second order in omega R C (a side
 is 300 Ohm end to end and driven at both ends): on the schematic the run equals the hand sum within 0.01%.
 
+Where the trim switches are drawn in (ports RFT0..RFT4), every RFT line is held at 0 V, code 00000 with the
+gates at AC ground as the block's static trim source holds them, so the switches' capacitance counts to VSS.
+A second deck drives each of INP, OUTP, INN and OUTN alone with the other three held, for the capacitance
+at that pin (with the far end of R_F held, a pin sees the rppd's capacitance weighted by the square of the
+voltage along the chain: 2.75 of the 8 halves of a four-segment side). The switches' junctions depend on
+the bias, so that deck runs with every pin at 0 V and at the block's operating point.
+
 Runs on the command line: (a) model: SCHEMATIC as written; (b) extracted: EXTRACTED as written; (c)
 extracted_postsim0: EXTRACTED with every rppd at postsim=0 (the model's capacitance counted on top of
 Magic's, so doubled where both hold it); (d) extracted_nobody: EXTRACTED without the capacitors of its
 floating nets (the rppd bodies), to show what those bodies add to a side. Prints each figure in fF, the
-hand sums for the side's four segments, and extracted / model per side. Exit 0 with the figures, 1 when a
+hand sums for the side's four segments, extracted / model per side, and the pin figures of EXTRACTED. Exit 0 with the figures, 1 when a
 netlist or ngspice fails or a side's extracted C to VSS is under LEAST_RATIO times the model's.
 """
 
@@ -52,30 +59,48 @@ LEAST_RATIO = 0.8      # extraction plus model against the model alone, C to VSS
 # The raw's vectors: per side, (source of the in-phase run, source with the other side held)
 SOURCES = {"P": ("i(vcp)", "i(vpg)"), "N": ("i(vcn)", "i(vng)")}
 
-DECK = """Capacitance of each side of tis_rf to VSS at 10 GHz, tt, 27 C: a side's two ports on one 1 V AC source
-.lib cornerRES.lib res_typ
-.temp 27
-.include {netlist}
-* side P driven, side N's ports held at AC ground: C to VSS plus the coupling to side N
-xpg pg pg pgn pgn 0 tis_rf
-vpg pg 0 dc 0 ac 1
-vpgn pgn 0 dc 0 ac 0
-* side N driven, side P held
-xng ngp ngp ng ng 0 tis_rf
-vngp ngp 0 dc 0 ac 0
-vng ng 0 dc 0 ac 1
-* both sides driven in phase, each by a source of its own: each side's C to VSS alone
-xcm cp cp cn cn 0 tis_rf
-vcp cp 0 dc 0 ac 1
-vcn cn 0 dc 0 ac 1
-.control
-set num_threads=1
-set filetype=ascii
-ac lin 1 10g 10g
-write rf_cap.raw i(vcp) i(vpg) i(vcn) i(vng)
-.endc
-.end
-"""
+def deck(ports, include):
+    """The three runs of a side's capacitance, the RFT lines (where drawn) on ground: code 00000, every
+    switch off, its gate at AC ground as the block's static trim source holds it."""
+    def x(name, outp, inp, outn, inn):
+        return rf_dc.instance(name, ports, {"OUTP": outp, "INP": inp, "OUTN": outn, "INN": inn, "VSS": "0"})
+    return "\n".join([
+        "Capacitance of each side of tis_rf to VSS at 10 GHz, tt, 27 C: a side's two ports on one 1 V AC source",
+        ".lib cornerRES.lib res_typ", ".lib cornerMOShv.lib mos_tt", ".lib cornerMOSlv.lib mos_tt",
+        ".temp 27", f".include {include}",
+        "* side P driven, side N's ports held at AC ground: C to VSS plus the coupling to side N",
+        x("xpg", "pg", "pg", "pgn", "pgn"), "vpg pg 0 dc 0 ac 1", "vpgn pgn 0 dc 0 ac 0",
+        "* side N driven, side P held",
+        x("xng", "ngp", "ngp", "ng", "ng"), "vngp ngp 0 dc 0 ac 0", "vng ng 0 dc 0 ac 1",
+        "* both sides driven in phase, each by a source of its own: each side's C to VSS alone",
+        x("xcm", "cp", "cp", "cn", "cn"), "vcp cp 0 dc 0 ac 1", "vcn cn 0 dc 0 ac 1",
+        ".control", "set num_threads=1", "set filetype=ascii", "ac lin 1 10g 10g",
+        "write rf_cap.raw i(vcp) i(vpg) i(vcn) i(vng)", ".endc", ".end", ""])
+
+
+PINS = ("INP", "OUTP", "INN", "OUTN")
+# The block's pins at tt, dark, code 00000 (the dc bench's operating point, schematic): the switches'
+# junction and overlap capacitance depends on it, where the rppd's does not.
+OPERATING_POINT = {"INP": 1.231, "OUTP": 1.324, "INN": 1.231, "OUTN": 1.324}
+
+
+def pin_deck(bias):
+    """The deck maker for measure_pins: one run a pin, that pin driven, the other three and the RFT lines
+    at AC ground, each pin at its DC voltage in bias (0 V where bias gives none)."""
+    return lambda ports, include: _pin_deck(ports, include, bias)
+
+
+def _pin_deck(ports, include, bias):
+    lines = ["Capacitance at each pin of tis_rf at 10 GHz, tt, 27 C: the pin driven, every other port held",
+             ".lib cornerRES.lib res_typ", ".lib cornerMOShv.lib mos_tt", ".lib cornerMOSlv.lib mos_tt",
+             ".temp 27", f".include {include}"]
+    for pin in PINS:
+        nets = {p: f"{pin}_{p}".lower() for p in PINS}
+        lines.append(rf_dc.instance(f"x{pin}".lower(), ports, dict(nets, VSS="0")))
+        lines += [f"v{pin}_{p} {pin}_{p} 0 dc {bias.get(p, 0.0)!r} ac {1 if p == pin else 0}".lower() for p in PINS]
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "ac lin 1 10g 10g",
+              "write rf_cap.raw " + " ".join(f"i(v{pin}_{pin})".lower() for pin in PINS), ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def read_figures(raw, freq_hz=FREQ_HZ):
@@ -129,11 +154,20 @@ def without_floating(text):
     return "\n".join(kept) + "\n"
 
 
-def measure(netlist, postsim=None, drop_floating=False):
+def without_switches(text):
+    """The netlist without its trim switches (every sg13_hv_nmos or sg13_lv_nmos instance), so that the
+    rppd's capacitance stands alone; MeasureError when it has none."""
+    kept = [line for line in text.splitlines() if not re.match(r"x\S*\s.*\ssg13_[hl]v_nmos(\s|$)", line, re.I)]
+    if len(kept) == len(text.splitlines()):
+        raise MeasureError("no trim switch in the netlist")
+    return "\n".join(kept) + "\n"
+
+
+def measure(netlist, postsim=None, drop_floating=False, drop_switches=False):
     """read_figures of one ngspice run on netlist: as written, with every rppd at postsim (0 or 1), and/or
-    without its floating nets' capacitors."""
+    without its floating nets' capacitors, and/or without its trim switches."""
     text = None
-    if postsim is not None or drop_floating:
+    if postsim is not None or drop_floating or drop_switches:
         if not os.path.isfile(netlist):
             raise MeasureError(f"no netlist {netlist}")
         with open(netlist) as f:
@@ -142,8 +176,37 @@ def measure(netlist, postsim=None, drop_floating=False):
             text = with_postsim(text, postsim)
         if drop_floating:
             text = without_floating(text)
-    return rf_dc.run_ngspice(DECK, netlist, lambda work, out: read_figures(os.path.join(work, "rf_cap.raw")),
+        if drop_switches:
+            text = without_switches(text)
+    return rf_dc.run_ngspice(deck, netlist, lambda work, out: read_figures(os.path.join(work, "rf_cap.raw")),
                              netlist_text=text)
+
+
+def read_pins(raw, freq_hz=FREQ_HZ):
+    """{pin: F} from pin_deck's rawfile: the capacitance at each pin with every other port held; MeasureError
+    when the file is missing or garbled, lacks a pin or is at another frequency."""
+    try:
+        names, rows = tisrun.read_raw(raw, complex_values=True)
+    except tisrun.RunError as err:
+        raise MeasureError(str(err))
+    if len(rows) != 1 or names[0] != "frequency":
+        raise MeasureError(f"{raw}: {len(rows)} points of {names[0]}, not one frequency")
+    row = dict(zip(names, rows[0]))
+    f = row["frequency"].real
+    if not math.isclose(f, freq_hz, rel_tol=1e-9):
+        raise MeasureError(f"{raw}: run at {f:g} Hz, not {freq_hz:g} Hz")
+    out = {}
+    for pin in PINS:
+        key = f"i(v{pin}_{pin})".lower()
+        if key not in row:
+            raise MeasureError(f"{raw}: no vector {key}")
+        out[pin] = -row[key].imag / (2 * math.pi * f)
+    return out
+
+
+def measure_pins(netlist, bias=None):
+    """read_pins of one ngspice run on netlist as written, its pins at the DC voltages of bias."""
+    return rf_dc.run_ngspice(pin_deck(bias or {}), netlist, lambda work, out: read_pins(os.path.join(work, "rf_cap.raw")))
 
 
 def hand(segments, w_um, l_um, postsim=0):
@@ -205,6 +268,7 @@ def main(argv):
         n, w, l = segments_of(sch)
         runs = {"model": measure(sch), "extracted": measure(ext),
                 "extracted_postsim0": measure(ext, postsim=0), "extracted_nobody": measure(ext, drop_floating=True)}
+        pins = {"0v": measure_pins(ext), "op": measure_pins(ext, OPERATING_POINT)}
     except MeasureError as err:
         sys.stderr.write(f"rf_cap: {err}\n")
         return 1
@@ -217,6 +281,9 @@ def main(argv):
             print(f"c_{run}_{side.lower()}_vss_ff = {c['vss'] * 1e15:.4f}")
             print(f"c_{run}_{side.lower()}_held_ff = {c['held'] * 1e15:.4f}")
             print(f"c_{run}_{side.lower()}_coupling_ff = {(c['held'] - c['vss']) * 1e15:.4f}")
+    for bias, run in pins.items():
+        for pin, c in run.items():
+            print(f"c_extracted_pin_{pin.lower()}_{bias}_ff = {c * 1e15:.4f}")
     for side in "PN":
         print(f"ratio_{side.lower()} = {runs['extracted'][side]['vss'] / runs['model'][side]['vss']:.4f}")
     faults = judge(runs["model"], runs["extracted"])

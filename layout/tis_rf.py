@@ -27,7 +27,7 @@ from clump.ring import M1_W as RING_M1_W  # noqa: E402
 # R_F ("clump: TIS design", section "R_F array")
 SEGMENTS, PATTERN, DUMMIES = 8, "AAAADBBBB", 2
 RF_W, RF_L = 4.0, 0.96
-ROOM = 6.0
+ROOM = 5.4
 NETS = "A1=INP,A2=OUTP,B1=OUTN,B2=INN"
 SIDES = {"P": ("INP", "OUTP"), "N": ("INN", "OUTN")}
 
@@ -46,7 +46,7 @@ THIN_GAP = 300              # footprint to footprint beside a thin-oxide device 
 RISER_W = 200               # gate riser, Metal1
 STACK = 400                 # via stack from a gate riser to its RFT line
 LINE_W = 300                # RFT lines, Metal4
-LINE_PITCH = 640            # stack pads are wide metal: Mn.e between a pad and the next line
+LINE_PITCH = 600            # stack pads are wide metal: Mn.e between a pad and the next line
 PIN_LEN = 1000
 
 
@@ -104,13 +104,14 @@ def wire_side(layout, top, trans, devices, inp, outp, bus, out_bus, line_ys):
 
 def draw(layout):
     layout.dbu = tech.DBU
+    top = layout.create_cell("tis_rf")
+    # The segments keep a cell of their own, so that `clump check` audits their group without the switches.
     res = Res(dev="rppd", segments=SEGMENTS, pattern=PATTERN, dummies=DUMMIES, ring="ptap", w=RF_W, l=RF_L,
-              nets=NETS, cell_name="tis_rf", room=ROOM)
-    placed = res.place(layout)
-    top = placed.cell
+              nets=NETS, cell_name="tis_rf_segments", room=ROOM)
+    placed = res.place(layout, parent=top)
     pins = {net: box for net, (_, box) in placed.pins.items()}
-    extent = top.bbox()
-    ring_inner_top = top.bbox_per_layer(layout.layer(*tech.METAL1)).top - RING_M1_W
+    extent = placed.cell.bbox()
+    ring_inner_top = placed.cell.bbox_per_layer(layout.layer(*tech.METAL1)).top - RING_M1_W
 
     # side N is side P mirrored about the middle of the row
     inp, outp = pins["INP"], pins["OUTP"]
@@ -134,6 +135,9 @@ def draw(layout):
     for side, trans in (("P", db.Trans()), ("N", mirror)):
         wire_side(layout, top, trans, rows[side], inp, outp, bus, out_bus, line_ys)
 
+    # every port labelled in the top cell too, where signoff reads them
+    for net, (metal, box) in placed.pins.items():
+        route.pin(layout, top, metal, box, net)
     for k, y in enumerate(line_ys):
         line = db.Box(extent.left, y - LINE_W // 2, extent.right, y + LINE_W // 2)
         route.box(layout, top, tech.METAL4, line)

@@ -25,9 +25,9 @@ def make(tmp, *args):
 def netlists(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("netlists")
     out = tmp / "out"
-    run = make(tmp, "-j2", f"NETLIST_DIR={out}", "CELLS=tis_q0 tis_rf tis_rf_trim", "BLOCKS=")
+    run = make(tmp, "-j2", f"NETLIST_DIR={out}", "CELLS=tis_q0 tis_rf", "BLOCKS=")
     assert run.returncode == 0, run.stderr
-    return {cell: (out / f"{cell}.spice").read_text() for cell in ("tis_q0", "tis_rf", "tis_rf_trim")}
+    return {cell: (out / f"{cell}.spice").read_text() for cell in ("tis_q0", "tis_rf")}
 
 
 def cards(text):
@@ -92,29 +92,31 @@ def test_q0_pair(netlists):
 
 def test_rf_chains(netlists):
     pins, devices = subckt(netlists["tis_rf"], "tis_rf")
-    assert pins == ["OUTP", "INP", "OUTN", "INN", "VSS"]
-    assert len(devices) == 13
-    assert all(model == "rppd" and nodes[2] == "VSS" for nodes, model, _ in devices.values())
+    assert pins == ["OUTP", "INP", "OUTN", "INN", "VSS", "RFT0", "RFT1", "RFT2", "RFT3", "RFT4"]
+    segments = {name: d for name, d in devices.items() if d[1] == "rppd"}
+    assert len(segments) == 13 and len(devices) == 23
+    assert all(nodes[2] == "VSS" for nodes, _, _ in segments.values())
     # One size for every segment, dummies included: the matching and the one-edit resize rely on it.
-    sizes = {tuple(sorted(params.items())) for _, _, params in devices.values()}
+    sizes = {tuple(sorted(params.items())) for _, _, params in segments.values()}
     assert len(sizes) == 1, sizes
     assert set(dict(next(iter(sizes)))) == {"w", "l", "b", "m"}
-    assert chain(devices, "OUTP", "INP", pins) == ["XRA1", "XRA2", "XRA3", "XRA4"]
-    assert chain(devices, "OUTN", "INN", pins) == ["XRB1", "XRB2", "XRB3", "XRB4"]
-    assert all(devices[f"XRD{k}"][0] == ["VSS"] * 3 for k in range(1, 6))
+    assert chain(segments, "OUTP", "INP", pins) == ["XRA1", "XRA2", "XRA3", "XRA4"]
+    assert chain(segments, "OUTN", "INN", pins) == ["XRB1", "XRB2", "XRB3", "XRB4"]
+    assert all(segments[f"XRD{k}"][0] == ["VSS"] * 3 for k in range(1, 6))
 
 
 def test_rf_trim_switches(netlists):
     """Five sg13_hv_nmos a side across R_F, binary widths, gates on RFT0..RFT4 ("clump: TIS design", section "The circuit")."""
-    pins, devices = subckt(netlists["tis_rf_trim"], "tis_rf_trim")
-    assert pins == ["OUTP", "INP", "OUTN", "INN", "VSS", "RFT0", "RFT1", "RFT2", "RFT3", "RFT4"]
-    assert len(devices) == 10
-    assert all(model == "sg13_hv_nmos" for _, model, _ in devices.values())
+    pins, devices = subckt(netlists["tis_rf"], "tis_rf")
+    switches = {name: d for name, d in devices.items() if d[1] != "rppd"}
+    assert len(switches) == 10
+    assert all(model == "sg13_hv_nmos" for _, model, _ in switches.values())
     for side, out, inp in (("P", "OUTP", "INP"), ("N", "OUTN", "INN")):
         widths = []
         for k in range(5):
-            nodes, _, params = devices[f"XT{side}{k}"]
+            nodes, _, params = switches[f"XT{side}{k}"]
             assert nodes == [out, f"RFT{k}", inp, "VSS"]
+            assert params["l"] == "0.45u" and params["ng"] == ["1", "1", "1", "2", "4"][k]
             widths.append(float(params["w"].rstrip("u")))
         assert widths == [0.3 * 2 ** k for k in range(5)], widths
 

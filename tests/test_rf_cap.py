@@ -158,3 +158,64 @@ def test_command_line(capsys):
     assert near(float(out["ratio_p"]), (3.6044 + 2.5) / 3.6044)
     assert rf_cap.main(["rf_cap.py", IDEAL, os.path.join(CASES, "no_such_netlist.spice")]) == 1
     assert rf_cap.main(["rf_cap.py", IDEAL]) == 2
+
+
+def hand_pin(segments=4, w_um=4.0, l_um=0.85, rsh=260.0, rz_ohm_um=35.0):
+    """A pin driven with the far end of its side held sees each half segment's capacitance weighted by the
+    square of the voltage where it sits. The model puts the halves at the ends of the body, behind each
+    head's rz, so they sit rz/w in from every terminal along the chain."""
+    head, body = rz_ohm_um / w_um, rsh * l_um / w_um
+    total = segments * (body + 2 * head)
+    weights = 0.0
+    for k in range(segments):
+        start = k * (body + 2 * head)
+        for at in (start + head, start + head + body):
+            weights += (1 - at / total) ** 2
+    return weights * rf_cap.hand(segments, w_um, l_um) / (2 * segments)
+
+
+# 2.697 of the 8 halves: 1.2152 fF (2.75 halves, 1.2390 fF, with the halves on the terminals)
+HAND_PIN = hand_pin()
+TRIM = os.path.join(CASES, "rf_trim.spice")
+
+
+def test_pins_of_the_model_alone_equal_the_hand_sum():
+    c = rf_cap.measure_pins(IDEAL)
+    assert set(c) == {"INP", "OUTP", "INN", "OUTN"}
+    for pin in c:
+        assert near(c[pin], HAND_PIN)
+
+
+def test_pins_see_the_coupling_to_the_other_side():
+    # rf_coupled: 10 fF from P's first link (3/4 of the way from INP) to N's first link (1/4 from INN)
+    c = rf_cap.measure_pins(COUPLED)
+    assert c["OUTP"] > c["INP"] and c["INN"] > HAND_PIN
+    assert not near(c["INP"], HAND_PIN)
+
+
+def test_switches_add_at_every_pin_and_less_at_the_operating_point():
+    plain = rf_cap.measure_pins(TRIM.replace("rf_trim", "rf_ideal"))
+    at_zero = rf_cap.measure_pins(TRIM)
+    at_op = rf_cap.measure_pins(TRIM, rf_cap.OPERATING_POINT)
+    for pin in plain:
+        assert at_zero[pin] > at_op[pin] > plain[pin]
+    assert near(at_zero["INP"], at_zero["INN"], 1e-6) and near(at_op["OUTP"], at_op["OUTN"], 1e-6)
+
+
+def test_model_without_its_switches_equals_the_rppd_hand_sum():
+    c = rf_cap.measure(TRIM, drop_switches=True)
+    for side in "PN":
+        assert near(c[side]["vss"], rf_cap.hand(4, 4.0, 0.96))
+    assert not near(rf_cap.measure(TRIM)["P"]["vss"], rf_cap.hand(4, 4.0, 0.96))
+    with pytest.raises(rf_cap.MeasureError, match="no trim switch"):
+        rf_cap.measure(IDEAL, drop_switches=True)
+
+
+def test_pin_raw_read_fails_when_missing_garbled_or_short_of_a_pin():
+    for case in ("no_such.ascii", "raw_ac_garbled.ascii", "raw_rf_cap.ascii", "rf_ideal.spice"):
+        with pytest.raises(rf_cap.MeasureError):
+            rf_cap.read_pins(os.path.join(CASES, case))
+    with pytest.raises(rf_cap.MeasureError):
+        rf_cap.measure_pins(os.path.join(CASES, "no_such_netlist.spice"))
+    with pytest.raises(rf_cap.MeasureError):
+        rf_cap.measure_pins(os.path.join(CASES, "rf_garbled.spice"))

@@ -35,9 +35,10 @@ def test_extraction_plus_model_holds_the_model_alone_capacitance():
     assert re.search(r"^C\S*\s", text, re.M), "no capacitor in the extracted netlist"
 
     n, w, l = rf_cap.segments_of(SCHEMATIC)
-    model = rf_cap.measure(SCHEMATIC)
+    alone = rf_cap.measure(SCHEMATIC, drop_switches=True)
     for side in "PN":
-        assert model[side]["vss"] == pytest.approx(rf_cap.hand(n, w, l), rel=0.01, abs=0)
+        assert alone[side]["vss"] == pytest.approx(rf_cap.hand(n, w, l), rel=0.01, abs=0)
+    model = rf_cap.measure(SCHEMATIC)
     assert rf_cap.judge(model, rf_cap.measure(EXTRACTED)) == []
 
 
