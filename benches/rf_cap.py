@@ -204,9 +204,17 @@ def read_pins(raw, freq_hz=FREQ_HZ):
     return out
 
 
-def measure_pins(netlist, bias=None):
-    """read_pins of one ngspice run on netlist as written, its pins at the DC voltages of bias."""
-    return rf_dc.run_ngspice(pin_deck(bias or {}), netlist, lambda work, out: read_pins(os.path.join(work, "rf_cap.raw")))
+def measure_pins(netlist, bias=None, drop_switches=False):
+    """read_pins of one ngspice run on netlist, as written or without its trim switches, its pins at the DC
+    voltages of bias."""
+    text = None
+    if drop_switches:
+        if not os.path.isfile(netlist):
+            raise MeasureError(f"no netlist {netlist}")
+        with open(netlist) as f:
+            text = without_switches(f.read())
+    return rf_dc.run_ngspice(pin_deck(bias or {}), netlist, lambda work, out: read_pins(os.path.join(work, "rf_cap.raw")),
+                             netlist_text=text)
 
 
 def hand(segments, w_um, l_um, postsim=0):

@@ -194,7 +194,7 @@ def test_pins_see_the_coupling_to_the_other_side():
 
 
 def test_switches_add_at_every_pin_and_less_at_the_operating_point():
-    plain = rf_cap.measure_pins(TRIM.replace("rf_trim", "rf_ideal"))
+    plain = rf_cap.measure_pins(TRIM, drop_switches=True)
     at_zero = rf_cap.measure_pins(TRIM)
     at_op = rf_cap.measure_pins(TRIM, rf_cap.OPERATING_POINT)
     for pin in plain:
@@ -219,3 +219,5 @@ def test_pin_raw_read_fails_when_missing_garbled_or_short_of_a_pin():
         rf_cap.measure_pins(os.path.join(CASES, "no_such_netlist.spice"))
     with pytest.raises(rf_cap.MeasureError):
         rf_cap.measure_pins(os.path.join(CASES, "rf_garbled.spice"))
+    with pytest.raises(rf_cap.MeasureError, match="no trim switch"):
+        rf_cap.measure_pins(IDEAL, drop_switches=True)

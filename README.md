@@ -231,7 +231,8 @@ not audited.
 The whole TIS exists as a schematic: one xschem cell per part (`xschem/cells/`) and the block
 `xschem/tis/tis.sch` with its symbol `tis.sym` (pins VDD, VSS, INP, INN, OUTP, OUTN, RFT0..RFT4). `make
 netlists` writes `build/netlists/tis.spice` and every cell's netlist. Five cells are drawn so far: tis_q0
-and tis_rf by `clump` commands in the Makefile, tis_m1, tis_cf and tis_cd1 by the scripts in `layout/`.
+by a `clump` command in the Makefile, tis_rf (R_F with its trim switches), tis_m1, tis_cf and tis_cd1 by the
+scripts in `layout/`.
 The block is not drawn yet, so `signoff run` holds its schematic to every row of the specification as the
 items ROW/schematic.
 

@@ -382,9 +382,8 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | tis_q1 | cascodes, 2 units Nx = 2 a side; base VB1 = VDD - I R_B (rppd 1.95 kOhm), sink through a diode and 1.3 kOhm (VN2, 4 units), 0.6 pF MIM to VSS | |
 | tis_rc1 | rppd w = 8 um, l = 2.9 um, 102.9 Ohm | |
 | tis_q2 | followers npn13G2 Nx = 2, sinks lv NMOS W 8 um, L 0.5 um (16 units from VN2) | Nx = 2 since this issue |
-| tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), AAAADBBBB, 326 Ohm with wiring | l = 0.96 um (R_F 10 % longer) since this issue; the sides apart since issue 17 (ABBABAAB before) |
+| tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), AAAADBBBB, 326 Ohm with wiring; five sg13_hv_nmos trim switches a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal | l = 0.96 um (R_F 10 % longer) since this issue; the sides apart since issue 17 (ABBABAAB before); the switches drawn in and tis_rf_trim merged into it since section "R_F's trim switches drawn" |
 | tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from INP (top plate) to OUTP and from INN to OUTN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
-| tis_rf_trim | five sg13_hv_nmos a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal and leaves R_F at its 300 Ohm | drawn into tis_rf with the own MOS (issue of the own MOS devices) |
 | tis_m1 | IDCC sinks sg13_hv_nmos W 24 um, L 0.45 um, ng 4 | VGS 0.82 V (dark, fast_cold) to 1.67 V (2.25 mA, slow_hot); W 40 um before this issue |
 | tis_rd1 | rhigh w = 0.5 um, l = 11 um, 30 kOhm | |
 | tis_cd1 | cap_cmim 36 um x 36 um each, from GP and GN to VDD; drawn as two 25.455 um units a side (section "C_F and CD1 drawn") | about 2 pF; 26 um before this issue |
