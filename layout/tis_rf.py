@@ -1,11 +1,12 @@
 """tis_rf: R_F of both sides of the TIS, with its five trim switches a side drawn in the band above the pins.
 
-The segments are the Res primitive of `clump res --pattern AAAADBBBB --room 6`. Each side's switches stand
-in one row above its pins, the smallest at the input end. Their input strips drop on Metal1 to a bus just
-above the pins, and their output strips rise on Metal2 to a bus above the row that comes down on the
-output pin. The gates rise on Metal1 to five Metal4 lines, RFT0 to RFT4, that run across the cell, so each
-line holds both sides' switch of its bit. Side N is the mirror image of side P about the middle dummy, whose
-Metal1 tie to the ring keeps a VSS track between the two sides' switches.
+The segments are the Res primitive (AAAADBBBB, two dummies at each end, a ptap ring and an empty band above
+the pins) in a cell of their own. Each side's switches stand in one row in that band, the smallest at the
+input end. Their input strips drop on Metal1 to a bus just above the pins, and their output strips rise on
+Metal2 to a bus above the row that comes down on the output pin. The gates rise on Metal1 to five Metal4
+lines, RFT0 to RFT4, that run across the cell, so each line holds both sides' switch of its bit. Side N is the
+mirror image of side P about the middle dummy, whose Metal1 tie to the ring keeps a VSS track between the two
+sides' switches.
 
     python3 layout/tis_rf.py build/gds/tis_rf.gds
 """
@@ -29,7 +30,7 @@ SEGMENTS, PATTERN, DUMMIES = 8, "AAAADBBBB", 2
 RF_W, RF_L = 4.0, 0.96
 ROOM = 5.4
 NETS = "A1=INP,A2=OUTP,B1=OUTN,B2=INN"
-SIDES = {"P": ("INP", "OUTP"), "N": ("INN", "OUTN")}
+SIDES = ("P", "N")
 
 # trim switches, bit 0 first: (W um, fingers) and each side's device kind
 SWITCH_L = 0.45
@@ -48,6 +49,7 @@ STACK = 400                 # via stack from a gate riser to its RFT line
 LINE_W = 300                # RFT lines, Metal4
 LINE_PITCH = 600            # stack pads are wide metal: Mn.e between a pad and the next line
 PIN_LEN = 1000
+ROW_TO_BUS = 100            # top of the row's footprints to the output bus
 
 
 def row(kinds, inp, strip_floor):
@@ -124,7 +126,7 @@ def draw(layout):
     floor = max(inp.top, outp.top) + BUS_GAP
     bus = (floor, floor + BUS_W)
     rows = {side: row(KINDS[side], inp, bus[1] + BUS_GAP) for side in SIDES}
-    out_floor = max(y0 + mos.footprint.height() for devices in rows.values() for mos, _, y0 in devices) + 100
+    out_floor = max(y0 + mos.footprint.height() for devices in rows.values() for mos, _, y0 in devices) + ROW_TO_BUS
     out_bus = (out_floor, out_floor + BUS_W)
     first = out_bus[1] + tech.MN_WIDE_S + STACK // 2
     line_ys = [first + k * LINE_PITCH for k in range(len(SWITCHES))]

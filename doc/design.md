@@ -901,6 +901,71 @@ runs (6.82, 8.15, 8.15 and 8.95 mV at tt): every run that adds or removes device
 anew, and CD1's capacitors do not set a DC offset, so we read the moves as the draw. They were not run
 apart, and the row holds with 6 mV to spare.
 
+### R_F's trim switches drawn
+
+tis_rf is now drawn by `layout/tis_rf.py`. It places the same Res primitive as the old `clump res` command
+(AAAADBBBB, two dummies at each end, ptap ring) in a cell of its own, tis_rf_segments, and draws the five
+trim switches of each side into the band above that side's pins, so the schematic cell tis_rf_trim is gone
+and its ten switches now stand in tis_rf's schematic. The switches are our own sg13_hv_nmos (L 0.45 um; W
+0.3, 0.6, 1.2, 2.4 and 4.8 um; 1, 1, 1, 2 and 4 fingers) in one row per side, smallest at the input end,
+their thick-oxide markers abutting.
+
+The wiring of side P, which side N mirrors about the middle dummy:
+
+| net | path |
+|---|---|
+| INP | the inner diffusion strips down on Metal1 to a Metal1 bus 0.3 um wide, 0.22 um above the pins, which drops onto the INP pin |
+| OUTP | the outer strips up on Metal2 risers to a Metal2 bus 0.3 um wide above the row, with a leg down onto the OUTP pin |
+| RFT0..RFT4 | each gate up on a Metal1 riser 0.2 um wide to a via stack on its Metal4 line; the five lines run across the whole cell, so each line joins both sides' switch of its bit, and carry the pins at the cell's left edge |
+| VSS | the body is the substrate, tied by the ring; the middle dummy's Metal1 tie crosses the band, so a VSS track stands between the two sides' switches |
+
+The inner strips go to INP because a switch of 2 or 4 fingers has one strip fewer there, and the input
+node is the costlier place for capacitance. LVS matches, since drain and source of a MOS are interchangeable
+there. The band shrank from 6 um to 5.4 um, the least that holds the five RFT lines clear of the ring.
+Nothing of one side runs beside or across a net of the other side, and only the RFT lines cross the middle.
+
+Figures of the extraction (`signoff run signoff/tis.toml --only drc,lvs,pex -j 2`, which passes DRC, LVS and
+PEX on every cell, and `benches/rf_dc.py` and `benches/rf_cap.py` on its tis_rf):
+
+| figure | before the switches | with the switches |
+|---|---|---|
+| area | 845.9 um^2 | 811.93 um^2 |
+| R_F side P / side N, code 00000, 1 mA, input at 0 V | 326.27 / 326.27 Ohm | 326.27 / 326.27 Ohm (0.000% apart) |
+| C at INP / OUTP, the other pins held, block operating point | 3.92 / 4.45 fF | 9.39 / 11.73 fF |
+| C at INP / OUTP, the same with every pin at 0 V | 3.92 / 4.45 fF | 10.13 / 12.68 fF |
+| C of a side to VSS, both ends driven, 0 V | 10.44 fF | 22.40 fF |
+| coupling between the sides | 0.020 fF | 0.020 fF |
+
+Side N is within 0.04 fF of side P at every pin. Of the 5.47 fF that the switches add at INP, the device
+model accounts for about 4.9 fF (the schematic's own figure, with the model's default diffusion areas);
+Magic's extraction adds 1.08 fF from INP to OUTP, which lies across R_F beside C_F's 2.49 fF, and 0.64 fF
+from INP to the RFT lines, which are at AC ground.
+
+At code 11111 the switches are measured at the block's operating point at tt, dark, with the code at 11111
+(V(INP) 1.231 V, V(OUTP) 1.320 V, gates at VDD 2.5 V, from the dc bench on the schematic, `signoff sim
+signoff/tis.toml dc --corner tt --schematic`). Each switch's on-resistance there comes from an ngspice op
+of that switch alone, and the hand figure is R_F at code 00000 at the same point in parallel with all five:
+
+| switch | TP0 | TP1 | TP2 | TP3 | TP4 |
+|---|---|---|---|---|---|
+| on-resistance (Ohm) | 25335 | 12635 | 5986 | 2993 | 1496 |
+
+| R_F a side at code 11111 | value |
+|---|---|
+| by hand, 326.27 Ohm with the five switches in parallel | 229.73 Ohm |
+| extracted, side P / side N | 230.47 / 230.47 Ohm (+0.32%) |
+| extracted with TP0 removed, side P | 232.56 Ohm (+1.23%) |
+
+TP0 carries 0.9% of the current, so the tests hold the extraction to the hand figure within 0.6%. The
+0.32% left is the switches' wiring in series with them.
+
+A design run with all five drawn cells extracted (as `make drawn`, but ac and noise only, at slow_hot and
+fast_hot, on 2 cores) gave 3.709 uArms and 29.60 GHz at slow_hot and 1.10 dB of peaking at fast_hot,
+against 3.706 uArms, 30.05 GHz and 1.42 dB in section "C_F and CD1 drawn" (not run again here). So the
+switches cost 0.003 uArms and 0.45 GHz at slow_hot and lower the peaking by 0.32 dB, where the input
+sensitivity alone would have predicted 0.08 uArms. The capacitance from INP to OUTP acts as part of C_F,
+which we read as the reason, but we have not run it apart.
+
 ### Loop stability (design review R2; second review, case 1)
 
 The loop bench (`benches/loop.py`, `benches/netcut.py`) cuts a copy of the netlist at the Q0 bases and at
