@@ -28,8 +28,6 @@ TRIM = tuple(f"RFT{k}" for k in range(5))
 VDD = 2.5                 # the tt corner's supply, which a set bit puts on its gates
 SWITCH_MODELS = ("sg13_hv_nmos", "sg13_lv_nmos")
 
-# Each side in a copy of its own, the other side's pins left open (1 GOhm to ground), so that a chain
-# that ends on the other side's input reads open, not as R_F.
 HEADER = """R_F of each side of tis_rf at tt, 27 C
 .lib cornerRES.lib res_typ
 .lib cornerMOShv.lib mos_tt
@@ -37,6 +35,7 @@ HEADER = """R_F of each side of tis_rf at tt, 27 C
 .temp 27
 .include {include}
 """
+
 
 class MeasureError(RuntimeError):
     pass
@@ -108,6 +107,8 @@ def dc_deck(code=0, at=None, vdd=VDD):
     """The deck maker for measure: 1 mA into each output with its input at 0 V, or, with at = (v_in,
     v_out), each input and output held at those voltages and R_F = (v_out - v_in) / I."""
     def deck(ports, include):
+        # Each side in a copy of its own, the other side's pins left open (1 GOhm to ground), so that a
+        # chain that ends on the other side's input reads open, not as R_F.
         lines = [HEADER.format(include=include), f"vgate vgate 0 {vdd!r}"]
         p_nets = {"OUTP": "outp", "INP": "inp", "OUTN": "p_outn", "INN": "p_inn", "VSS": "0"}
         n_nets = {"OUTP": "n_outp", "INP": "n_inp", "OUTN": "outn", "INN": "inn", "VSS": "0"}
