@@ -33,11 +33,11 @@ voltage along the chain: 2.75 of the 8 halves of a four-segment side). The switc
 the bias, so that deck runs with every pin at 0 V and at the block's operating point.
 
 Runs on the command line: (a) model: SCHEMATIC as written; (b) extracted: EXTRACTED as written; (c)
-extracted_postsim0: EXTRACTED with every rppd at postsim=0 (the model's capacitance counted on top of
-Magic's, so doubled where both hold it); (d) extracted_nobody: EXTRACTED without the capacitors of its
-floating nets (the rppd bodies), to show what those bodies add to a side. Prints each figure in fF, the
-hand sums for the side's four segments, extracted / model per side, and the pin figures of EXTRACTED. Exit 0 with the figures, 1 when a
-netlist or ngspice fails or a side's extracted C to VSS is under LEAST_RATIO times the model's.
+extracted_postsim0: EXTRACTED with every rppd at postsim=0 (the model's capacitance counted on top of Magic's,
+so doubled where both hold it); (d) extracted_nobody: EXTRACTED without the capacitors of its floating nets
+(the rppd bodies), to show what those bodies add to a side. Prints each figure in fF, the hand sums for the
+side's four segments, extracted / model per side, and the pin figures of EXTRACTED. Exit 0 with the figures, 1
+when a netlist or ngspice fails or a side's extracted C to VSS is under LEAST_RATIO times the model's.
 """
 
 import math
@@ -213,8 +213,9 @@ def measure_pins(netlist, bias=None, drop_switches=False):
             raise MeasureError(f"no netlist {netlist}")
         with open(netlist) as f:
             text = without_switches(f.read())
-    return rf_dc.run_ngspice(pin_deck(bias or {}), netlist, lambda work, out: read_pins(os.path.join(work, "rf_cap.raw")),
-                             netlist_text=text)
+    def collect(work, out):
+        return read_pins(os.path.join(work, "rf_cap.raw"))
+    return rf_dc.run_ngspice(pin_deck(bias or {}), netlist, collect, netlist_text=text)
 
 
 def hand(segments, w_um, l_um, postsim=0):
