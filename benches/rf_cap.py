@@ -29,7 +29,8 @@ Where the trim switches are drawn in (ports RFT0..RFT4), every RFT line is held 
 gates at AC ground as the block's static trim source holds them, so the switches' capacitance counts to VSS.
 A second deck drives each of INP, OUTP, INN and OUTN alone with the other three held, for the capacitance
 at that pin (with the far end of R_F held, a pin sees the rppd's capacitance weighted by the square of the
-voltage along the chain: 2.75 of the 8 halves of a four-segment side). The switches' junctions depend on
+voltage where it sits: 2.70 of the 8 halves of a four-segment side at w = 4 um, l = 0.85 um, since the
+model puts each half behind its head's rz). The switches' junctions depend on
 the bias, so that deck runs with every pin at 0 V and at the block's operating point.
 
 Runs on the command line: (a) model: SCHEMATIC as written; (b) extracted: EXTRACTED as written; (c)
