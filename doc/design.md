@@ -694,8 +694,8 @@ The pattern is AAAADBBBB with two dummies at each end. Each side's four segments
 the row, INP and INN at the row's ends and OUTP and OUTN either side of the middle dummy, whose heads are
 tied straight up and down to the ring on Metal1. That dummy screens the two outputs from each other, and no
 link of one side runs beside or across the other's. A band 6 um high is left empty inside the ring above
-each side's pins (`clump res --room 6`), where the side's five trim switches will sit between its INP and
-OUTP pins.
+each side's pins (`clump res --room 6`) for the side's five trim switches, which are drawn there now
+(section "R_F's trim switches drawn", 5.4 um of room).
 
 | cell | figure | value | from |
 |---|---|---|---|
