@@ -247,13 +247,25 @@ class Drawing:
             raise BadInput(f"{path}: {len(tops)} top cells, not one")
         self.top = tops[0]
         self.path = path
-        self.stack = Stack(self.layout, self.top)
-        self.circuit = next(iter(self.stack.l2n.netlist().each_circuit_top_down()), None)
         self.npn_cells = {c.cell_index() for c in self.layout.each_cell()
                           if NPN_CELL.match(c.name.lower().split("$")[0])}
+        self._flatten_own()
+        self.stack = Stack(self.layout, self.top)
+        self.circuit = next(iter(self.stack.l2n.netlist().each_circuit_top_down()), None)
         self._own = {}
         self.npns = self._npns()
         self.bodies = self._bodies()
+
+    def _flatten_own(self):
+        """Every subcell but the npn13G2 PCell's into the top cell. The extraction is hierarchical, so a net
+        that lies wholly inside a subcell (a link of R_F's chain placed as a cell of its own) would be found
+        in that subcell's circuit only, in the subcell's coordinates."""
+        while True:
+            own = [inst for inst in self.top.each_inst() if inst.cell_index not in self.npn_cells]
+            if not own:
+                return
+            for inst in own:
+                inst.flatten(1)
 
     def layer_index(self, name):
         from .audit import DRAWN
