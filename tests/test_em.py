@@ -362,3 +362,19 @@ def test_point_without_a_saved_current_fails(tmp_path):
     del last["i(@n.xdut.xrf.xra.nr1[ibody])"]
     with pytest.raises(dc.FigureError, match="ibody"):
         dc.currents(s, last)
+
+
+@pytest.mark.parametrize("width, want", [(995, 1), (1000, 0)])
+def test_a_cell_placed_inside_the_top_cell_is_judged_as_drawn(tmp_path, width, want):
+    # the same strap as above, drawn in a subcell placed twice over in the top cell
+    inner = resistor_cell(tmp_path / "inner.gds", strap_w=width, name="inner")
+    layout = db.Layout()
+    layout.read(str(inner))
+    middle = layout.create_cell("middle")
+    middle.insert(db.CellInstArray(layout.cell("inner").cell_index(), db.Trans()))
+    top = layout.create_cell("t")
+    top.insert(db.CellInstArray(middle.cell_index(), db.Trans(7000, 3000)))
+    layout.write(str(tmp_path / "t.gds"))
+    status, out, _ = check(tmp_path, tmp_path / "t.gds", 2.0)
+    assert status == want, out
+    assert f"width {width / 1000:.3f} um carries 2 mA" in out
