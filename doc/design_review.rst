@@ -290,3 +290,58 @@ is closed only when that test or run has passed, and "open" means that the part 
        ("clump: TIS design", section "Mismatch at every corner"); the issue-11 closing run gave -5.61 mV and
        48.6 uA, 1.4 uA under 50 uA. offset_mc_corners stands on signoff/pending until the
        block is drawn.
+   * - N1
+     - Review of the plan for the rest of the block. The stretch rows bw_40 (33.28 GHz at slow_hot, 35.77 at
+       slow_cold) and m1_noise (12.7 to 23.9 %, every corner) are printed by signoff as missed and listed
+       nowhere.
+     - medium: a figure not met and not on the list
+     - Every unmet row, stretch rows too, has its ``tis:spec:ROW`` row with its worst figure and corner.
+       signoff judges no item for a stretch row, so a pending row over one would fail signoff as covering
+       nothing; those rows give 'tool:' reasons, and benches/unmet.py holds them instead.
+     - tests/test_unmet.py (a report with one more unmet stretch row, one more failed item, a met stretch row
+       left on the list and a row naming another corner must fail; missing and garbled reports exit 2), and
+       tests/test_after_signoff.py on the run's own report.
+     - Closed. tis:spec:bw_40 and tis:spec:m1_noise stand on signoff/pending with their worst corners.
+   * - N2
+     - Review of the plan for the rest of the block. ``clump res ... --w 1`` and ``--w 2`` both write
+       res_rppd_ABBA_s4_d1, and ``clump pair ... --nx 2`` writes the Nx = 1 cell's name, so two such files
+       read into one layout merge into one wrong cell without a word. The kit's npn13G2 unit cell had one
+       name for every Nx as well.
+     - high for a user who places two sizes in one block
+     - A primitive's default name encodes every parameter that changes its drawing (``base.default_name``
+       fed by each primitive's NAME list, a digest of ``--nets``), and each Nx gets its own unit cell
+       (npn13G2_nx4).
+     - tests/test_names.py: for each primitive, two cells that differ in one parameter at a time get
+       different names, equal parameters equal names, and files read into one layout keep every cell.
+     - Closed.
+   * - N3
+     - Found while using the command line. An unknown option is reported as "clump: ..." rather than
+       "clump pair: ...", and the kit's PCell library prints "Python package 'psutil' not found!" on
+       clump's standard output.
+     - low: a user's scripts read clump's output
+     - The command's own prefix for every error; the kit's output goes to stderr while it loads.
+     - tests/test_cli.py: ``clump pair --bogus 1`` prints exactly one line under "clump pair:", and with
+       psutil hidden the standard output is clump's one line.
+     - Closed.
+   * - B2
+     - Review of the plan for the rest of the block. tis_q0's Metal3 VCM strap of 1.2 um (2.4 mA allowed)
+       carries the whole tail next to its pin, and each 2 um collector track about 4.4 mA against 4.0.
+     - high: a drawn cell fails the kit's current limits
+     - The electromigration check (``make em``, clump/em.py) holds every drawn cell to the kit's maximum
+       current densities at the dc bench's greatest branch currents over the corners, 2 mA on each input.
+       tis_q0 is redrawn for 5.5 mA a side with VCM taken out at the strap's middle.
+     - tests/test_em.py (a wire one grid step narrow and a via cluster one cut short fail, one step or cut
+       more pass; bodies and npn13G2 units just past their limits; the greatest current either order;
+       missing and garbled inputs exit 2). ``make em`` in ``make ci`` on every drawn cell.
+     - Closed for tis_q0 (VCM strap 4.868 of 5.5 mA at fast_hot). tis_m1 fails on its source strips and
+       tis_rf on the check's rule for a polygon that is not one rectangle, both on signoff/pending (em:).
+   * - B3
+     - Review of the plan for the rest of the block. No reflection of an ABBA row maps A onto B, and both of
+       tis_q0's bases leave at the row's left end, so the core can't be a mirror image about Q0's centre.
+     - high: the core's mirror test and the input node's route
+     - Each device brings its base and collector out at its own end of the row (``clump pair --pins
+       ends``, the default), VCM at the middle; the core is held to the mirror in its own shapes, the
+       groups inside by ``clump check``.
+     - tests/test_pair_pins.py (A's pins at the left end, B's at the right, VCM in the middle, A and B with
+       equal via counts); the core's mirror test when tis_core is drawn.
+     - Partly closed. tis_q0 is drawn so; the mirror test waits for tis_core.
