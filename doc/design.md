@@ -1046,6 +1046,68 @@ switches cost 0.003 uArms and 0.45 GHz at slow_hot and lower the peaking by 0.32
 sensitivity alone would have predicted 0.08 uArms. The capacitance from INP to OUTP acts as part of C_F,
 which we read as the reason, but we have not run it apart.
 
+### The design run with Q0 and R_F redrawn
+
+The allocation's lines for the two redrawn cells, from Magic's extraction (`signoff extract`, each side;
+tis_rf's trim switches as the model and the extraction give them, section "R_F's trim switches drawn"):
+
+| budgeted net, each side | share | tis_q0 redrawn | tis_rf with its switches |
+|---|---|---|---|
+| INP, INN to VSS | 10 fF | 7.33 fF (INP), 4.71 fF (INN) | 1.74 fF of wiring at each input pin; 9.39 fF at INP in all with the switches' junctions (3.92 fF before), 22.40 fF along a side (10.44 fF before) |
+| INP to INN | 1 fF | 0.75 fF | none written |
+| OUTP to INN, OUTN to INP | 0.5 fF | | none written; the sides couple by 0.020 fF in all |
+| OUTP, OUTN to VSS | 15 fF | | 2.97 fF of wiring at each output pin |
+| INP to OUTP (beside C_F) | | | 1.08 fF |
+| Q0 base wiring, pin to the side's bases | 2 Ohm | 1.857 Ohm (INP), 1.931 Ohm (INN) | |
+| Q0 emitter wiring, the side's emitters to VCM | 0.5 Ohm | 0.185 Ohm | |
+
+The switches' junctions were in the schematic before (tis_rf_trim), so only their wiring is new to the
+block: 1.74 fF to VSS and 0.64 fF to the RFT lines at each input, and 1.08 fF across R_F.
+
+`make drawn` extracts tis_q0, tis_rf, tis_m1, tis_cf and tis_cd1, puts them in a copy of the block's
+netlist with Q0's wiring resistances of section "Q0 redrawn to its currents" (`benches/drawn.py`), and runs
+`signoff sim signoff/tis.toml ac noise dc loop --schematic` in build/drawn (8 cores shared with other
+work, 354 s). The worst value of each row at each corner over its PD points or mismatch statistics:
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| zt_1g (dBOhm) | >= 45 | 49.00 | 49.45 | 48.50 | 49.57 | 48.35 |
+| bw (GHz) | >= 25 | 38.83 | 29.80 | 54.06 | 31.72 | 46.92 |
+| noise (uArms) | <= 4.0 | 3.020 | 3.717 | 2.542 | 2.827 | 3.359 |
+| offset (mV, 9 PD pairs) | <= 5 | 0.89 | 1.34 | 0.64 | 0.70 | 1.13 |
+| offset_mc, offset_mc_corners (mV) | +-15 | -8.38 | -8.40 | -8.59 | -8.50 | -8.23 |
+| idd (mA) | <= 14 | 9.28 | 10.43 | 8.44 | 6.45 | 13.60 |
+| vce (V) | <= 1.5 | 1.18 | 1.19 | 1.29 | 1.14 | 1.22 |
+| peaking (dB), stretch | <= 2 | 0.90 | 0.89 | 1.00 | 0.53 | 1.31 |
+| bw_40 (GHz), stretch | >= 40 | **38.83** | **29.80** | 54.06 | **31.72** | 46.92 |
+| hpf (MHz), stretch | <= 2 | 0.42 | 0.28 | 0.58 | 0.35 | 0.46 |
+| hpf_2m (MHz), own stretch | <= 2 | 0.77 | 0.54 | 1.01 | 0.70 | 0.78 |
+| m1_noise (%), stretch | <= 5 | **14.3** | **10.0** | **18.9** | **11.9** | **15.8** |
+| idm1_min, idm1_max (uA, dark), own | 50 to 500 | 280.0 | 242.6 | 306.2 | 198.5 | 390.4 |
+| idm1_min_mc (uA), own stretch | >= 50 | 185.3 | 149.3 | 210.1 | 122.6 | 268.4 |
+| mos_margin (mV), own | >= 0 | 250.6 | 149.4 | 73.0 | 326.4 | 106.9 |
+| mos_margin_trim (mV), own | >= 0 | 250.6 | 134.7 | 133.6 | 314.2 | 106.9 |
+| ptat_running (uA), own | >= 20 | 40.01 | 47.36 | 34.72 | 28.37 | 58.54 |
+| tail_saturation (mV), own | >= 0 | 247.0 | 124.1 | 376.8 | 162.4 | 326.0 |
+| pm_tis (deg), own | >= 45 | 66.16 | 66.21 | 66.84 | 68.16 | 64.72 |
+| pm_idcc (deg), own | >= 45 | 63.22 | 70.75 | 56.85 | 61.60 | 66.86 |
+
+Every binding row and every own row of these benches is met at every corner. Against the run of section "C_F
+and CD1 drawn" the redrawn cells cost 0.011 uArms and 0.25 GHz at slow_hot (3.717 uArms, 29.80 GHz), and
+the peaking at fast_hot falls from 1.42 to 1.31 dB. Of that, the switches' wiring gave 0.003 uArms and
+0.45 GHz in the ac and noise run of section "R_F's trim switches drawn", and the redrawn Q0 (its wider
+emitter strap nearer the bases, its smaller emitter resistance) the rest, which we have not run apart.
+What is left at slow_hot for Q1, RC1, Q2 and the core's wiring is 0.283 uArms and 4.80 GHz. offset_mc drew
+its 40 samples anew once more (-8.38 mV at tt against -8.95 mV). The start-up and tran_settle benches were
+not run on all corners of this netlist; tran_settle ran at tt for its timing below (residual -0.89 mV).
+
+Each kind of run on this netlist, on one core at tt (`signoff sim ... --corner tt --schematic -j 1` in
+build/drawn): a dc point 2.5 s, a mismatch sample 1.6 s, a tran_settle run 40.4 s, an ac run 3.7 s, a noise
+run 8.5 s, a loop run (three PD points, both modes) 16.7 s and a start-up run 10 s. A whole `signoff run`
+makes 60 dc points, 400 mismatch samples, 10 ac, 5 noise, 5 loop, 10 start-up and 5 tran_settle runs, about
+1260 CPU-seconds on such a netlist, and its spec faults about 175 more. On two cores that is about 12
+minutes of simulation, against about 6 minutes for the same runs on the schematic (the spec check took 314 s on 8 cores in the baseline `signoff run` of this work). The rest of CI (unit tests, builds, the device proof, DRC, LVS, PEX, the faults' builds and the tests after signoff) does not depend on the netlist, so CI on two cores would grow by about 6 minutes once the block's rows run on a netlist like this one. The block's full extraction will add Q1, RC1, Q2, the bias cells and the wiring, so each piece of work that adds to the netlist times it again.
+
 ### Loop stability (design review R2; second review, case 1)
 
 The loop bench (`benches/loop.py`, `benches/netcut.py`) cuts a copy of the netlist at the Q0 bases and at
