@@ -1101,12 +1101,26 @@ What is left at slow_hot for Q1, RC1, Q2 and the core's wiring is 0.283 uArms an
 its 40 samples anew once more (-8.38 mV at tt against -8.95 mV). The start-up and tran_settle benches were
 not run on all corners of this netlist; tran_settle ran at tt for its timing below (residual -0.89 mV).
 
-Each kind of run on this netlist, on one core at tt (`signoff sim ... --corner tt --schematic -j 1` in
-build/drawn): a dc point 2.5 s, a mismatch sample 1.6 s, a tran_settle run 40.4 s, an ac run 3.7 s, a noise
-run 8.5 s, a loop run (three PD points, both modes) 16.7 s and a start-up run 10 s. A whole `signoff run`
-makes 60 dc points, 400 mismatch samples, 10 ac, 5 noise, 5 loop, 10 start-up and 5 tran_settle runs, about
-1260 CPU-seconds on such a netlist, and its spec faults about 175 more. On two cores that is about 12
-minutes of simulation, against about 6 minutes for the same runs on the schematic (the spec check took 314 s on 8 cores in the baseline `signoff run` of this work). The rest of CI (unit tests, builds, the device proof, DRC, LVS, PEX, the faults' builds and the tests after signoff) does not depend on the netlist, so CI on two cores would grow by about 6 minutes once the block's rows run on a netlist like this one. The block's full extraction will add Q1, RC1, Q2, the bias cells and the wiring, so each piece of work that adds to the netlist times it again.
+Each kind of run, timed on one core at tt (`signoff sim ... --corner tt --schematic -j 1`, in build/drawn for
+the drawn netlist and in a clone of the project for the schematic; about 1 s of each command is signoff's
+own start):
+
+| run | count in a `signoff run` | schematic | drawn cells extracted |
+|---|---|---|---|
+| dc point | 60 | 1.4 s | 2.5 s |
+| mismatch sample (a dc point) | 400 | 1.5 s | 1.6 s |
+| tran_settle | 5 | 24.7 s | 40.4 s |
+| ac | 10 | | 3.7 s |
+| noise | 5 | 5.3 s | 8.5 s |
+| loop (three PD points, both modes) | 5 | 13.6 s | 16.7 s |
+| start-up | 10 | | 10 s |
+
+Summed over the counts (the two blank schematic cells taken at the drawn figure), the spec check's
+simulations take about 1050 CPU-seconds on the schematic and 1260 on this netlist, 1.2 times as much, and
+its two spec faults about 175 more. On two cores that adds about 2 minutes to CI once the block's rows run
+on a netlist like this one; CI's time on two cores today is in the closing run below. The block's full
+extraction will add Q1, RC1, Q2, the bias cells and the wiring, so each piece of work that adds to the
+netlist times it again.
 
 ### Loop stability (design review R2; second review, case 1)
 
