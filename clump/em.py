@@ -490,6 +490,241 @@ def bridges(nodes, edges):
             e.loop = True
 
 
+
+# --- the current inside a piece ---------------------------------------------------------------------------
+
+class Rect:
+    """One rectangle of a piece. The current is followed along its long axis (axis 0 for x), between spots
+    at the axial places of its taps and joints."""
+
+    def __init__(self, box):
+        self.box = box
+        self.axis = 0 if box.width() >= box.height() else 1
+        self.thickness = min(box.width(), box.height())
+        self.low = box.left if self.axis == 0 else box.bottom
+        self.high = box.right if self.axis == 0 else box.top
+        self.spots = {}
+        self.joints = []            # (link, side, (from, to) along the axis, sign of link.flow into here)
+        self.links = []
+
+    def spot(self, coordinate):
+        if coordinate not in self.spots:
+            self.spots[coordinate] = Spot()
+        return self.spots[coordinate]
+
+    def contains(self, point):
+        b = self.box
+        return b.left <= point[0] <= b.right and b.bottom <= point[1] <= b.top
+
+    def distance(self, point):
+        b = self.box
+        dx = max(b.left - point[0], 0, point[0] - b.right)
+        dy = max(b.bottom - point[1], 0, point[1] - b.top)
+        return math.hypot(dx, dy)
+
+    def place(self, edge):
+        """(axial coordinate, side, span) of a shared edge on this rectangle: side 0 for an end, -1 or 1 for
+        the lower or upper long side."""
+        across, value, lo, hi = edge
+        if across == self.axis:
+            return value, 0, (value, value)
+        lower = self.box.bottom if self.axis == 0 else self.box.left
+        return (lo + hi) / 2, (-1 if value == lower else 1), (lo, hi)
+
+
+class Spot:
+    def __init__(self):
+        self.edges = []
+        self.current = 0.0          # the current that enters the piece here
+
+
+class Link:
+    """A stretch of a rectangle between two of its spots, or a joint between two rectangles."""
+
+    def __init__(self, a, b, length=0):
+        self.a, self.b, self.length = a, b, length
+        self.loop = False
+        self.flow = 0.0             # from a to b
+        self.current = 0.0          # what it is held at
+
+
+def merge_boxes(boxes):
+    """Joins neighbours that share a whole side, until none is left."""
+    boxes = list(boxes)
+    joined = True
+    while joined:
+        joined = False
+        for i, a in enumerate(boxes):
+            for j in range(i + 1, len(boxes)):
+                b = boxes[j]
+                stacked = a.left == b.left and a.right == b.right and (a.top == b.bottom or b.top == a.bottom)
+                beside = a.bottom == b.bottom and a.top == b.top and (a.right == b.left or b.right == a.left)
+                if stacked or beside:
+                    boxes[i] = a + b
+                    del boxes[j]
+                    joined = True
+                    break
+            if joined:
+                break
+    return boxes
+
+
+def rectangles(polygon):
+    """The boxes of a polygon, from its decomposition into horizontal or vertical trapezoids (whichever
+    gives fewer after merging), or None when a part is not a rectangle (an edge at 45 degrees)."""
+    best = None
+    for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids):
+        parts = polygon.decompose_trapezoids(mode)
+        if not all(p.is_box() for p in parts):
+            return None
+        boxes = merge_boxes(p.bbox() for p in parts)
+        if best is None or len(boxes) < len(best):
+            best = boxes
+    return best
+
+
+def shared_edge(a, b):
+    """(0, x, y from, y to) or (1, y, x from, x to) of the edge two boxes share, or None."""
+    if a.right == b.left or a.left == b.right:
+        lo, hi = max(a.bottom, b.bottom), min(a.top, b.top)
+        if hi > lo:
+            return 0, (a.right if a.right == b.left else a.left), lo, hi
+    if a.top == b.bottom or a.bottom == b.top:
+        lo, hi = max(a.left, b.left), min(a.right, b.right)
+        if hi > lo:
+            return 1, (a.top if a.top == b.bottom else a.bottom), lo, hi
+    return None
+
+
+def piece_figures(net_name, layer, polygon, taps, notes):
+    """[(current, width nm, place)] of each rectangle of a piece whose taps [(point, current in)] balance,
+    or None when the piece is not made of rectangles or its taps do not balance."""
+    boxes = rectangles(polygon)
+    scale = max([abs(c) for _, c in taps] + [1.0])
+    if boxes is None or abs(sum(c for _, c in taps)) > EPS * scale:
+        return None
+    rects = [Rect(b) for b in boxes]
+
+    # taps onto the rectangle they land on
+    for point, current in taps:
+        inside = [r for r in rects if r.contains(point)]
+        r = inside[0] if inside else min(rects, key=lambda r: r.distance(point))
+        r.spot(min(max(point[r.axis], r.low), r.high)).current += current
+
+    # joints, then stretches
+    links = []
+    for i, a in enumerate(rects):
+        for b in rects[i + 1:]:
+            edge = shared_edge(a.box, b.box)
+            if edge is None:
+                continue
+            (ca, sa, wa), (cb, sb, wb) = a.place(edge), b.place(edge)
+            link = Link(a.spot(ca), b.spot(cb), edge[3] - edge[2])
+            a.joints.append((link, sa, wa, -1.0))
+            b.joints.append((link, sb, wb, 1.0))
+            links.append(link)
+    for r in rects:
+        if not r.spots:
+            r.spot(r.low)
+        places = sorted(r.spots)
+        for lo, hi in zip(places, places[1:]):
+            link = Link(r.spots[lo], r.spots[hi], r.thickness)
+            r.links.append(link)
+            links.append(link)
+    spots = [s for r in rects for s in r.spots.values()]
+    for link in links:
+        link.a.edges.append(link)
+        link.b.edges.append(link)
+    bridges(spots, links)
+
+    # loops: the spots that loops join, as one group each
+    group = {id(s): id(s) for s in spots}
+
+    def find(s):
+        k = id(s)
+        while group[k] != k:
+            group[k] = group[group[k]]
+            k = group[k]
+        return k
+
+    for link in links:
+        if link.loop:
+            group[find(link.a)] = find(link.b)
+    members = {}
+    for s in spots:
+        members.setdefault(find(s), []).append(s)
+
+    # the tree of groups joined by bridges, and the current through each bridge
+    order = [find(spots[0])]
+    above = {order[0]: None}
+    k = 0
+    while k < len(order):
+        g = order[k]
+        k += 1
+        for s in members[g]:
+            for link in s.edges:
+                if link.loop:
+                    continue
+                other = find(link.b if link.a is s else link.a)
+                if other not in above:
+                    above[other] = (link, id(link.a) in {id(m) for m in members[g]})
+                    order.append(other)
+    below = {g: sum(s.current for s in members[g]) for g in order}
+    for g in reversed(order[1:]):
+        link, a_above = above[g]
+        parent = find(link.a if a_above else link.b)
+        below[parent] += below[g]
+        link.flow = -below[g] if a_above else below[g]
+        link.current = abs(link.flow)
+
+    # a loop carries current when current enters or leaves it at more than one spot
+    for g, group_spots in members.items():
+        loop_links = [link for s in group_spots for link in s.edges if link.loop]
+        if not loop_links:
+            continue
+        net = []
+        for s in group_spots:
+            inflow = s.current
+            for link in s.edges:
+                if not link.loop:
+                    inflow += -link.flow if link.a is s else link.flow
+            net.append(inflow)
+        through = sum(c for c in net if c > 0)
+        if through <= EPS * scale:
+            continue
+        for link in loop_links:
+            link.current = through
+        where = centre(db.Region([r.box for r in rects if any(l.loop for l in r.links)
+                                  or any(j.loop for j, *_ in r.joints)]))
+        note = (f"{net_name}: a loop of its {layer} near {at(where)} carries current; each of its rectangles "
+                f"is held at the {through:.4g} mA that enters the loop")
+        if note not in notes:
+            notes.append(note)
+
+    figures = []
+    for r in rects:
+        candidates = [(max([l.current for l in r.links] + [0.0]), r.thickness)]
+        candidates += [(link.current, link.length) for link, *_ in r.joints if link.current > 0]
+        if any(l.loop and l.current > 0 for l in r.links) or \
+                any(link.loop and link.current > 0 for link, *_ in r.joints):
+            held = max([l.current for l in r.links] + [link.current for link, *_ in r.joints])
+            candidates.append((held, r.thickness))
+        else:
+            # current that enters on one long side and leaves on the other flows across the rectangle
+            sides = {}
+            for link, side, span, sign in r.joints:
+                if side:
+                    flow, lo, hi = sides.get(side, (0.0, span[0], span[1]))
+                    sides[side] = (flow + sign * link.flow, min(lo, span[0]), max(hi, span[1]))
+            if len(sides) == 2 and sides[-1][0] * sides[1][0] < 0:
+                overlap = min(sides[-1][2], sides[1][2]) - max(sides[-1][1], sides[1][1])
+                if overlap > 0:
+                    candidates.append((min(abs(sides[-1][0]), abs(sides[1][0])), overlap))
+        current, width = max(candidates, key=lambda c: (c[0] / metal_limit(layer, c[1]), -c[1]))
+        figures.append((current, width, centre(db.Region(r.box))))
+    return figures
+
+
 class NetResult:
     def __init__(self, name):
         self.name = name
@@ -535,9 +770,8 @@ def solve(net_name, nodes, edges, root, root_point, total):
     for node in nodes:
         if node.kind != "metal":
             continue
-        if id(node) not in parent or any(e.loop for e in node.edges):
-            current = total
-        else:
+        figures = None
+        if id(node) in parent and not any(e.loop for e in node.edges):
             # signed flows into the piece at its taps
             taps = []
             if node is root:
@@ -546,18 +780,15 @@ def solve(net_name, nodes, edges, root, root_point, total):
                 other = e.b if e.a is node else e.a
                 sign = -1.0 if parent.get(id(other)) is e else 1.0     # out where other lies beyond this piece
                 taps += [(p, sign * share * e.current) for p, share in e.spots]
-            current = sum(c for _, c in taps if c > 0)          # all that flows in
-            if node.polygon.is_box() and len(taps) > 1:
-                box = node.polygon.bbox()
-                axis = 0 if box.width() >= box.height() else 1
-                running, worst = 0.0, 0.0
-                for p, c in sorted(taps, key=lambda t: t[0][axis]):
-                    running += c
-                    worst = max(worst, abs(running))
-                current = worst
-        width = least_width(node.polygon)
-        limit = metal_limit(node.layer, width)
-        items.append(("wire", node.layer, width, current, limit, centre(node.region)))
+            figures = piece_figures(net_name, node.layer, node.polygon, taps, notes)
+            if figures is None:
+                current = sum(c for _, c in taps if c > 0)
+        else:
+            current = total
+        if figures is None:
+            figures = [(current, least_width(node.polygon), centre(node.region))]
+        for current, width, place in figures:
+            items.append(("wire", node.layer, width, current, metal_limit(node.layer, width), place))
     for e in edges:
         if e.via is None:
             continue
