@@ -546,6 +546,7 @@ class Link:
         self.loop = False
         self.flow = 0.0             # from a to b
         self.current = 0.0          # what it is held at
+        self.end = False            # a joint that ends one of its rectangles
 
 
 def merge_boxes(boxes):
@@ -620,6 +621,7 @@ def piece_figures(net_name, layer, polygon, taps, notes):
                 continue
             (ca, sa, wa), (cb, sb, wb) = a.place(edge), b.place(edge)
             link = Link(a.spot(ca), b.spot(cb), edge[3] - edge[2])
+            link.end = sa == 0 or sb == 0
             a.joints.append((link, sa, wa, -1.0))
             b.joints.append((link, sb, wb, 1.0))
             links.append(link)
@@ -704,7 +706,9 @@ def piece_figures(net_name, layer, polygon, taps, notes):
     figures = []
     for r in rects:
         candidates = [(max([l.current for l in r.links] + [0.0]), r.thickness)]
-        candidates += [(link.current, link.length) for link, *_ in r.joints if link.current > 0]
+        # a joint is judged on the rectangle it ends, or on both when it lies along both
+        candidates += [(link.current, link.length) for link, side, *_ in r.joints
+                       if link.current > 0 and (side == 0 or not link.end)]
         if any(l.loop and l.current > 0 for l in r.links) or \
                 any(link.loop and link.current > 0 for link, *_ in r.joints):
             held = max([l.current for l in r.links] + [link.current for link, *_ in r.joints])

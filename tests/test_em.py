@@ -378,3 +378,134 @@ def test_a_cell_placed_inside_the_top_cell_is_judged_as_drawn(tmp_path, width, w
     status, out, _ = check(tmp_path, tmp_path / "t.gds", 2.0)
     assert status == want, out
     assert f"width {width / 1000:.3f} um carries 2 mA" in out
+
+
+# --- pieces that are not one rectangle ---------------------------------------------------------------------
+
+def head(c, layout, x, y, contacts=4):
+    """An rppd resistor whose top head, 2 um wide, ends at (x, y) and takes its contacts in columns of four
+    reaching 1.6 um below y; its bottom head is left bare."""
+    box(c, layout, tech.GATPOLY, x - 1000, y - 8800, x + 1000, y)
+    box(c, layout, tech.POLYRES, x - 1200, y - 6800, x + 1200, y - 2800)
+    box(c, layout, tech.PSD, x - 1200, y - 9000, x + 1200, y + 200)
+    columns = (contacts + 3) // 4
+    for k in range(contacts):
+        column, row = divmod(k, 4)
+        left = x - 80 + round((column - (columns - 1) / 2) * 340)
+        box(c, layout, tech.CONT, left, y - 560 - row * 340, left + 160, y - 400 - row * 340)
+
+
+def metal1_cell(path, boxes, pin, heads, contacts=4):
+    """Metal1 boxes (merged by the check into pieces), the pin A at a point and resistor heads at points."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    c = layout.create_cell("t")
+    for b in boxes:
+        box(c, layout, tech.METAL1, *b)
+    for x, y in heads:
+        head(c, layout, x, y, contacts)
+    label(c, layout, tech.METAL1_PIN, "A", *pin)
+    layout.write(str(path))
+    return path
+
+
+COMB_X = (2500, 7500, 12500, 17500)
+
+
+def comb(path, widths):
+    # a 3 um strap along the top, fed at its left end, and one stub a resistor head
+    boxes = [(0, 10000, 20000, 13000)]
+    boxes += [(x - 250, -1800, x - 250 + w, 10000) for x, w in zip(COMB_X, widths)]
+    return metal1_cell(path, boxes, (200, 11500), [(x, 0) for x in COMB_X])
+
+
+def fails(out):
+    return [line for line in out.splitlines() if line.startswith("FAIL")]
+
+
+@pytest.mark.parametrize("widths", [(500, 500, 500, 500), (495, 495, 495, 495), (495, 500, 500, 500),
+                                    (500, 500, 500, 495)])
+def test_comb_each_stub_carries_its_share(tmp_path, widths):
+    # 2 mA over four heads: 0.5 mA a stub, which 0.5 um of Metal1 allows
+    status, out, _ = check(tmp_path, comb(tmp_path / "t.gds", widths), 2.0)
+    narrow = [(x, w) for x, w in zip(COMB_X, widths) if w < 500]
+    assert status == (1 if narrow else 0), out
+    assert len(fails(out)) == len(narrow), out
+    for x, w in narrow:
+        place = em.at((x - 250 + w / 2, 4100))
+        assert f"FAIL t A metal1 at {place}: width {w / 1000:.3f} um carries 0.5 mA, limit {w / 1000:.4g} mA" in out
+    if not narrow:
+        assert "A metal1: tightest piece at (2.500, 4.100) um width 0.500 um carries 0.5 mA, limit 0.5 mA" in out
+    assert "loop" not in out
+
+
+@pytest.mark.parametrize("across, down, current", [
+    (1000, 600, 0.6), (1000, 600, 0.605), (600, 1000, 0.6), (600, 1000, 0.605)])
+def test_l_shaped_piece_holds_each_leg_to_its_own_width(tmp_path, across, down, current):
+    # a leg across the top fed at its left end, and a leg down to a resistor head at the right
+    x = 10000 - down // 2
+    gds = metal1_cell(tmp_path / "t.gds", [(0, 10000, 10000, 10000 + across), (10000 - down, -1800, 10000, 10000)],
+                      (200, 10000 + across // 2), [(x, 0)])
+    status, out, _ = check(tmp_path, gds, current)
+    narrow = min(across, down)
+    assert status == (1 if current > 0.6 else 0), out
+    if current > 0.6:
+        # only the narrow leg fails, at its own place
+        (line,) = fails(out)
+        leg = f", {10 + across / 2000:.3f}) um" if across < down else f"at ({x / 1000:.3f}, "
+        assert leg in line and f"width 0.600 um carries {current:.4g} mA, limit 0.6 mA" in line
+    assert f"width {narrow / 1000:.3f} um carries {current:.4g} mA, limit 0.6 mA" in out
+
+
+def frame(left, bottom, right, top, rail):
+    return [(left, bottom, right, bottom + rail), (left, top - rail, right, top),
+            (left, bottom + rail, left + rail, top - rail), (right - rail, bottom + rail, right, top - rail)]
+
+
+@pytest.mark.parametrize("pin", [(5000, 9750), (250, 250)])
+@pytest.mark.parametrize("current, want", [(0.5, 0), (0.505, 1)])
+def test_loop_that_carries_current_is_held_at_the_whole_current(tmp_path, pin, current, want):
+    # a frame of 0.5 um rails with a 1 um stub down to a resistor head below the bottom rail's middle; the
+    # pin on the top rail sends current both ways round, the pin at a bottom corner along the rail and round
+    boxes = frame(0, 0, 10000, 10000, 500) + [(4500, -3800, 5500, 0)]
+    gds = metal1_cell(tmp_path / "t.gds", boxes, pin, [(5000, -2000)])
+    status, out, _ = check(tmp_path, gds, current)
+    assert status == want, out
+    assert f"note: t.A: a loop of its metal1 near (5.000, 5.000) um carries current; each of its rectangles is " \
+           f"held at the {current:.4g} mA that enters the loop" in out
+    assert f"A metal1: tightest piece at" in out and f"width 0.500 um carries {current:.4g} mA, limit 0.5 mA" in out
+    assert len(fails(out)) == (4 if want else 0), out
+
+
+def test_closed_ring_without_a_terminal_carries_no_current(tmp_path):
+    # a strap from the pin to a resistor head, and a ring of 0.2 um rails hanging off it by a 0.2 um neck
+    boxes = [(1500, -1800, 2500, 1000), (1500, 1000, 12000, 2000), (6900, 2000, 7100, 3000)]
+    boxes += frame(5000, 3000, 9000, 7000, 200)
+    gds = metal1_cell(tmp_path / "t.gds", boxes, (11800, 1500), [(2000, 0)])
+    status, out, _ = check(tmp_path, gds, 0.8)
+    assert status == 0, out
+    assert "loop" not in out
+    assert "A metal1: tightest piece at" in out and "width 1.000 um carries 0.8 mA, limit 1 mA (80%)" in out
+
+
+@pytest.mark.parametrize("points, count", [
+    ([(0, 0), (0, 1000), (2000, 1000), (2000, 0)], 1),
+    ([(0, 0), (0, 3000), (500, 3000), (500, 500), (3000, 500), (3000, 0)], 2),
+    ([(0, 0), (0, 1000), (1000, 2000), (2000, 2000), (2000, 0)], None),
+])
+def test_rectangles_of_a_piece(points, count):
+    boxes = em.rectangles(db.Polygon([db.Point(*p) for p in points]))
+    assert (None if boxes is None else len(boxes)) == count
+
+
+@pytest.mark.parametrize("current, want", [(2.0, 0), (2.01, 1)])
+def test_current_across_a_thin_bar_flows_over_its_length(tmp_path, current, want):
+    # a 0.3 um bar, 6 um long, between a 2 um block below with the pin and one above over a resistor head:
+    # the current crosses the bar over 2 um
+    boxes = [(2000, -3700, 4000, 0), (0, 0, 6000, 300), (2000, 300, 4000, 4300)]
+    gds = metal1_cell(tmp_path / "t.gds", boxes, (3000, -2000), [(3000, 4300)], contacts=8)
+    status, out, _ = check(tmp_path, gds, current)
+    assert status == want, out
+    bar = f"t A metal1 at (3.000, 0.150) um: width 2.000 um carries {current:.4g} mA, limit 2 mA"
+    assert (f"FAIL {bar}" in fails(out)) == (want == 1), out
+    assert "width 0.300 um" not in out
