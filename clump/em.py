@@ -12,12 +12,19 @@ factor) and the terminal kind it leaves through: npn_c, npn_b, npn_e (the pads o
 whose own shapes are not judged), mos (contact clusters onto source/drain diffusion, weighted by the gates
 each touches) or rppd (contact clusters onto resistor heads). The current enters at the pin label and is
 split over the net's terminals of that kind. The net's own pieces (merged metal of one layer), its via
-clusters (the vias between the same two pieces) and its terminals form a graph: a via cluster that is a
-bridge carries the sum of the terminal currents beyond it; a piece, the current through its edge towards the
-pin; a one-rectangle piece whose edges are all bridges, the largest current along its long axis between its
-taps. Anything in a loop carries the net's whole current (conservative), and the report says so. A piece is
-held at its least width (bisection of Region.width_check on the 5 nm grid). A resistor body carries its
-heads' current, and the net beyond an unlabelled head (a link of a segment chain) is followed from that head.
+clusters (the vias between the same two pieces) and its terminals form a graph. A via cluster that is a
+bridge carries the sum of the terminal currents beyond it. Inside a piece we split the metal into rectangles
+that touch along their edges, put each tap (a cut with its share of its cluster, the pin, a pad overlap) on
+the rectangle it lands on, and follow the current through the rectangles the same way: a rectangle is held
+to the largest current along its long axis between its taps over its short side, and to the current that
+enters on one long side and leaves on the other over the length across which it flows, and the current
+through an edge it shares with a neighbour is held over that edge's length. Rectangles in a
+loop that carries current are held at all the current that enters the loop, and the report says so. A
+loop into which current enters and leaves at one place only (a closed ring hanging off the net) carries
+none. A piece in a loop of via clusters is held at the net's whole current, and a piece with an edge at 45
+degrees at the current that enters it, both at the piece's least width (bisection of Region.width_check on
+the 5 nm grid). A resistor body carries its heads' current, and the net beyond an unlabelled head (a link
+of a segment chain) is followed from that head.
 
 For each role the greatest value over the five corners at ipdp = ipdn = 2 mA is taken.
 
@@ -509,7 +516,7 @@ class Rect:
 
     def spot(self, coordinate):
         if coordinate not in self.spots:
-            self.spots[coordinate] = Spot()
+            self.spots[coordinate] = Spot(self)
         return self.spots[coordinate]
 
     def contains(self, point):
@@ -533,7 +540,8 @@ class Rect:
 
 
 class Spot:
-    def __init__(self):
+    def __init__(self, rect):
+        self.rect = rect
         self.edges = []
         self.current = 0.0          # the current that enters the piece here
 
@@ -696,8 +704,7 @@ def piece_figures(net_name, layer, polygon, taps, notes):
             continue
         for link in loop_links:
             link.current = through
-        where = centre(db.Region([r.box for r in rects if any(l.loop for l in r.links)
-                                  or any(j.loop for j, *_ in r.joints)]))
+        where = centre(db.Region([s.rect.box for s in group_spots]))
         note = (f"{net_name}: a loop of its {layer} near {at(where)} carries current; each of its rectangles "
                 f"is held at the {through:.4g} mA that enters the loop")
         if note not in notes:
@@ -705,13 +712,12 @@ def piece_figures(net_name, layer, polygon, taps, notes):
 
     figures = []
     for r in rects:
-        candidates = [(max([l.current for l in r.links] + [0.0]), r.thickness)]
+        candidates = [(max([stretch.current for stretch in r.links] + [0.0]), r.thickness)]
         # a joint is judged on the rectangle it ends, or on both when it lies along both
         candidates += [(link.current, link.length) for link, side, *_ in r.joints
                        if link.current > 0 and (side == 0 or not link.end)]
-        if any(l.loop and l.current > 0 for l in r.links) or \
-                any(link.loop and link.current > 0 for link, *_ in r.joints):
-            held = max([l.current for l in r.links] + [link.current for link, *_ in r.joints])
+        if any(link.loop and link.current > 0 for link in r.links + [j for j, *_ in r.joints]):
+            held = max(link.current for link in r.links + [j for j, *_ in r.joints])
             candidates.append((held, r.thickness))
         else:
             # current that enters on one long side and leaves on the other flows across the rectangle

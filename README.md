@@ -264,11 +264,16 @@ greatest value over the five corners at ipdp = ipdn = 2 mA and prints the corner
 pin-labelled net of a cell its current (roles summed, times a factor) and the terminal kind it leaves
 through (npn_c, npn_b, npn_e: the npn13G2 PCell's pads, whose own shapes are not judged; mos: contact
 clusters onto source and drain; rppd: contacts onto resistor heads). The current enters at the pin and
-splits equally over those terminals (a MOS strip by the gates it serves); a via cluster carries the sum of
-the terminals beyond it, a piece of one rectangle the largest current along its long axis between its taps
-(each cut its share of its cluster), any other piece the current that enters it, at its least width, and
-anything in a loop the net's whole current. Nets between the segments of a resistor chain are followed from
-head to head. A contact bar counts as the contacts that fit in it at the minimum pitch.
+splits equally over those terminals (a MOS strip by the gates it serves), and a via cluster carries the sum
+of the terminals beyond it. Each piece of metal is split into rectangles that touch along their edges, and
+every tap (each cut with its share of its cluster, the pin, an npn13G2 pad, a resistor head's contacts) is
+placed on the rectangle it lands on. A rectangle is held to the largest current along its long axis between
+its taps over its short side, to the current that crosses it from one long side to the other over the
+length across which it flows, and to the current through an edge it shares with a neighbour over that
+edge's length. Rectangles in a loop that carries current are held at all the current that enters the loop
+(a note says so), while a closed ring that no current leaves carries none. A piece in a loop of via
+clusters keeps the net's whole current at its least width. Nets between the segments of a resistor chain
+are followed from head to head. A contact bar counts as the contacts that fit in it at the minimum pitch.
 
 It prints one line per net and layer with its tightest piece, one per via kind with its tightest cluster,
 the tightest wire and via of each cell, and a `FAIL` line with cell, net, layer and place for each

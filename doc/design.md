@@ -915,16 +915,40 @@ emitter a side, the tail, M1, R_F and the trim switches) to currents.json at eve
 The check takes each branch at its greatest over the five corners with 2 mA on each input, which is
 fast_hot for every branch of the drawn cells. signoff/em.toml gives each pin of a cell its branch and the
 terminals the current leaves through (matched units share it equally). The check follows the current from
-the pin through each piece of metal and each via cluster, along the long axis of a rectangular strap, and
-holds every other piece at its largest current over its narrowest width. A contact bar counts as the
-0.16 um contacts that fit in it at their pitch. A cell that fails must have an `em:CELL` row on
-signoff/pending.
+the pin through each piece of metal and each via cluster. A contact bar counts as the 0.16 um contacts that
+fit in it at their pitch. A cell that fails must have an `em:CELL` row on signoff/pending.
+
+Inside a piece of metal (the merged shapes of one net on one layer) the check works on rectangles. It
+decomposes the piece into boxes, merges neighbours that share a whole side, and joins rectangles that touch
+along an edge. Every via cut, contact, pad overlap and the pin label is placed on the rectangle it lands on,
+and the current is then followed through the rectangles as through a small tree. Each rectangle is judged
+three ways, and the worst one is reported:
+
+| the current | over |
+|---|---|
+| that runs along its long axis, the largest between two of its taps | its short side |
+| that enters on one long side and leaves on the other | the length of the long sides across which it flows |
+| through an edge it shares with a neighbour | the length of that edge |
+
+Take INP's Metal1 in tis_rf as an example. It is one polygon of R_F's head pad, a 0.3 um stub up to the
+0.3 um switch bus and the 0.21 um source strips of the five trim switches. The chain's 0.403 mA comes down
+the Via1 cluster onto the head pad and leaves through the head's contact bar in the same rectangle, so the
+check follows 0.179 mA along the 3.56 um pad and nothing through the stub, the bus or the strips (the
+switches' own branch, trimp, is about 0 mA). Before this rule the whole polygon was held at 0.403 mA over
+its 0.21 um strips and failed.
+
+Where the rectangles close a loop, we can't tell how the current splits around it. If current enters or
+leaves the loop at more than one place, every rectangle of the loop is held at all the current that enters
+it, over its own short side, and the report prints a note. A closed ring that only hangs off the net (a
+guard ring on a net whose terminals lie elsewhere) carries nothing. Two kinds of piece still take the old
+rule, the largest current over the piece's least width: a piece in a loop of via clusters, and a piece with
+an edge at 45 degrees.
 
 | cell | tightest wire | tightest via or contact cluster | state |
 |---|---|---|---|
 | tis_q0 | VCM strap, Metal3 2.75 um: 4.868 of 5.5 mA | a collector's Via2, 21 cuts: 2.431 of 8.4 mA | passes |
 | tis_rf | an R_F link, Metal2 1.0 um: 0.403 of 2 mA | a link's contact bar (11 cuts): 0.403 of 3.3 mA | passes |
-| tis_m1 | the sources, Metal1 0.21 um: 4.794 of 0.36 mA | INN's contacts, 17 cuts: 1.199 of 5.1 mA | fails (em:tis_m1) |
+| tis_m1 | the VSS ring, Metal1 0.26 um: 4.794 of 0.36 mA (a loop); a middle source strip, Metal1 0.21 um: 1.199 of 0.36 mA | INN's contacts, 17 cuts: 1.199 of 5.1 mA | fails (em:tis_m1) |
 | tis_cf, tis_cd1 | no DC current | | pass |
 
 The VCM strap by hand: the tail is 9.735 mA at fast_hot (q0p.ie + q0n.ie). The pin sits in the middle of
@@ -932,10 +956,13 @@ the strap, so each half carries one side's emitters, 4.868 mA, and 2.75 um of Me
 check prints 4.868 mA on 2.750 um against 5.5 mA. Before the redraw the same strap (1.2 um, pin at the left
 end) carried 9.449 mA next to its pin against 2.4 mA, and the check printed exactly that.
 
-tis_m1 fails for real. Each source strip of MP and MN is 0.21 um of Metal1 and carries up to 1.2 mA (a
-middle strip serves two fingers of 0.6 mA) down to the ring. The check also holds the sources and the ring,
-which are one Metal1 polygon, at the whole 4.794 mA. The sources need Metal2 straps and a VSS exit of
-their own. The drain straps were widened from 1.0 to 1.3 um and now pass (2.397 mA a side).
+tis_m1 fails for real. Each source strip of MP and MN is 0.21 um of Metal1 and carries 0.599 mA, or 1.199 mA
+for a middle strip that serves two fingers, down to the ring. The strips hang off the bottom rail of the ptap
+ring, and the VSS pin sits at the ring's corner, so the whole 4.794 mA runs along the 0.26 um bottom rail and,
+in parallel, round the rest of the closed ring. The check holds all four rails at 4.794 mA by the loop rule.
+The bottom rail next to the pin carries most of it in any case, because the way round the ring to a strip is
+about 40 um against at most 11 um along the bottom rail. The sources need Metal2 straps and a VSS exit of
+their own. The drain straps, 1.3 um of Metal2, carry 1.199 mA each from the drain bar below them and pass.
 
 ### Q0 redrawn to its currents
 
