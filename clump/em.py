@@ -677,7 +677,7 @@ def piece_figures(net_name, layer, polygon, taps, notes):
                     continue
                 other = find(link.b if link.a is s else link.a)
                 if other not in above:
-                    above[other] = (link, id(link.a) in {id(m) for m in members[g]})
+                    above[other] = (link, find(link.a) == g)
                     order.append(other)
     below = {g: sum(s.current for s in members[g]) for g in order}
     for g in reversed(order[1:]):
