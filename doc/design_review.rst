@@ -333,8 +333,9 @@ is closed only when that test or run has passed, and "open" means that the part 
      - tests/test_em.py (a wire one grid step narrow and a via cluster one cut short fail, one step or cut
        more pass; bodies and npn13G2 units just past their limits; the greatest current either order;
        missing and garbled inputs exit 2). ``make em`` in ``make ci`` on every drawn cell.
-     - Closed for tis_q0 (VCM strap 4.868 of 5.5 mA at fast_hot). tis_m1 fails on its source strips and
-       tis_rf on the check's rule for a polygon that is not one rectangle, both on signoff/pending (em:).
+     - Closed for tis_q0 (VCM strap 4.868 of 5.5 mA at fast_hot) and tis_rf. tis_m1 fails on its 0.21 um
+       source strips (up to 1.199 mA against 0.36 mA) and is on signoff/pending (em:tis_m1) until it is
+       redrawn.
    * - B3
      - Review of the plan for the rest of the block. No reflection of an ABBA row maps A onto B, and both of
        tis_q0's bases leave at the row's left end, so the core can't be a mirror image about Q0's centre.
