@@ -49,7 +49,6 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import rf_dc  # noqa: E402
-import tisnet  # noqa: E402
 import tisrun  # noqa: E402
 
 MeasureError = rf_dc.MeasureError
@@ -104,9 +103,9 @@ def _pin_deck(ports, include, bias):
     return "\n".join(lines)
 
 
-def read_figures(raw, freq_hz=FREQ_HZ):
-    """{'P': {'vss': F, 'held': F}, 'N': ...} from the deck's rawfile; MeasureError when it is missing,
-    garbled, lacks a vector, is at another frequency or gives a side no positive capacitance."""
+def _one_point(raw, freq_hz):
+    """The one frequency point of an AC rawfile as {vector: value} and its frequency; MeasureError when the
+    file is missing or garbled, holds more points or is at another frequency."""
     try:
         names, rows = tisrun.read_raw(raw, complex_values=True)
     except tisrun.RunError as err:
@@ -117,6 +116,13 @@ def read_figures(raw, freq_hz=FREQ_HZ):
     f = row["frequency"].real
     if not math.isclose(f, freq_hz, rel_tol=1e-9):
         raise MeasureError(f"{raw}: run at {f:g} Hz, not {freq_hz:g} Hz")
+    return row, f
+
+
+def read_figures(raw, freq_hz=FREQ_HZ):
+    """{'P': {'vss': F, 'held': F}, 'N': ...} from the deck's rawfile; MeasureError when it is missing,
+    garbled, lacks a vector, is at another frequency or gives a side no positive capacitance."""
+    row, f = _one_point(raw, freq_hz)
     out = {}
     for side, pair in SOURCES.items():
         missing = [v for v in pair if v not in row]
@@ -186,16 +192,7 @@ def measure(netlist, postsim=None, drop_floating=False, drop_switches=False):
 def read_pins(raw, freq_hz=FREQ_HZ):
     """{pin: F} from pin_deck's rawfile: the capacitance at each pin with every other port held; MeasureError
     when the file is missing or garbled, lacks a pin or is at another frequency."""
-    try:
-        names, rows = tisrun.read_raw(raw, complex_values=True)
-    except tisrun.RunError as err:
-        raise MeasureError(str(err))
-    if len(rows) != 1 or names[0] != "frequency":
-        raise MeasureError(f"{raw}: {len(rows)} points of {names[0]}, not one frequency")
-    row = dict(zip(names, rows[0]))
-    f = row["frequency"].real
-    if not math.isclose(f, freq_hz, rel_tol=1e-9):
-        raise MeasureError(f"{raw}: run at {f:g} Hz, not {freq_hz:g} Hz")
+    row, f = _one_point(raw, freq_hz)
     out = {}
     for pin in PINS:
         key = f"i(v{pin}_{pin})".lower()
@@ -236,14 +233,7 @@ def segments_of(netlist):
     """(segments a side, w in um, l in um) of a schematic netlist's rppd instances that are no dummy (a
     dummy has all three nodes on VSS), both sides alike, read by tisnet; MeasureError when the netlist can't
     be read or the segments differ in size or number."""
-    if not os.path.isfile(netlist):
-        raise MeasureError(f"no netlist {netlist}")
-    with open(netlist) as f:
-        text = f.read()
-    try:
-        _, devices, _ = tisnet.load(text, top="tis_rf", path="x")
-    except tisnet.NetlistError as err:
-        raise MeasureError(f"{netlist}: {err}")
+    devices = rf_dc.schematic_devices(netlist)
     sizes = []
     for d in devices:
         if d.model != "rppd" or set(d.terms.values()) == {"vss"}:

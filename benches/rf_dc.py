@@ -141,10 +141,8 @@ def measure(netlist, code=0, at=None, vdd=VDD, netlist_text=None):
     return run_ngspice(dc_deck(code, at, vdd), netlist, collect, netlist_text)
 
 
-def switches(netlist):
-    """{bit: (model, params)} of side P's trim switches in a schematic netlist of tis_rf: the NMOS with
-    their gate on RFTk and their ends on OUTP and INP, read by tisnet; MeasureError where a bit has none
-    or more than one."""
+def schematic_devices(netlist):
+    """tis_rf's kit devices in a schematic netlist, read by tisnet; MeasureError when it can't be read."""
     if not os.path.isfile(netlist):
         raise MeasureError(f"no netlist {netlist}")
     with open(netlist) as f:
@@ -153,6 +151,14 @@ def switches(netlist):
         _, devices, _ = tisnet.load(text, top="tis_rf", path="x")
     except tisnet.NetlistError as err:
         raise MeasureError(f"{netlist}: {err}")
+    return devices
+
+
+def switches(netlist):
+    """{bit: (model, params)} of side P's trim switches in a schematic netlist of tis_rf: the NMOS with
+    their gate on RFTk and their ends on OUTP and INP, read by tisnet; MeasureError where a bit has none
+    or more than one."""
+    devices = schematic_devices(netlist)
     out = {}
     for k in range(5):
         found = [d for d in devices if d.model in SWITCH_MODELS and d.terms["g"] == f"rft{k}"
