@@ -19,6 +19,7 @@ from layout_cases import ROOT, clump
 
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import tis_cd1  # noqa: E402
+import tis_rf  # noqa: E402
 
 
 def draw(prim, layout=None, at=(0, 0), parent=None):
@@ -103,6 +104,15 @@ def test_clean_tis_cd1_passes(tmp_path):
     tis_cd1.draw(layout)
     status, lines, _ = check(layout, tmp_path)
     assert status == 0, lines
+
+
+def test_clean_tis_rf_with_its_trim_switches_passes(tmp_path):
+    # the generator's own cell, switches and all, as make check reads it
+    layout = db.Layout()
+    tis_rf.draw(layout)
+    status, lines, _ = check(layout, tmp_path)
+    assert status == 0, lines
+    assert lines == [f"clump check: {tmp_path / 'cell.gds'}: 1 group clean"]
 
 
 # rings
