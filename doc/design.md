@@ -1145,7 +1145,7 @@ own start):
 Summed over the counts (the two blank schematic cells taken at the drawn figure), the spec check's
 simulations take about 1050 CPU-seconds on the schematic and 1260 on this netlist, 1.2 times as much, and
 its two spec faults about 175 more. On two cores that adds about 2 minutes to CI once the block's rows run
-on a netlist like this one; CI's time on two cores today is in the closing run below. The block's full
+on a netlist like this one. The block's full
 extraction will add Q1, RC1, Q2, the bias cells and the wiring, so each piece of work that adds to the
 netlist times it again.
 
