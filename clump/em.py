@@ -483,6 +483,8 @@ def bridges(nodes, edges):
                     stack.append((other, e, iter(other.edges)))
                     advanced = True
                     break
+                # an edge back to a node already found closes a loop
+                e.loop = True
                 low[id(node)] = min(low[id(node)], index[id(other)])
             if not advanced:
                 stack.pop()

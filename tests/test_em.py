@@ -509,3 +509,23 @@ def test_current_across_a_thin_bar_flows_over_its_length(tmp_path, current, want
     bar = f"t A metal1 at (3.000, 0.150) um: width 2.000 um carries {current:.4g} mA, limit 2 mA"
     assert (f"FAIL {bar}" in fails(out)) == (want == 1), out
     assert "width 0.300 um" not in out
+
+
+def test_every_edge_of_a_loop_is_marked_and_a_tail_is_not():
+    # a triangle a-b-c with a tail c-d: the edge that closes the triangle is in the loop too
+    def node():
+        return em.Node("metal", "metal1", None, db.Region())
+
+    def edge(x, y):
+        return em.Edge(x, y, "via1", 1, db.Region(db.Box(0, 0, 190, 190)))
+
+    a, b, c, d = node(), node(), node(), node()
+    for order in ((a, b, c, d), (d, c, b, a)):
+        edges = [edge(a, b), edge(b, c), edge(c, a), edge(c, d)]
+        for n in (a, b, c, d):
+            n.edges = []
+        for e in edges:
+            e.a.edges.append(e)
+            e.b.edges.append(e)
+        em.bridges(list(order), edges)
+        assert [e.loop for e in edges] == [True, True, True, False]
