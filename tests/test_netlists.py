@@ -25,9 +25,9 @@ def make(tmp, *args):
 def netlists(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("netlists")
     out = tmp / "out"
-    run = make(tmp, "-j2", f"NETLIST_DIR={out}", "CELLS=tis_q0 tis_rf", "BLOCKS=")
+    run = make(tmp, "-j2", f"NETLIST_DIR={out}", "CELLS=tis_q0 tis_rf tis_rd1", "BLOCKS=")
     assert run.returncode == 0, run.stderr
-    return {cell: (out / f"{cell}.spice").read_text() for cell in ("tis_q0", "tis_rf")}
+    return {cell: (out / f"{cell}.spice").read_text() for cell in ("tis_q0", "tis_rf", "tis_rd1")}
 
 
 def cards(text):
@@ -119,6 +119,47 @@ def test_rf_trim_switches(netlists):
             assert params["l"] == "0.45u" and params["ng"] == ["1", "1", "1", "2", "4"][k]
             widths.append(float(params["w"].rstrip("u")))
         assert widths == [0.3 * 2 ** k for k in range(5)], widths
+
+
+RD1_DECK = """RD1 of tis_rd1 at tt, 27 C: 10 mV across each resistor, its ends near the outputs' 1.3 V
+.lib cornerRES.lib res_typ
+.temp 27
+.include tis_rd1.spice
+voutp outp 0 1.3
+vsp sp 0 1.29
+voutn outn 0 1.3
+vsn sn 0 1.29
+xrd1 outp outn sp sn 0 tis_rd1
+.control
+set num_threads=1
+op
+let rp_ohm = 0.01/(-i(voutp))
+let rn_ohm = 0.01/(-i(voutn))
+print rp_ohm rn_ohm
+.endc
+.end
+"""
+
+
+def test_rd1_is_30_kohm_at_tt(netlists, tmp_path):
+    """RP (OUTP to SP) and RN (OUTN to SN) by an ngspice operating point of tis_rd1's netlist at tt: the
+    30 kOhm sense resistors of the IDCC ("clump: architecture", section 5), within 5 %. The kit's rhigh
+    card narrows the body by 0.08 um in all and adds 160 Ohm at each head, so l = 11 um, the hand length
+    at 1360 Ohm/sq, gives 35.9 kOhm."""
+    pins, devices = subckt(netlists["tis_rd1"], "tis_rd1")
+    assert pins == ["OUTP", "OUTN", "SP", "SN", "VSS"]
+    root = os.environ.get("PDK_ROOT")
+    assert root and os.path.isdir(os.path.join(root, "ihp-sg13g2")), "PDK_ROOT does not hold ihp-sg13g2"
+    shutil.copy(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
+    (tmp_path / "tis_rd1.spice").write_text(netlists["tis_rd1"])
+    (tmp_path / "rd1.sp").write_text(RD1_DECK)
+    run = subprocess.run(["ngspice", "-b", "rd1.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    ohm = dict(re.findall(r"^(r[pn])_ohm\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
+    assert set(ohm) == {"rp", "rn"}, run.stdout[-2000:]
+    for name, value in ohm.items():
+        assert float(value) == pytest.approx(30e3, rel=0.05), f"{name.upper()} {float(value):.0f} Ohm"
 
 
 def test_missing_schematic_fails(tmp_path):
