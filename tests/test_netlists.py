@@ -144,8 +144,8 @@ print rp_ohm rn_ohm
 def test_rd1_is_30_kohm_at_tt(netlists, tmp_path):
     """RP (OUTP to SP) and RN (OUTN to SN) by an ngspice operating point of tis_rd1's netlist at tt: the
     30 kOhm sense resistors of the IDCC ("clump: architecture", section 5), within 5 %. The kit's rhigh
-    card narrows the body by 0.08 um in all and adds 160 Ohm at each head, so l = 11 um, the hand length
-    at 1360 Ohm/sq, gives 35.9 kOhm."""
+    card narrows the body by 0.08 um in all and adds 160 Ohm at each head: 1360 Ohm/sq x l / 0.42 um +
+    320 Ohm, 30.0 kOhm at l = 9.165 um."""
     pins, devices = subckt(netlists["tis_rd1"], "tis_rd1")
     assert pins == ["OUTP", "OUTN", "SP", "SN", "VSS"]
     root = os.environ.get("PDK_ROOT")

@@ -16,7 +16,7 @@ N 0 30 0 70 {lab=SP}
 C {lab_pin.sym} 0 70 3 0 {name=l2 sig_type=std_logic lab=SP}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RP
 w=0.5u
-l=11u
+l=9.165u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -29,7 +29,7 @@ N 260 30 260 70 {lab=SN}
 C {lab_pin.sym} 260 70 3 0 {name=l4 sig_type=std_logic lab=SN}
 C {sg13g2_pr/rhigh.sym} 260 0 0 0 {name=RN
 w=0.5u
-l=11u
+l=9.165u
 model=rhigh
 body=VSS
 spiceprefix=X
