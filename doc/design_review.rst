@@ -346,3 +346,9 @@ is closed only when that test or run has passed, and "open" means that the part 
      - tests/test_pair_pins.py (A's pins at the left end, B's at the right, VCM in the middle, A and B with
        equal via counts); the core's mirror test when tis_core is drawn.
      - Partly closed. tis_q0 is drawn so; the mirror test waits for tis_core.
+   * - V1
+     - RD1 read 35.9 kOhm at tt, not 30: the kit's rhigh card narrows the body and adds its heads.
+     - low
+     - l = 9.165 um.
+     - tests/test_netlists.py, an ngspice operating point at tt.
+     - Closed.

@@ -385,7 +385,7 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 | tis_rf | as drawn: 4 segments a side (w = 4 um, l = 0.96 um), AAAADBBBB, 326 Ohm with wiring; five sg13_hv_nmos trim switches a side across R_F, W 0.3 x 2^k um, L 0.45 um, gates on RFT0..RFT4; code 00000 (all off) is nominal | l = 0.96 um (R_F 10 % longer) since this issue; the sides apart since issue 17 (ABBABAAB before); the switches drawn in and tis_rf_trim merged into it since section "R_F's trim switches drawn" |
 | tis_cf | C_F: cap_cmim 1.2 um x 1.2 um from INP (top plate) to OUTP and from INN to OUTN | the least MIM that the kit's rules allow (width 1.14 um, area 1.3 um^2); damps the peaking of Q0's Nx = 3 (section "Noise") |
 | tis_m1 | IDCC sinks sg13_hv_nmos W 24 um, L 0.45 um, ng 4 | VGS 0.82 V (dark, fast_cold) to 1.67 V (2.25 mA, slow_hot); W 40 um before this issue |
-| tis_rd1 | rhigh w = 0.5 um, l = 11 um, 30 kOhm | |
+| tis_rd1 | rhigh w = 0.5 um, l = 9.165 um: 30.0 kOhm at tt by the kit's card, whose body is 0.08 um narrower than drawn with 160 Ohm at each head (1360 Ohm/sq x 9.165 / 0.42 + 320) | held to 30 kOhm within 5 % by an ngspice operating point at tt (tests/test_netlists.py) |
 | tis_cd1 | cap_cmim 36 um x 36 um each, from GP and GN to VDD; drawn as two 25.455 um units a side (section "C_F and CD1 drawn") | about 2 pF; 26 um before this issue |
 | tis_idcc_amp | folded OTA: PMOS pair (W 8 um, L 10 um, 1.1 uA a side) into lv NMOS diodes, each output sinking a copy of the far side's diode current and a CMFB share through a cascode and a 20 um rhigh drop, fed by lv PMOS sources (W 19.2 um, L 16 um) through own-well PMOS cascodes; wide-swing cascode biases, npn diode level shifts in the bias branches; CMFB pair on VCM and VREF (section "Winning back the noise margin") | GP and GN from 0.7 V to 1.8 V within every card's limits |
 
@@ -629,9 +629,13 @@ netlist, not kept; M1 W 20 um in the first six, W 24 um after):
 | input pair W 8 um, mirrors W 1.4 um, L 10 um, CD1 36 um (the block) | pm_idcc 56.3 deg, offset_mc 6.82 mV, every row met but startup_inmos_margin |
 
 The differential IDCC loop at 2 mA has its second poles in the mirror nodes (about 6 MHz) and in RD1's
-30 kOhm with the input pair's 0.6 pF of gate (about 9 MHz). Matching wants larger mirrors and pair, phase
-wants smaller, so the loop's crossover came down instead: CD1 36 um puts hpf at 0.28 to 0.59 MHz dark
-(0.46 to 0.94 MHz with 26 um) and hpf_2m at 1.02 MHz at most.
+30 kOhm with the input pair's gate: 7.99 MHz at tt, 5.62 (slow_cold) to 13.08 MHz (fast_hot), which is 0.66
+pF of gate at tt. That pole is the -3 dB frequency of (v(SP) - v(SN)) / (v(OUTP) - v(OUTN)), from the ac
+bench's dark deck of each corner of `signoff run signoff/tis.toml --only spec` on the schematic (4 cores),
+rerun with that ratio written in place of Zt (8.39 MHz slow_hot, 8.74 MHz fast_cold). Matching wants larger
+mirrors and pair, phase wants smaller, so the loop's crossover came down instead: CD1 36 um puts hpf at 0.29
+to 0.59 MHz dark and hpf_2m at 1.03 MHz at most, with pm_idcc 58.13 deg at least (fast_cold), in the same
+run.
 
 ### The layout allocation
 
