@@ -162,7 +162,7 @@ is closed only when that test or run has passed, and "open" means that the part 
        (trim code 11111, VDD on the switches' gates; least 106.9 mV, fast_hot) in the run that closes the issue "Win back the noise margin",
        and the fault lv_trim_switch is caught by mos_margin_trim in the same run. The cards' VDB and VSB limit of 1.6 V holds for hv too
        and is held at the operating point ("clump: TIS design", section "The circuit"), though not at start-up
-       (F2). mos.py draws sg13_hv_nmos and sg13_hv_pmos since issue 18, proved against the kit's PCells by
+       (F2), nor while a fast PD current step overloads the block (todo:design/step_overload). mos.py draws sg13_hv_nmos and sg13_hv_pmos since issue 18, proved against the kit's PCells by
        ``make proof``; tis_m1 is drawn with them.
    * - F1
      - Every current is VT ln(N) / R_PTAT, and at 125 C fast_hot (bcs) and slow_hot (wcs) differ by

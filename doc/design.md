@@ -391,10 +391,12 @@ Every bias current is a multiple of one unit, I_u = VT ln(8) / R_PTAT. R_PTAT is
 
 Choices that the plan did not name, each from a measured need:
 - Terminal-voltage limits. The cards allow every lv terminal pair 1.6 V, and every hv pair's VDB and VSB
-  1.6 V too (`sg13g2_moshv_parm.lib`, SWSOA block). So every NMOS drain stays under 1.6 V, every PMOS drain
-  above VDD - 1.6 V: the PMOS mirror outputs reach their low loads through rppd level shifts, the PMOS
-  pairs sit on their own sources' wells, and the start-up pull-up is four hv PMOS in series. The dc bench
-  prints the least margin, mos_margin_mv.
+  1.6 V too (`sg13g2_moshv_parm.lib`, SWSOA block). So at the operating point every NMOS drain stays under
+  1.6 V, every PMOS drain above VDD - 1.6 V: the PMOS mirror outputs reach their low loads through rppd
+  level shifts, the PMOS pairs sit on their own sources' wells, and the start-up pull-up is four hv PMOS in
+  series. The dc bench prints the least margin there, mos_margin_mv. The limits hold at the operating point
+  only: the VDD ramp (section "Start-up with the PD current on") and a PD current step that overloads the
+  block (signoff/pending, todo:design/step_overload) take devices past them.
 - Q2 sinks small and at high overdrive: a 200 um wide sink put enough capacitance on OUTP to cost 7 GHz at
   slow_hot in the sizing runs (ngspice on the design netlist, not kept); W 8 um at about 0.5 V of
   overdrive from its own reference VN2.
@@ -492,15 +494,23 @@ PTAT core turned on at 3 of the 10 corner and ramp pairs (sizing runs). The fixt
 
 ### Start-up with the PD current on (design review F2)
 
-The startup bench ramps VDD from 0 in 10 ns and in 10 us with 2 mA on each input from t = 0. The core
+The startup bench ramps VDD from 0 in 10 ns and in 10 us with 2 mA on each input from t = 0. In
+`signoff run signoff/tis.toml --only spec` on the schematic with tis_rd1 at 30 kOhm (4 cores), the core
 starts at every corner and ramp and ends at its dc current (startup_ptat); the IDCC settles to within
 1 nV (startup_offset); V(INP) stays within 0.50 to 0.79 V of VDD (startup_vin, the fixture's clamp). The
 device limits on INP and INN are not held: while VDD is under about 1.2 V nothing in the block is biased,
-the 2 mA flows through the fixture's clamp to VDD, and INP sits at VDD + 0.5 to 0.8 V, up to 1.95 V
-(vin_max_v, slow_cold). M1's drain and the trim switches' terminals on INP then see up to 1.95 V to their
-bodies on VSS, over the cards' 1.6 V VDB and VSB limit (both lv and hv cards), by 0.06 to 0.35 V at eight
-of the ten corner and ramp pairs. No MOS can hold INP under 1.6 V before VDD reaches about 0.9 V, since
+the 2 mA flows through the fixture's clamp to VDD, and INP sits at VDD + 0.5 to 0.8 V, up to 2.12 V
+(vin_max_v, slow_cold, 10 us ramp). M1's drain and the trim switches' terminals on INP then see up to
+2.12 V to their bodies on VSS, over the cards' 1.6 V VDB and VSB limit (both lv and hv cards), by 0.15 to
+0.52 V at eight of the ten corner and ramp pairs. No MOS can hold INP under 1.6 V before VDD reaches about 0.9 V, since
 nothing conducts the PD current but the clamp; the row stays unmet and on signoff/pending.
+
+The miss is not the input devices' alone, nor the PD current's alone. Transients that the project does not
+hold (the schematic with the five drawn cells extracted, the brief's PD fixture, the five corners) show that
+the ramp also takes devices away from the inputs past their cards' limits (Q2's sinks, the IDCC amplifier's
+lv cascodes) and the VCE of Q0 and of the PTAT core's transistors past 1.5 V, and that the input devices
+pass their limits with no PD current as well. The start-up bench holds none of these: startup_inmos_margin
+judges the MOS terminals on INP and INN only, with 2 mA on each input.
 
 ### Noise at slow_hot: Q0 of Nx=3 and C_F (issue 11)
 
