@@ -506,7 +506,7 @@ the 2 mA flows through the fixture's clamp to VDD, and INP sits at VDD + 0.5 to 
 nothing conducts the PD current but the clamp; the row stays unmet and on signoff/pending.
 
 The miss is not the input devices' alone, nor the PD current's alone. Transients that the project does not
-hold (the schematic with the five drawn cells extracted, the brief's PD fixture, the five corners) show that
+hold (the schematic with the five drawn cells extracted, the benches' PD fixture, the five corners) show that
 the ramp also takes devices away from the inputs past their cards' limits (Q2's sinks, the IDCC amplifier's
 lv cascodes) and the VCE of Q0 and of the PTAT core's transistors past 1.5 V, and that the input devices
 pass their limits with no PD current as well. The start-up bench holds none of these: startup_inmos_margin
