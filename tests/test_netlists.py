@@ -148,6 +148,8 @@ def test_rd1_is_30_kohm_at_tt(netlists, tmp_path):
     320 Ohm, 30.0 kOhm at l = 9.165 um."""
     pins, devices = subckt(netlists["tis_rd1"], "tis_rd1")
     assert pins == ["OUTP", "OUTN", "SP", "SN", "VSS"]
+    assert {name: (nodes, model, params["w"]) for name, (nodes, model, params) in devices.items()} == {
+        "XRP": (["OUTP", "SP", "VSS"], "rhigh", "0.5u"), "XRN": (["OUTN", "SN", "VSS"], "rhigh", "0.5u")}
     root = os.environ.get("PDK_ROOT")
     assert root and os.path.isdir(os.path.join(root, "ihp-sg13g2")), "PDK_ROOT does not hold ihp-sg13g2"
     shutil.copy(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
