@@ -642,7 +642,8 @@ The differential IDCC loop at 2 mA has its second poles in the mirror nodes (abo
 30 kOhm with the input pair's gate: 7.99 MHz at tt, 5.62 (slow_cold) to 13.08 MHz (fast_hot), which is 0.66
 pF of gate at tt. That pole is the -3 dB frequency of (v(SP) - v(SN)) / (v(OUTP) - v(OUTN)), from the ac
 bench's dark deck of each corner of `signoff run signoff/tis.toml --only spec` on the schematic (4 cores),
-rerun with that ratio written in place of Zt (8.39 MHz slow_hot, 8.74 MHz fast_cold). Matching wants larger
+rerun with that ratio written in place of Zt (8.39 MHz slow_hot, 8.74 MHz fast_cold; the same within 0.01
+MHz in the decks with 2 mA on INP at tt and fast_cold). Matching wants larger
 mirrors and pair, phase wants smaller, so the loop's crossover came down instead: CD1 36 um puts hpf at 0.29
 to 0.59 MHz dark and hpf_2m at 1.03 MHz at most, with pm_idcc 58.13 deg at least (fast_cold), in the same
 run.
