@@ -107,9 +107,9 @@ def test_excursion_after_the_2_ma_step_falls_is_2_ma_times_zt():
 
 
 # A listed miss (signoff/pending, todo:design/settle_bracket): since the IDCC amplifier of "Winning back the
-# noise margin" the fall settles in 0.88 us at tt, under the bracket's 0.97 us.
-@pytest.mark.xfail(reason="listed miss todo:design/settle_bracket: the fall settles in 0.88 us at tt, "
-                          "under the one-pole bracket of 0.97 to 1.74 us", strict=False)
+# noise margin" the fall settles in 0.90 us at tt, under the bracket's 0.95 us (tis_rd1 at 30 kOhm).
+@pytest.mark.xfail(reason="listed miss todo:design/settle_bracket: the fall settles in 0.90 us at tt, "
+                          "under the one-pole bracket of 0.95 to 1.73 us", strict=False)
 def test_settling_after_the_2_ma_step_falls_lies_between_the_idcc_time_constants():
     _, (low, high) = hand()
     assert low <= tran()["edge", "dark_after_step"]["settle_us"] <= high
@@ -117,7 +117,7 @@ def test_settling_after_the_2_ma_step_falls_lies_between_the_idcc_time_constants
 
 # A listed miss (signoff/pending, todo:design/step_overload): it stays in and is run, and does not fail CI.
 @pytest.mark.xfail(reason="listed miss todo:design/step_overload: the 2 mA step on one input overloads the "
-                          "block, which settles 2.97 us after it at tt against 0.97 to 1.74 us by hand", strict=False)
+                          "block, which settles 3.00 us after it at tt against 0.95 to 1.73 us by hand", strict=False)
 def test_settling_of_the_2_ma_step_on_inp_lies_between_the_idcc_time_constants():
     # the edge into step_2m: from the dark block to 2 mA on INP (second review, case 1). `signoff sim` of
     # the bench on the schematic put it at 5.23 us at tt, against 0.86 to 2.06 us by hand. A diagnostic
