@@ -4,12 +4,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FRAGMENT = "xschem/netlists.mk"
+sys.path.insert(0, str(ROOT / "benches"))
+import rf_dc  # noqa: E402
 
 
 def make(tmp, *args):
@@ -155,11 +158,9 @@ def test_rd1_is_30_kohm_at_tt(netlists, tmp_path):
     shutil.copy(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
     (tmp_path / "tis_rd1.spice").write_text(netlists["tis_rd1"])
     (tmp_path / "rd1.sp").write_text(RD1_DECK)
-    run = subprocess.run(["ngspice", "-b", "rd1.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    ohm = dict(re.findall(r"^(r[pn])_ohm\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
-    assert set(ohm) == {"rp", "rn"}, run.stdout[-2000:]
+    out = rf_dc.spice(tmp_path, "rd1.sp", "tis_rd1")
+    ohm = dict(re.findall(r"^(r[pn])_ohm\s*=\s*([-+0-9.eE]+)", out, re.M))
+    assert set(ohm) == {"rp", "rn"}, out[-2000:]
     for name, value in ohm.items():
         assert float(value) == pytest.approx(30e3, rel=0.05), f"{name.upper()} {float(value):.0f} Ohm"
 
