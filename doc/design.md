@@ -502,8 +502,8 @@ device limits on INP and INN are not held: while VDD is under about 1.2 V nothin
 the 2 mA flows through the fixture's clamp to VDD, and INP sits at VDD + 0.5 to 0.8 V, up to 2.12 V
 (vin_max_v, slow_cold, 10 us ramp). M1's drain and the trim switches' terminals on INP then see up to
 2.12 V to their bodies on VSS, over the cards' 1.6 V VDB and VSB limit (both lv and hv cards), by 0.15 to
-0.52 V at eight of the ten corner and ramp pairs. No MOS can hold INP under 1.6 V before VDD reaches about 0.9 V, since
-nothing conducts the PD current but the clamp; the row stays unmet and on signoff/pending.
+0.52 V at eight of the ten corner and ramp pairs. No MOS can hold INP under 1.6 V before VDD reaches about
+0.9 V, since nothing conducts the PD current but the clamp; the row stays unmet and on signoff/pending.
 
 The miss is not the input devices' alone, nor the PD current's alone. Transients that the project does not
 hold (the schematic with the five drawn cells extracted, the benches' PD fixture, the five corners) show that
@@ -643,10 +643,9 @@ The differential IDCC loop at 2 mA has its second poles in the mirror nodes (abo
 pF of gate at tt. That pole is the -3 dB frequency of (v(SP) - v(SN)) / (v(OUTP) - v(OUTN)), from the ac
 bench's dark deck of each corner of `signoff run signoff/tis.toml --only spec` on the schematic (4 cores),
 rerun with that ratio written in place of Zt (8.39 MHz slow_hot, 8.74 MHz fast_cold; the same within 0.01
-MHz in the decks with 2 mA on INP at tt and fast_cold). Matching wants larger
-mirrors and pair, phase wants smaller, so the loop's crossover came down instead: CD1 36 um puts hpf at 0.29
-to 0.59 MHz dark and hpf_2m at 1.03 MHz at most, with pm_idcc 58.13 deg at least (fast_cold), in the same
-run.
+MHz in the decks with 2 mA on INP at tt and fast_cold). Matching wants larger mirrors and pair, phase wants
+smaller, so the loop's crossover came down instead: CD1 36 um puts hpf at 0.29 to 0.59 MHz dark and hpf_2m
+at 1.03 MHz at most, with pm_idcc 58.13 deg at least (fast_cold), in the same run.
 
 ### The layout allocation
 
